@@ -177,7 +177,8 @@ class Cell:
         for shape in self.shapes:
             layers.setdefault(shape.layer, []).append(shape)
         for pin in self.pins:
-            layers.setdefault(pin.rect.layer, []).append(pin.rect)
+            if LAYERS[pin.rect.layer].routing:
+                layers.setdefault(pin.rect.layer, []).append(pin.rect)
         return layers
 
     def bbox(self) -> Rect:

@@ -4,12 +4,15 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .geometry import nm
+from .geometry import GRID_NM, nm
+from .layers import LAYERS
 
 TABLE = Path(__file__).resolve().parent.parent / "rules" / "sky130.toml"
 
 KINDS = {"width", "spacing", "enclosure", "opposite", "extension", "exact", "area", "device"}
 DECKS = {"sky130A.lydrc", "sky130A.tech"}
+DERIVED = {"gate", "pdiff", "ndiff", "ntap", "ptap", "difftap", "diffcon", "polycon", "tapcon", "npsdm"}
+PAIRED = {"enclosure", "opposite", "extension"}  # kinds that need a second layer
 
 
 class RuleTableError(ValueError):
@@ -55,12 +58,32 @@ def load(path: Path | str = TABLE) -> dict[str, Rule]:
             raise RuleTableError(f"{path}: row {row['name']}: unknown kind {row['kind']!r}")
         if row["deck"] not in DECKS:
             raise RuleTableError(f"{path}: row {row['name']}: unknown deck {row['deck']!r}")
-        try:
-            kit, relaxed = float(row["kit_um"]), float(row["relaxed_um"])
-        except (TypeError, ValueError):
-            raise RuleTableError(f"{path}: row {row['name']}: values must be numbers") from None
+        for text in ("name", "deck", "message", "kind", "layer", "other"):
+            if not isinstance(row.get(text, ""), str):
+                raise RuleTableError(f"{path}: row {index}: {text} must be a string")
+        if not row["name"] or not row["message"]:
+            raise RuleTableError(f"{path}: row {index}: name and message must not be empty")
+        for text in ("layer", "other"):
+            value = row.get(text, "")
+            if (value or text == "layer") and value not in LAYERS and value not in DERIVED:
+                raise RuleTableError(f"{path}: row {row['name']}: unknown {text} {value!r}")
+        if row["kind"] in PAIRED and not row.get("other"):
+            raise RuleTableError(f"{path}: row {row['name']}: a {row['kind']} rule needs the other layer")
+
+        values = (row["kit_um"], row["relaxed_um"])
+        if any(isinstance(value, bool) or not isinstance(value, int | float) for value in values):
+            raise RuleTableError(f"{path}: row {row['name']}: kit_um and relaxed_um must be numbers")
+        kit, relaxed = float(values[0]), float(values[1])
+        if kit <= 0:
+            raise RuleTableError(f"{path}: row {row['name']}: kit minimum {kit} is not positive")
         if relaxed < kit:
             raise RuleTableError(f"{path}: row {row['name']}: relaxed {relaxed} is below the kit minimum {kit}")
+
+        # Area rows are um^2 and stay off the 5 nm grid.
+        if row["kind"] != "area":
+            drawn = relaxed * 1000
+            if abs(drawn - round(drawn)) > 1e-6 or round(drawn) % GRID_NM:
+                raise RuleTableError(f"{path}: row {row['name']}: relaxed {relaxed} is not on the {GRID_NM} nm grid")
         key = row["name"] if row["name"] not in rules else f"{row['name']}/{row['layer']}/{row.get('other', '')}"
         if key in rules:
             raise RuleTableError(f"{path}: row {row['name']} appears twice")

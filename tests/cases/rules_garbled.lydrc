@@ -1,0 +1,7 @@
+<?xml version="1.0" encoding="utf-8"?>
+<klayout-macro>
+ <text>
+difftap.width(0.15, euclidian).output("difftap.1", "difftap.1 : min. difftap width : 0.15um")
+difftap.isolated(0.27, euclidian).output("difftap.3", difftap_message)
+ </text>
+</klayout-macro>
