@@ -2,7 +2,7 @@
 
 import importlib
 
-NAMES = ("hewfet_aoi21_1", "hewfet_tap_1")
+NAMES = ("hewfet_xor_xnor_1", "hewfet_aoi21_1", "hewfet_tap_1")
 WELLTAPS = ("hewfet_tap_1",)
 
 

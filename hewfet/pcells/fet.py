@@ -19,6 +19,7 @@ class Gate:
 class Node:
     net: str
     contacts: bool = True
+    width: int = 0          # strip width when drawn wider than the rules need (0: as needed)
 
 
 def _contact_count(span: int) -> int:
@@ -67,6 +68,10 @@ def chain(name: str, model: str, width: int, items: list, contact_rows: int = 1,
             strip = column + to_gate + (end if outer else to_gate)
         else:
             strip = bare
+        if item.width:
+            if item.width < strip:
+                raise GeometryError(f"{name}: node {item.net} is {item.width} nm, below the {strip} nm it needs")
+            strip = item.width
         spans.append((x, x + strip))
         x += strip
     length = x
@@ -89,7 +94,13 @@ def chain(name: str, model: str, width: int, items: list, contact_rows: int = 1,
     for index, (item, (x0, x1)) in enumerate(zip(items, spans)):
         if isinstance(item, Gate) or not item.contacts:
             continue
-        cx = x0 + end if index == 0 else x0 + to_gate
+        if index == 0:
+            cx = x0 + end
+        elif index == last:
+            cx = x0 + to_gate
+        else:
+            cx = (x0 + x1 - column) // 2
+            cx -= cx % 5
         for row in range(contact_rows):
             left = cx + row * (CUT + space)
             for k in range(count):

@@ -1,0 +1,44 @@
+# hewfet
+
+hewfet is a library of SKY130 standard cells for datapath slices. Every cell is placed on a 5.44 um double-height bit, the site unithddbl, so that a slice of a datapath fills two standard rows of the kit. The circuits come from the thesis "A High Performance Modulo 2^n+1 Squarer Design Based on Carbon Nanotube Technology". We write the CDL of each cell by hand, and Python draws the layout and writes the GDS, LEF and Verilog views from it.
+
+## Cells
+
+| Cell | Function |
+|---|---|
+| hewfet_xor_xnor_1 | X = A xor B, XN = not X |
+| hewfet_aoi21_1 | Y = !((A1 & A2) \| B1) |
+| hewfet_tap_1 | well and substrate tie |
+
+## Tools
+
+- Python 3.11 with gdstk, klayout (the PyPI package, imported as klayout.db) and pytest
+- ngspice, Magic, Netgen and KLayout, as installed on the machine
+- `signoff`, the project's sign-off command
+
+A run of `signoff` is signed off only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that every failing item has a row in signoff/pending, and the library is not signed off yet.
+
+## Building and testing
+
+On a fresh machine, with the tools above installed:
+
+    make          # builds every view under build/
+    make test     # unit tests, a clean rebuild, then signoff run signoff/hewfet.toml
+
+The committed LEF and Verilog views must equal the ones just built, and sign-off checks this. After a change to a cell, run `make update` to copy build/lef/*.lef into lef/ and build/verilog/*.v into verilog/, then commit both folders. GDS files are never committed.
+
+`make unit` runs the unit tests alone and `make signoff` runs sign-off alone on the current build. CI runs .ci/run, which installs the Python packages into a venv under build/ci-venv and then runs `make test` from it.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| hewfet/ | the Python package: PCells, cell layouts, writers and checks |
+| rules/ | the design rule table, with kit and relaxed values |
+| cells/ | hand-written CDL and Verilog model of every cell |
+| lef/ | committed LEF views |
+| verilog/ | committed Verilog models |
+| signoff/ | sign-off configuration, limits and the pending list |
+| benches/ | ngspice studies of single cells |
+| doc/ | engineering notes |
+| tests/ | unit tests and their cases |
