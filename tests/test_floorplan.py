@@ -62,9 +62,15 @@ def rail_pins(cell: Cell) -> list[Rect]:
 
 
 def rail_strips(cell: Cell) -> list:
-    """li1 rail strips and rail mcons, centred on the bottom or top edge."""
-    return [shape for shape in cell.shapes if shape.layer in ("li1", "mcon")
-            and box(shape)[1] + box(shape)[3] in (0, 2 * HEIGHT)]
+    """Full-width li1 rail strips and rail mcons, centred on the bottom or top edge."""
+    found = []
+    for shape in cell.shapes:
+        x0, y0, x1, y1 = box(shape)
+        if y0 + y1 not in (0, 2 * HEIGHT):
+            continue
+        if shape.layer == "mcon" or (shape.layer == "li1" and (x0, x1) == (0, width_of(cell))):
+            found.append(shape)
+    return found
 
 
 def is_rail(cell: Cell, shape) -> bool:
@@ -571,6 +577,13 @@ def test_inset_catches_poly_near_top(base):
     half = relaxed("poly.2") // 2
     cell.add(Rect("poly", 1000, 4000, 1150, HEIGHT - half + 5))
     assert_caught(inset_problems(cell), f"{half - 5} nm from the top edge")
+
+
+def test_inset_catches_short_li1_on_rail_at_edge(base):
+    cell = broken(base)
+    half = floorplan.LI_RAIL_WIDTH // 2
+    cell.add(Rect("li1", 0, -half, 170, half))
+    assert_caught(inset_problems(cell), "0 nm from the left edge")
 
 
 def test_inset_catches_mcon_off_rail(base):
