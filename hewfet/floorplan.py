@@ -18,7 +18,8 @@ TRACKS = tuple(TRACK_OFFSET + TRACK_PITCH * k for k in range(1, 15))   # 0.51 to
 UPPER_INSET = 380              # met2 and above stay this far inside the top and bottom edges
 
 # Met1 tracks kept free of cell shapes so that a column can run nets across a slice.
-RESERVED_TRACKS = (TRACKS[1], TRACKS[2], TRACKS[12])   # 0.85, 1.19 and 4.59 um
+# They lie over the diffusion rows, because slices run met1 vertically in the channel.
+RESERVED_TRACKS = (TRACKS[0], TRACKS[1], TRACKS[13])   # 0.51, 0.85 and 4.93 um
 
 
 def track(k: int) -> int:

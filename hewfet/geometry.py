@@ -155,7 +155,11 @@ class Cell:
         return shape
 
     def rect(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> Rect:
-        return self.add(Rect(layer, x0, y0, x1, y1))
+        try:
+            rect = Rect(layer, x0, y0, x1, y1)
+        except GeometryError as error:
+            raise GeometryError(f"cell {self.name}: {error}") from None
+        return self.add(rect)
 
     def pin(self, name: str, rect: Rect, direction: str = "INPUT", use: str = "SIGNAL") -> Pin:
         self._check(rect)

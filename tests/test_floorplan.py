@@ -230,11 +230,7 @@ def port_problems(cell: Cell, cdl: Path) -> list[str]:
 
 # DRAWN SLICES
 # Measured failures of drawn slices, by check and slice
-FAILING = {
-    ("reserved", "hewfet_xor_xnor_1"):
-        "hewfet_xor_xnor_1: 8 met1 shapes between y 1.105 and 4.630 um enter the bands of reserved "
-        "tracks 1.19 um (0.96 to 1.42 um) and 4.59 um (4.36 to 4.82 um)",
-}
+FAILING: dict[tuple[str, str], str] = {}
 
 
 def slices(check: str) -> list:

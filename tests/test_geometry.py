@@ -16,8 +16,6 @@ def test_off_grid_edge_names_shape_and_cell():
     assert cell.shapes == []
 
 
-@pytest.mark.xfail(reason="Rect rejects the 12.3 nm coordinate before the cell sees it, so the message "
-                          "names the li1 rectangle but not cell demo", strict=True)
 def test_fractional_edge_names_shape_and_cell():
     cell = Cell("demo")
     with pytest.raises(GeometryError) as caught:

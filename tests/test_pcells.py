@@ -191,15 +191,8 @@ def test_tap_too_narrow_raises():
 
 
 # RELAXED RULES ON STANDALONE PCELLS
-NWELL_TOO_NARROW = "standalone {what}: nwell.1 measured {measured} um across the n-well, below 0.84 um"
 
-FETS = [
-    pytest.param(model, width, fingers,
-                 marks=pytest.mark.xfail(reason=NWELL_TOO_NARROW.format(what=f"pfet W 0.42 um, {fingers} finger(s)",
-                                                                        measured="0.780"))
-                 if model == PMOS and width == 420 else ())
-    for model in MODELS for width in (420, 650, 1000) for fingers in (1, 2, 3)
-]
+FETS = [(model, width, fingers) for model in MODELS for width in (420, 650, 1000) for fingers in (1, 2, 3)]
 
 
 @pytest.mark.parametrize("model, width, fingers", FETS)
@@ -213,14 +206,7 @@ def test_via_stack_passes_relaxed_rules(bottom, top, vertical):
     assert messages(via_stack("v", bottom, top, vertical=vertical)) == []
 
 
-TAPS = [
-    pytest.param("p", 280),
-    pytest.param("p", 700),
-    pytest.param("n", 280, marks=pytest.mark.xfail(
-        reason=NWELL_TOO_NARROW.format(what="n tap 0.28 um wide", measured="0.640"))),
-    pytest.param("n", 700, marks=pytest.mark.xfail(
-        reason=NWELL_TOO_NARROW.format(what="n tap 0.70 um wide", measured="0.770"))),
-]
+TAPS = [("p", 280), ("p", 700), ("n", 280), ("n", 700)]
 
 
 @pytest.mark.parametrize("kind, width", TAPS)
@@ -236,8 +222,3 @@ def test_relaxed_rule_check_catches_broken_fet():
     cell.rect("licon1", first.x0, top - CUT, first.x1, top)
     assert any(message.startswith("licon.2") and "0.185 um" in message for message in messages(cell))
 
-
-@pytest.mark.parametrize("build", [lambda: fet("m", PMOS, 420, fingers=2), lambda: tap("t", "n", 280),
-                                   lambda: tap("t", "n", 700)], ids=["pfet_042", "ntap_028", "ntap_070"])
-def test_narrow_well_pcells_pass_other_rules(build):
-    assert [message for message in messages(build()) if not message.startswith("nwell.1 ")] == []

@@ -115,9 +115,16 @@ def chain(name: str, model: str, width: int, items: list, contact_rows: int = 1,
         kind = MODELS[model]
         cell.rect("nsdm" if kind == "n" else "psdm", -implant, -implant, length + implant, width + implant)
         if kind == "p":
-            well = relaxed("difftap.8")
-            cell.rect("nwell", -well, -well, length + well, width + well)
+            well_around(cell, 0, 0, length, width, relaxed("difftap.8"))
     return cell
+
+
+def well_around(cell: Cell, x0: int, y0: int, x1: int, y1: int, enclosure: int) -> Rect:
+    """An n-well around a box, grown where needed to the minimum n-well width."""
+    minimum = relaxed("nwell.1")
+    grow_x = max(enclosure, (minimum - (x1 - x0) + 9) // 10 * 5)
+    grow_y = max(enclosure, (minimum - (y1 - y0) + 9) // 10 * 5)
+    return cell.rect("nwell", x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
 
 
 def fet(name: str, model: str, w: int, l: int = 150, fingers: int = 1, contact_rows: int = 1,

@@ -2,6 +2,7 @@
 
 from ..geometry import Cell, GeometryError
 from ..rules import relaxed
+from .fet import well_around
 
 CUT = 170
 
@@ -46,6 +47,5 @@ def tap(name: str, kind: str, width: int, contacts: int = 2, implants: bool = Tr
         implant = relaxed("n/psdm.5b")
         cell.rect("nsdm" if kind == "n" else "psdm", -implant, -implant, width + implant, height + implant)
         if kind == "n":
-            well = relaxed("difftap.10")
-            cell.rect("nwell", -well, -well, width + well, height + well)
+            well_around(cell, 0, 0, width, height, relaxed("difftap.10"))
     return cell
