@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import math
 import os
 import re
 import subprocess
@@ -19,6 +20,40 @@ RAIL_MARGIN = 0.1
 
 MEASURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 BAD_LOG = re.compile(r"error|failed|can't find|singular|timestep too small", re.IGNORECASE)
+
+
+class LogError(Exception):
+    pass
+
+
+def parse_log(log, expected):
+    bad = [line for line in log.splitlines() if BAD_LOG.search(line)]
+    if bad:
+        raise LogError(f"ngspice reported: {bad[0].strip()}")
+
+    values = {}
+    for line in log.splitlines():
+        match = MEASURE_LINE.match(line.strip())
+        if match and match.group(1) in expected:
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise LogError(f"{name} is not a number: {text}") from None
+            if not math.isfinite(value):
+                raise LogError(f"{name} is not a number: {text}")
+            values[name] = value
+
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise LogError(f"missing measurements {', '.join(missing)}")
+    return values
+
+
+def on_rail(level, high, supply=SS_SUPPLY, margin=RAIL_MARGIN):
+    # 1 nV of slack so a level written exactly at the limit is not lost to float rounding
+    target = supply if high else 0.0
+    return abs(level - target) <= margin * supply + 1e-9
 
 
 def simulation_copy(run_dir):
@@ -41,18 +76,10 @@ def run_deck(deck, expected):
     (run_dir / "ngspice.log").write_text(log)
     if result.returncode != 0:
         sys.exit(f"{deck}: ngspice exited with {result.returncode}")
-    bad = [line for line in log.splitlines() if BAD_LOG.search(line)]
-    if bad:
-        sys.exit(f"{deck}: ngspice reported: {bad[0].strip()}")
-
-    values = {}
-    for line in log.splitlines():
-        match = MEASURE_LINE.match(line.strip())
-        if match and match.group(1) in expected:
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in expected if name not in values]
-    if missing:
-        sys.exit(f"{deck}: missing measurements {', '.join(missing)}")
+    try:
+        values = parse_log(log, expected)
+    except LogError as error:
+        sys.exit(f"{deck}: {error}")
 
     with open(run_dir / "results.txt", "w") as out:
         for name in expected:
@@ -109,9 +136,7 @@ def logic_ss():
         expected = {"vx": x_high, "vxn": not x_high}
         verdict = "pass"
         for pin, high in expected.items():
-            level = values[f"{pin}_s{index:02d}"]
-            target = SS_SUPPLY if high else 0.0
-            if abs(level - target) > RAIL_MARGIN * SS_SUPPLY:
+            if not on_rail(values[f"{pin}_s{index:02d}"], high):
                 verdict = "FAIL"
         failures += verdict == "FAIL"
         print(f"{index:5}  {state}  {values[f'vx_s{index:02d}']:5.3f}  {values[f'vxn_s{index:02d}']:5.3f}  {verdict}")
