@@ -1,0 +1,76 @@
+# CI time budget
+
+CI runs .ci/run, which installs make and the Python packages and then runs `make test` (unit tests, a clean rebuild of the views and `signoff run signoff/hewfet.toml`). CI must end within 60 minutes on a 2-core machine. We timed each step once on all 8 cores and once under `taskset -c 0,1`, where `nproc` reports 2. Each figure is the wall-clock time of a single run, taken with `/usr/bin/time -f %e`.
+
+On 2 cores the whole of .ci/run ended in 89.11 s, well within the 60 minutes. Characterisation and the routed block are not built yet, so this figure covers only the steps that exist today.
+
+## Figures
+
+| Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
+|---|---|---|---|---|
+| Debian packages (apt-get) | none | none | 5.85 s | 5.49 s |
+| Python venv and packages | none | none | 28.38 s | 28.62 s |
+| Unit tests | 2 min | 4 min | 14.88 s | 14.11 s |
+| Views | 1 min | 1 min | 6.07 s | 7.03 s |
+| `signoff extract` of every cell | 2 min | 3 min | not a CI step yet | not a CI step yet |
+| Characterisation at tt and ss | 3 min | 10 min | not built yet | not built yet |
+| Routed block | 4 min | 8 min | not built yet | not built yet |
+| `signoff run` whole, faults included | 20 min | 30 min | 22.05 s | 33.73 s |
+| Total (.ci/run in a fresh clone) | 32 min | 56 min | 76.48 s | 89.11 s |
+
+All steps exited with status 0. The last line of `signoff run`, alone and inside .ci/run, was the same in all four runs:
+
+    SIGNOFF OPEN hewfet (not signed off): 9 passed; open: routed, liberty, arcs, spec; not applicable: lock, goals
+
+After that line, .ci/run prints signoff/pending and exits with status 0.
+
+## Load on the machine
+
+Other work may have been running on the machine at the same time. The steps ran back to back, so the load averages below (from /proc/loadavg just before each step) also include our own previous step.
+
+| Step | Load before, all cores | Load before, 2 cores |
+|---|---|---|
+| Debian packages | 1.65 1.37 0.82 | 1.82 1.51 0.96 |
+| Python venv and packages | 1.62 1.38 0.83 | 1.76 1.50 0.96 |
+| Unit tests | 1.48 1.36 0.84 | 1.46 1.45 0.97 |
+| Views | 1.37 1.34 0.84 | 1.36 1.43 0.97 |
+| `signoff run` | 1.32 1.33 0.84 | 1.33 1.42 0.97 |
+| .ci/run | 1.79 1.45 0.90 | 1.55 1.48 1.01 |
+
+## Commands
+
+The runs were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, at commit cb5c877df4ed177bf64f4507277fa171f0ba9e7a, on an Intel Xeon at 2.00 GHz with 8 cores.
+
+Steps 0 to 4 on all cores, in one clean clone:
+
+    git clone -q /work/main /tmp/budget && git -C /tmp/budget checkout -q cb5c877df4ed177bf64f4507277fa171f0ba9e7a
+    cd /tmp/budget
+    export DEBIAN_FRONTEND=noninteractive
+    /usr/bin/time -f %e bash -c "apt-get update -qq && apt-get install -y -qq --no-install-recommends make"
+    /usr/bin/time -f %e bash -c "python3 -m venv build/ci-venv && build/ci-venv/bin/python -m pip install --no-cache-dir --quiet -e '.[test]'"
+    /usr/bin/time -f %e bash -c "make unit PYTHON=build/ci-venv/bin/python"
+    /usr/bin/time -f %e bash -c "make clean all PYTHON=build/ci-venv/bin/python"
+    /usr/bin/time -f %e bash -c "signoff run signoff/hewfet.toml"
+
+The whole CI on all cores, in a fresh clone:
+
+    git clone -q /work/main /tmp/budget_ci && git -C /tmp/budget_ci checkout -q cb5c877df4ed177bf64f4507277fa171f0ba9e7a
+    cd /tmp/budget_ci
+    HOME=$(mktemp -d) /usr/bin/time -f %e bash .ci/run
+
+Steps 0 to 4 on 2 cores, in another clean clone:
+
+    git clone -q /work/main /tmp/budget_2 && git -C /tmp/budget_2 checkout -q cb5c877df4ed177bf64f4507277fa171f0ba9e7a
+    cd /tmp/budget_2
+    export DEBIAN_FRONTEND=noninteractive
+    /usr/bin/time -f %e taskset -c 0,1 bash -c "apt-get update -qq && apt-get install -y -qq --no-install-recommends make"
+    /usr/bin/time -f %e taskset -c 0,1 bash -c "python3 -m venv build/ci-venv && build/ci-venv/bin/python -m pip install --no-cache-dir --quiet -e '.[test]'"
+    /usr/bin/time -f %e taskset -c 0,1 bash -c "make unit PYTHON=build/ci-venv/bin/python"
+    /usr/bin/time -f %e taskset -c 0,1 bash -c "make clean all PYTHON=build/ci-venv/bin/python"
+    /usr/bin/time -f %e taskset -c 0,1 bash -c "signoff run signoff/hewfet.toml"
+
+The whole CI on 2 cores, in a fresh clone:
+
+    git clone -q /work/main /tmp/budget_ci_2 && git -C /tmp/budget_ci_2 checkout -q cb5c877df4ed177bf64f4507277fa171f0ba9e7a
+    cd /tmp/budget_ci_2
+    HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 0,1 bash .ci/run
