@@ -9,13 +9,16 @@ NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
 
 
-def poly_contact(cell: Cell, x: int, y: int, poly_reach: tuple[int, int] | None = None) -> Rect:
-    """A poly contact centred on (x, y); returns its licon. npc is drawn by the caller."""
+def poly_contact(cell: Cell, x: int, y: int, pad: bool = True) -> Rect:
+    """A poly contact centred on (x, y); returns its licon. npc is drawn by the caller.
+
+    pad=False leaves out the poly pad where the gate is already wide enough around the cut.
+    """
     half = CUT // 2
-    side = relaxed("licon.8")
-    ends = relaxed("licon.8a")
     cut = cell.rect("licon1", x - half, y - half, x + half, y + half)
-    cell.rect("poly", x - half - side, y - half - ends, x + half + side, y + half + ends)
+    if pad:
+        side, ends = relaxed("licon.8"), relaxed("licon.8a")
+        cell.rect("poly", x - half - side, y - half - ends, x + half + side, y + half + ends)
     return cut
 
 

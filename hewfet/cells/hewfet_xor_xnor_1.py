@@ -10,7 +10,7 @@ from ..floorplan import frame, track, well_pins
 from ..geometry import Cell, Rect, Transform
 from ..pcells.fet import Gate, Node, chain
 from ..rules import relaxed
-from .draw import NMOS, PMOS, pin_box
+from .draw import NMOS, PMOS, npc_over, pin_box, poly_contact, to_rail
 
 SITES = 10
 LEFT = 150
@@ -54,16 +54,7 @@ def _lane(cell: Cell, y: int, x0: int, x1: int) -> Rect:
     return cell.rect("li1", x0, y - HALF, x1, y + HALF)
 
 
-def _contact(cell: Cell, x: int, y: int, pad: bool = True) -> Rect:
-    """A poly contact on a lane; pad=False where the poly is already wide enough."""
-    cut = cell.rect("licon1", x - HALF, y - HALF, x + HALF, y + HALF)
-    if pad:
-        side, ends = relaxed("licon.8"), relaxed("licon.8a")
-        cell.rect("poly", x - HALF - side, y - HALF - ends, x + HALF + side, y + HALF + ends)
-    return cut
-
-
-def _strap_down(cell: Cell, strap: Rect, y: int) -> None:
+def _strap_up(cell: Cell, strap: Rect, y: int) -> None:
     """Extend an n-row strap up to an mcon at y."""
     cell.rect("li1", strap.x0, strap.y0, strap.x1, y + HALF)
 
@@ -105,7 +96,7 @@ def build() -> Cell:
     keeper_high = column(p2, "gate:xi", 1)
     keeper_x = centre(keeper_low)
     cell.rect("poly", keeper_low.x0, keeper_low.y0, keeper_low.x1, XNI + HALF + relaxed("licon.8a"))
-    upper_bottom = XNI + HALF + relaxed("licon.8a") + relaxed("poly.2") + 55
+    upper_bottom = XNI + HALF + relaxed("licon.8a") + relaxed("poly.2")
     cell.rect("poly", keeper_high.x0, upper_bottom, keeper_high.x1, keeper_high.y1)
 
     x_pass_b = centre(n1["gate:B"][0])
@@ -117,15 +108,13 @@ def build() -> Cell:
 
     # POLY CONTACTS
     cuts = [
-        _contact(cell, x_pass_b, B_LANE), _contact(cell, x_pass_a, A_LANE),
-        _contact(cell, x_xi, XI_HIGH), _contact(cell, keeper_x, XNI, pad=False),
-        _contact(cell, x_b, B_LANE), _contact(cell, x_a, A_LANE), _contact(cell, x_xni, XNI),
+        poly_contact(cell, x_pass_b, B_LANE), poly_contact(cell, x_pass_a, A_LANE),
+        poly_contact(cell, x_xi, XI_HIGH), poly_contact(cell, keeper_x, XNI, pad=False),
+        poly_contact(cell, x_b, B_LANE), poly_contact(cell, x_a, A_LANE), poly_contact(cell, x_xni, XNI),
     ]
     # The output inverter's xi gate reaches the upper keeper gate through a poly bridge.
     cell.rect("poly", x_xi, XI_HIGH - 75, keeper_high.x0 + 10, XI_HIGH + 75)
-    grow = relaxed("licon.15")
-    cell.rect("npc", min(c.x0 for c in cuts) - grow, min(c.y0 for c in cuts) - grow,
-              max(c.x1 for c in cuts) + grow, max(c.y1 for c in cuts) + grow)
+    npc_over(cell, cuts)
 
     # STRAP COLUMNS
     a_x = centre(column(n1, "A"))
@@ -138,7 +127,7 @@ def build() -> Cell:
     sup1_x = centre(supply[0])
 
     for strap in (column(n1, "A"), n1["xni"][0], column(n1, "B"), n2["XN"][0], n2["xi"][0]):
-        _strap_down(cell, strap, N_STUB)
+        _strap_up(cell, strap, N_STUB)
     _met1(cell, a_x, N_STUB, P_STUB)
     _mcon(cell, a_x, A_LANE)
     _met1(cell, b_x, N_STUB, P_STUB)
@@ -165,9 +154,9 @@ def build() -> Cell:
 
     # SUPPLIES
     for strap in n2["VGND"]:
-        cell.rect("li1", strap.x0, 0, strap.x1, strap.y1)
+        to_rail(cell, strap, "VGND")
     for strap in p2["VPWR"]:
-        cell.rect("li1", strap.x0, strap.y0, strap.x1, cell.boundary.y1)
+        to_rail(cell, strap, "VPWR")
 
     # PINS
     cell.pin("A", pin_box(95, A_LANE, 265))
