@@ -11,6 +11,7 @@ import pytest
 from hewfet import build, cells, lef
 from hewfet.floorplan import frame
 from hewfet.geometry import Cell, Rect
+from hewfet.rules import relaxed
 
 SOURCE = Path(__file__).resolve().parent.parent
 COPIED = ("hewfet", "cells", "rules")
@@ -191,3 +192,22 @@ def test_ports_read_continuation_lines(tmp_path):
     path = tmp_path / "tiny.cdl"
     path.write_text(".SUBCKT tiny A\n+ Y VGND\n+ VPWR\nM1 Y A VGND VGND nfet\n.ENDS tiny\n")
     assert build.ports(path, "tiny") == ["A", "Y", "VGND", "VPWR"]
+
+
+def test_build_fails_on_relaxed_rule_violation(tmp_path, monkeypatch, capsys):
+    name = cells.WELLTAPS[0]
+    original = cells.build
+
+    def crowded(which):
+        cell = original(which)
+        # an li1 pad above the ptap strap, 5 nm closer than the relaxed li.3
+        strap = max((s for s in cell.shapes if s.layer == "li1" and s.y1 < 2720 and s.x0 > 0),
+                    key=lambda s: s.y1)
+        bottom = strap.y1 + relaxed("li.3") - 5
+        cell.rect("li1", strap.x0, bottom, strap.x1, bottom + 330)
+        return cell
+
+    monkeypatch.setattr(cells, "build", crowded)
+    assert build.main(["--out", str(tmp_path / "build"), "--root", str(SOURCE), name]) == 1
+    assert "li.3 at (0.460, 1.142) um: li1 spacing 0.185 um" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "gds" / f"{name}.gds").exists()
