@@ -39,6 +39,6 @@ The committed LEF and Verilog views must equal the ones just built, and sign-off
 | lef/ | committed LEF views |
 | verilog/ | committed Verilog models |
 | signoff/ | sign-off configuration, limits and the pending list |
-| benches/ | ngspice studies of single cells |
+| benches/ | ngspice decks that sign-off runs, and studies of single cells in benches/study/ |
 | doc/ | engineering notes |
 | tests/ | unit tests and their cases |
