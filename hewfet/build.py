@@ -50,9 +50,10 @@ def main(argv: list[str] | None = None) -> int:
             for violation in violations:
                 print(f"  {violation.message}", file=sys.stderr)
             continue
-        gds.write([cell], out / "gds" / f"{name}.gds")
+        # The LEF goes first: its pins are checked against the schematic's ports.
         order = ports(root / "cells" / f"{name}.cdl", name)
         lef.write(cell, out / "lef" / f"{name}.lef", GENERATOR, order, welltap=name in cells.WELLTAPS)
+        gds.write([cell], out / "gds" / f"{name}.gds")
         model = out / "verilog" / f"{name}.v"
         model.parent.mkdir(parents=True, exist_ok=True)
         model.write_text(verilog_model(name, root / "cells" / f"{name}.v"))

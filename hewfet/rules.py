@@ -32,6 +32,8 @@ class Rule:
 
     @property
     def relaxed_nm(self) -> int:
+        if self.kind == "area":
+            raise RuleTableError(f"rule {self.name} is an area in um^2 and has no length in nm")
         return nm(self.relaxed_um)
 
 

@@ -172,6 +172,7 @@ def test_build_rejects_cdl_with_other_ports(tmp_path):
     with pytest.raises(ValueError, match="differ from the schematic's ports"):
         build.main(["--out", str(tmp_path / "build"), "--root", str(tmp_path), name])
     assert not (tmp_path / "build" / "lef" / f"{name}.lef").exists()
+    assert not (tmp_path / "build" / "gds" / f"{name}.gds").exists()
 
 
 def test_build_fails_without_cdl(tmp_path):

@@ -229,14 +229,16 @@ def port_problems(cell: Cell, cdl: Path) -> list[str]:
 
 
 # DRAWN SLICES
-# Measured failures of drawn slices, by check and slice
-FAILING: dict[tuple[str, str], str] = {}
-
-
-def slices(check: str) -> list:
-    return [pytest.param(name, marks=pytest.mark.xfail(reason=FAILING[(check, name)]))
-            if (check, name) in FAILING else name for name in cells.NAMES]
-
+CHECKS = {
+    "frame": frame_problems,
+    "rails": rail_problems,
+    "nwell": nwell_problems,
+    "upper": upper_problems,
+    "pins": signal_pin_problems,
+    "inset": inset_problems,
+    "reserved": reserved_track_problems,
+    "ports": lambda cell: port_problems(cell, ROOT / "cells" / f"{cell.name}.cdl"),
+}
 
 _built: dict[str, Cell] = {}
 
@@ -247,44 +249,10 @@ def built(name: str) -> Cell:
     return _built[name]
 
 
-@pytest.mark.parametrize("name", slices("frame"))
-def test_frame(name):
-    assert frame_problems(built(name)) == []
-
-
-@pytest.mark.parametrize("name", slices("rails"))
-def test_rails(name):
-    assert rail_problems(built(name)) == []
-
-
-@pytest.mark.parametrize("name", slices("nwell"))
-def test_nwell_overhang(name):
-    assert nwell_problems(built(name)) == []
-
-
-@pytest.mark.parametrize("name", slices("upper"))
-def test_upper_layers_clear_of_edges(name):
-    assert upper_problems(built(name)) == []
-
-
-@pytest.mark.parametrize("name", slices("pins"))
-def test_signal_pins(name):
-    assert signal_pin_problems(built(name)) == []
-
-
-@pytest.mark.parametrize("name", slices("inset"))
-def test_shapes_inside_boundary(name):
-    assert inset_problems(built(name)) == []
-
-
-@pytest.mark.parametrize("name", slices("reserved"))
-def test_reserved_tracks_free(name):
-    assert reserved_track_problems(built(name)) == []
-
-
-@pytest.mark.parametrize("name", slices("ports"))
-def test_pins_match_cdl(name):
-    assert port_problems(built(name), ROOT / "cells" / f"{name}.cdl") == []
+@pytest.mark.parametrize("check", CHECKS)
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_drawn_slice(name, check):
+    assert CHECKS[check](built(name)) == []
 
 
 def test_upper_layers_cover_routing_above_met1():

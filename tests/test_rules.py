@@ -148,3 +148,8 @@ def test_klayout_copper_flow_rules_left_out():
     names = {name for name, _ in found}
     assert "via.1a" in names and "via.11" not in names and "via1.14" not in names
     assert found[("li.6", "li.6 : min. li area : 0.0561um²")] == 0.0561
+
+
+def test_area_rule_has_no_length():
+    with pytest.raises(rules.RuleTableError, match="li.6 is an area"):
+        rules.relaxed("li.6")
