@@ -1,8 +1,13 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
+
+# The pins in pyproject.toml were resolved on 3.11, so no other version is taken
+BASE_PYTHON = $(firstword $(foreach name,python3.11 python3,$(shell $(name) -c 'import sys; sys.version_info[:2] == (3, 11) and print(sys.executable)' 2>/dev/null)))
 
 .PHONY: all test unit signoff update clean
 
-all:
+all: $(INSTALLED)
 	$(PYTHON) -m hewfet.build --out build
 
 test: unit
@@ -10,17 +15,26 @@ test: unit
 	$(MAKE) all
 	signoff run signoff/hewfet.toml
 
-unit:
+unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
-signoff:
+# The fault builds run make all in signoff's copies of the project, which take
+# this venv along and so need not install their own.
+signoff: $(INSTALLED)
 	signoff run signoff/hewfet.toml
 
 update: all
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-# The CI venv lives in build/ci-venv and must outlive a clean, because make test
-# runs from it.
 clean:
-	rm -rf $(filter-out build/ci-venv,$(wildcard build/*))
+	rm -rf build
+
+# VENV
+$(INSTALLED): pyproject.toml
+	$(if $(BASE_PYTHON),,$(error no Python 3.11 on PATH, tried python3.11 and python3))
+	$(BASE_PYTHON) -m venv --clear $(VENV)
+	$(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*project["dependencies"], *project["optional-dependencies"]["test"], sep="\n")' >$(VENV)/requirements.txt
+	$(PYTHON) -m pip install --quiet --no-deps --requirement $(VENV)/requirements.txt
+	$(PYTHON) -m pip check
+	touch $@

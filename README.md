@@ -12,9 +12,10 @@ hewfet is a library of SKY130 standard cells for datapath slices. Every cell is 
 
 ## Tools
 
-- Python 3.11 with gdstk, klayout (the PyPI package, imported as klayout.db) and pytest
+- Python 3.11 as python3.11 or python3, and no other version, because the pins in pyproject.toml were resolved on it
 - ngspice, Magic, Netgen and KLayout, as installed on the machine
 - `signoff`, the project's sign-off command
+- make
 
 A run of `signoff` is signed off only when its last line is SIGNOFF PASS. SIGNOFF OPEN means that every failing item has a row in signoff/pending, and the library is not signed off yet.
 
@@ -25,9 +26,11 @@ On a fresh machine, with the tools above installed:
     make          # builds every view under build/
     make test     # unit tests, a clean rebuild, then signoff run signoff/hewfet.toml
 
+The first `make` creates a venv in .venv and installs from PyPI the exact versions that pyproject.toml pins: gdstk, klayout (imported as klayout.db), pytest and the packages they depend on. Every target runs Python from this venv. A change to pyproject.toml makes the next `make` create the venv again, and `make clean` removes build/ but leaves .venv alone.
+
 The committed LEF and Verilog views must equal the ones just built, and sign-off checks this. After a change to a cell, run `make update` to copy build/lef/*.lef into lef/ and build/verilog/*.v into verilog/, then commit both folders. GDS files are never committed.
 
-`make unit` runs the unit tests alone and `make signoff` runs sign-off alone on the current build. CI runs .ci/run, which installs the Python packages into a venv under build/ci-venv and then runs `make test` from it.
+`make unit` runs the unit tests alone and `make signoff` runs sign-off alone on the current build. CI runs .ci/run, which installs make with apt-get, checks that the tools are on PATH and runs `make test`.
 
 ## Layout of the repository
 

@@ -1,15 +1,17 @@
 # CI time budget
 
-CI runs .ci/run, which installs make and the Python packages and then runs `make test` (unit tests, a clean rebuild of the views and `signoff run signoff/hewfet.toml`). CI must end within 60 minutes on a 2-core machine. We timed each step once on all 8 cores and once under `taskset -c 0,1`, where `nproc` reports 2. Each figure is the wall-clock time of a single run, taken with `/usr/bin/time -f %e`.
+CI runs .ci/run, which installs make with apt-get and then runs `make test`. The first target of `make test` creates the Python venv in .venv, after which come the unit tests, a clean rebuild of the views and `signoff run signoff/hewfet.toml`. CI must end within 60 minutes on a 2-core machine. We timed each step once on all 8 cores and once under `taskset -c 0,1`, where `nproc` reports 2. Each figure is the wall-clock time of a single run, taken with `/usr/bin/time -f %e`.
 
-On 2 cores the whole of .ci/run ended in 89.11 s, well within the 60 minutes. Characterisation and the routed block are not built yet, so this figure covers only the steps that exist today.
+The figures below were measured at commit cb5c877, before the Makefile owned its venv. CI then created the venv itself in build/ci-venv and installed the project into it in editable mode, and the Python targets ran from there. The table will be measured again with the steps of today. So far only the venv step has been timed again, as given under The Makefile venv step below.
+
+On 2 cores the whole of .ci/run ended in 89.11 s at cb5c877, well within the 60 minutes. Characterisation and the routed block are not built yet, so this figure covers only the steps that existed then.
 
 ## Figures
 
 | Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
 |---|---|---|---|---|
 | Debian packages (apt-get) | none | none | 5.85 s | 5.49 s |
-| Python venv and packages | none | none | 28.38 s | 28.62 s |
+| Python venv and packages (build/ci-venv) | none | none | 28.38 s | 28.62 s |
 | Unit tests | 2 min | 4 min | 14.88 s | 14.11 s |
 | Views | 1 min | 1 min | 6.07 s | 7.03 s |
 | `signoff extract` of every cell | 2 min | 3 min | not a CI step yet | not a CI step yet |
@@ -18,7 +20,7 @@ On 2 cores the whole of .ci/run ended in 89.11 s, well within the 60 minutes. Ch
 | `signoff run` whole, faults included | 20 min | 30 min | 22.05 s | 33.73 s |
 | Total (.ci/run in a fresh clone) | 32 min | 56 min | 76.48 s | 89.11 s |
 
-All steps exited with status 0. The last line of `signoff run`, alone and inside .ci/run, was the same in all four runs:
+All steps exited with status 0. At cb5c877 the last line of `signoff run`, alone and inside .ci/run, was the same in all four runs:
 
     SIGNOFF OPEN hewfet (not signed off): 9 passed; open: routed, liberty, arcs, spec; not applicable: lock, goals
 
@@ -37,40 +39,46 @@ Other work may have been running on the machine at the same time. The steps ran 
 | `signoff run` | 1.32 1.33 0.84 | 1.33 1.42 0.97 |
 | .ci/run | 1.79 1.45 0.90 | 1.55 1.48 1.01 |
 
+## The Makefile venv step
+
+We timed `make .venv/installed` in two fresh clones of 5d1e514 that carried the Makefile and pyproject.toml with the venv step, before these were committed. HOME was an empty folder, so pip had no cache. Both runs ended with status 0 on 2026-12-19 between 22:25 and 22:27 UTC, on the same machine.
+
+| Step | Measured on all cores (8) | Measured on 2 cores | Load before, all cores | Load before, 2 cores |
+|---|---|---|---|---|
+| Python venv and packages (`make .venv/installed`) | 21.53 s | 20.17 s | 2.81 1.95 1.03 | 3.12 2.09 1.10 |
+
+Unlike the build/ci-venv step, this one does not install the project itself.
+
 ## Commands
 
-The runs were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, at commit cb5c877df4ed177bf64f4507277fa171f0ba9e7a, on an Intel Xeon at 2.00 GHz with 8 cores.
+The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder.
 
 Steps 0 to 4 on all cores, in one clean clone:
 
-    git clone -q /work/main /tmp/budget && git -C /tmp/budget checkout -q cb5c877df4ed177bf64f4507277fa171f0ba9e7a
-    cd /tmp/budget
-    export DEBIAN_FRONTEND=noninteractive
+    git clone REPO DIR && cd DIR
+    export DEBIAN_FRONTEND=noninteractive HOME=$(mktemp -d)
     /usr/bin/time -f %e bash -c "apt-get update -qq && apt-get install -y -qq --no-install-recommends make"
-    /usr/bin/time -f %e bash -c "python3 -m venv build/ci-venv && build/ci-venv/bin/python -m pip install --no-cache-dir --quiet -e '.[test]'"
-    /usr/bin/time -f %e bash -c "make unit PYTHON=build/ci-venv/bin/python"
-    /usr/bin/time -f %e bash -c "make clean all PYTHON=build/ci-venv/bin/python"
-    /usr/bin/time -f %e bash -c "signoff run signoff/hewfet.toml"
+    /usr/bin/time -f %e make .venv/installed
+    /usr/bin/time -f %e make unit
+    /usr/bin/time -f %e make clean all
+    /usr/bin/time -f %e signoff run signoff/hewfet.toml
 
 The whole CI on all cores, in a fresh clone:
 
-    git clone -q /work/main /tmp/budget_ci && git -C /tmp/budget_ci checkout -q cb5c877df4ed177bf64f4507277fa171f0ba9e7a
-    cd /tmp/budget_ci
+    git clone REPO DIR && cd DIR
     HOME=$(mktemp -d) /usr/bin/time -f %e bash .ci/run
 
 Steps 0 to 4 on 2 cores, in another clean clone:
 
-    git clone -q /work/main /tmp/budget_2 && git -C /tmp/budget_2 checkout -q cb5c877df4ed177bf64f4507277fa171f0ba9e7a
-    cd /tmp/budget_2
-    export DEBIAN_FRONTEND=noninteractive
+    git clone REPO DIR && cd DIR
+    export DEBIAN_FRONTEND=noninteractive HOME=$(mktemp -d)
     /usr/bin/time -f %e taskset -c 0,1 bash -c "apt-get update -qq && apt-get install -y -qq --no-install-recommends make"
-    /usr/bin/time -f %e taskset -c 0,1 bash -c "python3 -m venv build/ci-venv && build/ci-venv/bin/python -m pip install --no-cache-dir --quiet -e '.[test]'"
-    /usr/bin/time -f %e taskset -c 0,1 bash -c "make unit PYTHON=build/ci-venv/bin/python"
-    /usr/bin/time -f %e taskset -c 0,1 bash -c "make clean all PYTHON=build/ci-venv/bin/python"
-    /usr/bin/time -f %e taskset -c 0,1 bash -c "signoff run signoff/hewfet.toml"
+    /usr/bin/time -f %e taskset -c 0,1 make .venv/installed
+    /usr/bin/time -f %e taskset -c 0,1 make unit
+    /usr/bin/time -f %e taskset -c 0,1 make clean all
+    /usr/bin/time -f %e taskset -c 0,1 signoff run signoff/hewfet.toml
 
 The whole CI on 2 cores, in a fresh clone:
 
-    git clone -q /work/main /tmp/budget_ci_2 && git -C /tmp/budget_ci_2 checkout -q cb5c877df4ed177bf64f4507277fa171f0ba9e7a
-    cd /tmp/budget_ci_2
+    git clone REPO DIR && cd DIR
     HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 0,1 bash .ci/run
