@@ -1,0 +1,3 @@
++ A VGND 1e-15
+.subckt first A VGND
+.ends first
