@@ -1,10 +1,13 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import pytest
 
-RUNNER = Path(__file__).resolve().parents[1] / "benches" / "study" / "run_xor_input_load.py"
+STUDY = Path(__file__).resolve().parents[1] / "benches" / "study"
+RUNNER = STUDY / "run_xor_input_load.py"
+sys.path.insert(0, str(STUDY))
 spec = importlib.util.spec_from_file_location("run_xor_input_load", RUNNER)
 runner = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(runner)

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 
-import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from ngspice_log import LogError, parse_log
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "benches" / "study"
@@ -17,37 +17,6 @@ CASE4_RUNS = ["ec0", "ec10", "eh0", "eh10"]
 SEQUENCE = ["00", "01", "00", "10", "00", "11", "01", "10", "01", "11", "10", "11", "00"]
 SS_SUPPLY = 1.6
 RAIL_MARGIN = 0.1
-
-MEASURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)")
-BAD_LOG = re.compile(r"error|failed|can't find|singular|timestep too small", re.IGNORECASE)
-
-
-class LogError(Exception):
-    pass
-
-
-def parse_log(log, expected):
-    bad = [line for line in log.splitlines() if BAD_LOG.search(line)]
-    if bad:
-        raise LogError(f"ngspice reported: {bad[0].strip()}")
-
-    values = {}
-    for line in log.splitlines():
-        match = MEASURE_LINE.match(line.strip())
-        if match and match.group(1) in expected:
-            name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise LogError(f"{name} is not a number: {text}") from None
-            if not math.isfinite(value):
-                raise LogError(f"{name} is not a number: {text}")
-            values[name] = value
-
-    missing = [name for name in expected if name not in values]
-    if missing:
-        raise LogError(f"missing measurements {', '.join(missing)}")
-    return values
 
 
 def on_rail(level, high, supply=SS_SUPPLY, margin=RAIL_MARGIN):
