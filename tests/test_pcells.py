@@ -222,3 +222,12 @@ def test_relaxed_rule_check_catches_broken_fet():
     cell.rect("licon1", first.x0, top - CUT, first.x1, top)
     assert any(message.startswith("licon.2") and "0.185 um" in message for message in messages(cell))
 
+
+
+@pytest.mark.parametrize("model", MODELS)
+@pytest.mark.parametrize("width, count", [(625, 1), (630, 2), (985, 2), (990, 3)])
+def test_fet_licons_fill_the_strip_to_licon_5a(model, width, count):
+    cell = fet("m", model, width, fingers=2)
+    for strap in nodes(cell):
+        assert len(cuts_in(cell, strap)) == count
+    assert messages(cell) == []

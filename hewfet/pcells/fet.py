@@ -85,7 +85,9 @@ def chain(name: str, model: str, width: int, items: list, contact_rows: int = 1,
             cell.terminal(f"gate:{item.net}", poly)
 
     # CONTACTS AND STRAPS
-    count = _contact_count(width - 2 * end)
+    # Every cut has at least licon.5c of diffusion towards both neighbours along the strip,
+    # so across the strip licon.5a alone binds.
+    count = _contact_count(width - 2 * relaxed("licon.5a"))
     if count < 1:
         raise GeometryError(f"{name}: W {width} nm holds no contact")
     stack = count * CUT + (count - 1) * space
