@@ -17,9 +17,38 @@ TRACK_PITCH = 340
 TRACKS = tuple(TRACK_OFFSET + TRACK_PITCH * k for k in range(1, 15))   # 0.51 to 4.93 um
 UPPER_INSET = 380              # met2 and above stay this far inside the top and bottom edges
 
-# Met1 tracks kept free of cell shapes so that a column can run nets across a slice.
-# They lie over the diffusion rows, because slices run met1 vertically in the channel.
-RESERVED_TRACKS = (TRACKS[0], TRACKS[1], TRACKS[13])   # 0.51, 0.85 and 4.93 um
+# DEVICE ROWS
+# The n row hangs below N_TOP and the p row stands on P_BOTTOM, both next to the well split.
+# The gap between them holds every gate contact: two cuts stacked, on pads at two heights
+# that alternate along the row so that neighbouring pads keep poly.2.
+N_TOP = 1580
+GATE_GAP = 1960
+P_BOTTOM = N_TOP + GATE_GAP    # 3.54 um
+GATE_CUTS = {
+    "low": (N_TOP + 285, N_TOP + 645),      # cut bottoms
+    "high": (N_TOP + 1140, N_TOP + 1500),
+}
+PAD_ENDS = 80                  # licon.8a and li.5 past the outer cuts
+
+# Met1 tracks kept free of slice metal so that a column can run nets across a slice.
+# Slices keep their met1 between MET1_LOW and MET1_HIGH.
+RESERVED_TRACKS = (TRACKS[0], TRACKS[12], TRACKS[13])   # 0.51, 4.59 and 4.93 um
+MET1_LOW = 740
+MET1_HIGH = 4360
+
+# Port rows: tracks over the n row, over each pad height and over the p row
+ROWS = {
+    "n": (TRACKS[2], TRACKS[3]),           # 1.19, 1.53 um
+    "low": (TRACKS[4], TRACKS[5]),         # 1.87, 2.21 um
+    "high": (TRACKS[7], TRACKS[8]),        # 2.89, 3.23 um
+    "p": (TRACKS[9], TRACKS[10], TRACKS[11]),   # 3.57, 3.91, 4.25 um
+}
+
+# Landings: the router's mcon on the first vertical met2 track of an edge pin
+MET2_OFFSET = 230
+MET2_PITCH = 460
+VIA1_PAD = (320, 260)          # met1 of a via1, long side along x
+LANDING_CLEAR = 140            # m1.2 of the kit, around the via1 pad
 
 
 def track(k: int) -> int:
@@ -27,6 +56,12 @@ def track(k: int) -> int:
     if not 1 <= k <= 14:
         raise ValueError(f"track {k} is outside 1 to 14")
     return TRACK_OFFSET + TRACK_PITCH * k
+
+
+def pad_span(height: str) -> tuple[int, int]:
+    """Bottom and top of the poly and li1 pads of a gate contact at "low" or "high"."""
+    first, second = GATE_CUTS[height]
+    return first - PAD_ENDS, second + 170 + PAD_ENDS
 
 
 def frame(cell: Cell, sites: int, nwell: bool = True, implants: str = "logic") -> None:

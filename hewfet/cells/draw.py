@@ -1,40 +1,49 @@
 """Small drawing steps shared by the slices."""
 
-from ..floorplan import HEIGHT, LI_RAIL_WIDTH
+from ..floorplan import GATE_CUTS, HEIGHT, LI_RAIL_WIDTH, MET2_OFFSET, pad_span
 from ..geometry import Cell, Rect
 from ..rules import relaxed
 
 CUT = 170
+HALF = CUT // 2
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
+PIN_INSET = 95                 # half of li.3
 
 
-def poly_contact(cell: Cell, x: int, y: int, pad: bool = True) -> Rect:
-    """A poly contact centred on (x, y); returns its licon. npc is drawn by the caller.
-
-    pad=False leaves out the poly pad where the gate is already wide enough around the cut.
-    """
-    half = CUT // 2
-    cut = cell.rect("licon1", x - half, y - half, x + half, y + half)
-    if pad:
-        side, ends = relaxed("licon.8"), relaxed("licon.8a")
-        cell.rect("poly", x - half - side, y - half - ends, x + half + side, y + half + ends)
-    return cut
+def gate_contact(cell: Cell, x: int, height: str) -> Rect:
+    """Two stacked poly cuts on a gate column at "low" or "high"; returns the li1 pad."""
+    bottom, top = pad_span(height)
+    side = HALF + relaxed("licon.8")
+    cell.rect("poly", x - side, bottom, x + side, top)
+    for cut in GATE_CUTS[height]:
+        cell.rect("licon1", x - HALF, cut, x + HALF, cut + CUT)
+    return cell.rect("li1", x - HALF, bottom, x + HALF, top)
 
 
-def li_to_contact(cell: Cell, cut: Rect, x_from: int) -> Rect:
-    """A horizontal li1 run from x_from to a contact, past its far side by the li.5 enclosure."""
-    ends = relaxed("li.5")
-    if x_from <= cut.x0:
-        return cell.rect("li1", x_from, cut.y0, cut.x1 + ends, cut.y1)
-    return cell.rect("li1", cut.x0 - ends, cut.y0, x_from, cut.y1)
-
-
-def npc_over(cell: Cell, cuts: list[Rect]) -> Rect:
-    """One npc rectangle over a group of poly contacts, so that no two npc shapes sit too close."""
+def npc_band(cell: Cell) -> Rect:
+    """One npc band over every gate contact of the slice, so no two npc shapes sit too close."""
+    width = cell.boundary.x1
     grow = relaxed("licon.15")
-    return cell.rect("npc", min(c.x0 for c in cuts) - grow, min(c.y0 for c in cuts) - grow,
-                     max(c.x1 for c in cuts) + grow, max(c.y1 for c in cuts) + grow)
+    inset = relaxed("npc.2") // 2
+    return cell.rect("npc", inset, GATE_CUTS["low"][0] - grow, width - inset,
+                     GATE_CUTS["high"][1] + CUT + grow)
+
+
+def mcon_pair(cell: Cell, x: int, bottom: int) -> Rect:
+    """Two mcons stacked from `bottom` at column x; returns their met1 pad."""
+    pitch = CUT + relaxed("ct.2")
+    for k in range(2):
+        y = bottom + k * pitch
+        cell.rect("mcon", x - HALF, y, x + HALF, y + CUT)
+    side = HALF + relaxed("m1.4")
+    ends = relaxed("m1.5")
+    return cell.rect("met1", x - side, bottom - ends, x + side, bottom + pitch + CUT + ends)
+
+
+def gate_column(cell: Cell, low: Rect, high: Rect) -> Rect:
+    """Poly from the n gate's end cap up to the p gate's."""
+    return cell.rect("poly", low.x0, low.y0, low.x1, high.y1)
 
 
 def to_rail(cell: Cell, strap: Rect, rail: str) -> Rect:
@@ -44,7 +53,42 @@ def to_rail(cell: Cell, strap: Rect, rail: str) -> Rect:
     return cell.rect("li1", strap.x0, strap.y0, strap.x1, HEIGHT)
 
 
+def centre(rect: Rect) -> int:
+    return (rect.x0 + rect.x1) // 2
+
+
 def pin_box(x0: int, y_centre: int, x1: int) -> Rect:
     """An li1 pin on a port row: 0.17 um tall and as wide as asked."""
     half = LI_RAIL_WIDTH // 2
     return Rect("li1", x0, y_centre - half, x1, y_centre + half)
+
+
+def edge_pin(cell: Cell, name: str, edge: str, row: int, reach: int, direction: str = "INPUT") -> None:
+    """An li1 pin at the left or right edge that covers the landing and runs in to x = reach."""
+    width = cell.boundary.x1
+    landing = MET2_OFFSET + HALF
+    if edge == "left":
+        cell.pin(name, pin_box(PIN_INSET, row, max(reach, landing)), direction)
+    else:
+        cell.pin(name, pin_box(min(reach, width - landing), row, width - PIN_INSET), direction)
+
+
+# FIRST FLOORPLAN
+# The first XOR-XNOR still places single poly contacts on its lanes.
+def poly_contact(cell: Cell, x: int, y: int, pad: bool = True) -> Rect:
+    """A poly contact centred on (x, y); returns its licon. npc is drawn by the caller.
+
+    pad=False leaves out the poly pad where the gate is already wide enough around the cut.
+    """
+    cut = cell.rect("licon1", x - HALF, y - HALF, x + HALF, y + HALF)
+    if pad:
+        side, ends = relaxed("licon.8"), relaxed("licon.8a")
+        cell.rect("poly", x - HALF - side, y - HALF - ends, x + HALF + side, y + HALF + ends)
+    return cut
+
+
+def npc_over(cell: Cell, cuts: list[Rect]) -> Rect:
+    """One npc rectangle over a group of poly contacts, so that no two npc shapes sit too close."""
+    grow = relaxed("licon.15")
+    return cell.rect("npc", min(c.x0 for c in cuts) - grow, min(c.y0 for c in cuts) - grow,
+                     max(c.x1 for c in cuts) + grow, max(c.y1 for c in cuts) + grow)
