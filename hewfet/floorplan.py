@@ -1,5 +1,7 @@
 """The bit: height, site, rails, wells, implants and tracks shared by every slice."""
 
+from dataclasses import dataclass
+
 from .geometry import Cell, Rect
 
 SITE = "unithddbl"
@@ -98,3 +100,65 @@ def well_pins(cell: Cell) -> None:
     width = cell.boundary.x1
     cell.pin("VPB", Rect("nwell", 0, WELL_SPLIT + 200, width, HEIGHT - 300), "INOUT", "POWER")
     cell.pin("VNB", Rect("pwell", 0, 300, width, WELL_SPLIT - 200), "INOUT", "GROUND")
+
+
+# PORT PLAN OF THE COLUMN
+# Each slice pin has an edge and a port row. Nets between neighbours are straight li1
+# bridges, so both ends share a row. Nets that cross a slice run on a reserved track and
+# drop at their pin's landing: via1 and met2 on the landing's met2 track, then two mcons.
+@dataclass(frozen=True)
+class Port:
+    edge: str                   # "left" or "right"
+    row: int                    # track centre, nm
+
+
+@dataclass(frozen=True)
+class BitNet:
+    name: str
+    kind: str                   # "bridge", "crossing" or "clock"
+    pins: tuple                 # (slice, pin) pairs, in order along the bit
+    track: int = 0              # reserved met1 track of a crossing net
+
+
+PORTS = {
+    "hewfet_xor_xnor_1": {
+        "A": Port("left", ROWS["low"][1]),
+        "B": Port("left", ROWS["high"][0]),
+        "X": Port("right", ROWS["low"][1]),
+        "XN": Port("right", TRACKS[1]),
+    },
+    "hewfet_aoi21_1": {
+        "A1": Port("left", ROWS["low"][1]),
+        "A2": Port("left", ROWS["high"][0]),
+        "B1": Port("right", ROWS["low"][1]),
+        "Y": Port("right", ROWS["n"][0]),
+    },
+    "hewfet_cgen_1": {
+        "A": Port("left", ROWS["low"][1]),
+        "B": Port("left", ROWS["high"][0]),
+        "C": Port("left", ROWS["n"][1]),
+        "X": Port("right", ROWS["low"][1]),
+    },
+    "hewfet_tspc_dff_1": {
+        "D": Port("left", ROWS["low"][1]),
+        "Q": Port("right", ROWS["low"][1]),
+    },
+}
+
+# Slices of one bit from left to right
+BIT = (("tap", "hewfet_tap_1"), ("xor_p", "hewfet_xor_xnor_1"), ("xor_s", "hewfet_xor_xnor_1"),
+       ("cgen", "hewfet_cgen_1"), ("dff_s", "hewfet_tspc_dff_1"), ("dff_co", "hewfet_tspc_dff_1"),
+       ("tap_end", "hewfet_tap_1"))
+
+BIT_NETS = (
+    BitNet("A", "crossing", (("xor_p", "A"), ("cgen", "A")), RESERVED_TRACKS[0]),
+    BitNet("B", "crossing", (("xor_p", "B"), ("cgen", "B")), RESERVED_TRACKS[1]),
+    BitNet("C", "crossing", (("xor_s", "B"), ("cgen", "C")), RESERVED_TRACKS[2]),
+    BitNet("P", "bridge", (("xor_p", "X"), ("xor_s", "A"))),
+    BitNet("S", "crossing", (("xor_s", "X"), ("dff_s", "D")), RESERVED_TRACKS[1]),
+    BitNet("CO", "crossing", (("cgen", "X"), ("dff_co", "D")), RESERVED_TRACKS[0]),
+    BitNet("CLK", "clock", (("dff_s", "CLK"), ("dff_co", "CLK"))),
+)
+
+# Supply straps stay out of the edge lanes, where the landings of edge pins lie
+EDGE_LANE = MET2_OFFSET + VIA1_PAD[0] // 2 + LANDING_CLEAR      # 0.53 um

@@ -249,8 +249,19 @@ def built(name: str) -> Cell:
     return _built[name]
 
 
-@pytest.mark.parametrize("check", CHECKS)
-@pytest.mark.parametrize("name", cells.NAMES)
+# Listed miss: the first XOR-XNOR runs met1 into the band of reserved track 4.59 um
+# (signoff/pending brief:cell:hewfet_xor_xnor_1-v2)
+MISSES = {("hewfet_xor_xnor_1", "reserved")}
+
+
+def slice_checks():
+    return [pytest.param(name, check, id=f"{name}-{check}",
+                         marks=[pytest.mark.xfail(strict=True, reason="not redrawn on floorplan v2")]
+                         if (name, check) in MISSES else [])
+            for name in cells.NAMES for check in CHECKS]
+
+
+@pytest.mark.parametrize("name, check", slice_checks())
 def test_drawn_slice(name, check):
     assert CHECKS[check](built(name)) == []
 

@@ -1,5 +1,7 @@
 """Small drawing steps shared by the slices."""
 
+from dataclasses import replace
+
 from ..floorplan import GATE_CUTS, HEIGHT, LI_RAIL_WIDTH, MET2_OFFSET, pad_span
 from ..geometry import Cell, Rect
 from ..rules import relaxed
@@ -64,13 +66,18 @@ def pin_box(x0: int, y_centre: int, x1: int) -> Rect:
 
 
 def edge_pin(cell: Cell, name: str, edge: str, row: int, reach: int, direction: str = "INPUT") -> None:
-    """An li1 pin at the left or right edge that covers the landing and runs in to x = reach."""
+    """An li1 pin at the left or right edge over its landing, with a lane in to x = reach."""
     width = cell.boundary.x1
     landing = MET2_OFFSET + HALF
     if edge == "left":
-        cell.pin(name, pin_box(PIN_INSET, row, max(reach, landing)), direction)
+        box = pin_box(PIN_INSET, row, landing)
+        if reach > box.x1:
+            cell.add(replace(box, x1=reach))
     else:
-        cell.pin(name, pin_box(min(reach, width - landing), row, width - PIN_INSET), direction)
+        box = pin_box(width - landing, row, width - PIN_INSET)
+        if reach < box.x0:
+            cell.add(replace(box, x0=reach))
+    cell.pin(name, box, direction)
 
 
 # FIRST FLOORPLAN
