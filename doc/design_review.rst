@@ -5,7 +5,9 @@ This table keeps the failing cases found in review of the plan and of the specif
 with what we did about each and the test or run that covers it. DR-1 to DR-11 came from
 the first review. XR-1 to XR-6 came from a second review that read the plan and the
 specification without simulating; we ran the shortest simulation that would show each
-case where the part exists. Where the part is not built yet, the rule is written into its
+case where the part exists. MF-1 to MF-5 are measurements of the first cells (extraction,
+benches beside the kit's cells and a place-and-route trial), and FR-1 to FR-5 came from
+the review of floorplan v2. Where the part is not built yet, the rule is written into its
 row of signoff/pending and the case waits for it.
 
 .. list-table::
@@ -135,12 +137,13 @@ row of signoff/pending and the case waits for it.
      - medium
      - Nets that cross a slice in the column find no free met1 track, and the cells must
        be redrawn after they are characterised.
-     - Three met1 tracks, 0.51, 0.85 and 4.93 um, are kept free of every cell shape
-       (floorplan.RESERVED_TRACKS). They lie over the diffusion rows, because the
-       slices run met1 vertically in the channel between the n and p rows. The tiler
-       that draws there is not built yet.
-     - tests/test_floorplan.py (no met1 in a reserved band on any slice, and a met1
-       shape at the band edge); row brief:cell:hewfet_csa4 of signoff/pending.
+     - Three met1 tracks are kept free of every slice shape (floorplan.RESERVED_TRACKS).
+       On floorplan v2 they are 0.51 um in the VGND band and 4.59 and 4.93 um in the
+       VPWR band, and slice met1 stays between 0.74 and 4.36 um. The first XOR-XNOR
+       still runs met1 into the band of 4.59 um. The tiler is not built yet.
+     - tests/test_floorplan.py (no met1 in a reserved band, a met1 shape at the band
+       edge; the XOR-XNOR case is a listed miss); tests/test_port_plan.py (crossing
+       nets on reserved tracks, never two on one track over a slice).
    * - XR-6
      - high
      - A column bench that changes inputs only while CLK is low and samples soon after
@@ -149,3 +152,79 @@ row of signoff/pending and the case waits for it.
        just before the next rising edge and compared with the vector captured at the
        previous edge. The column is not built yet.
      - Row brief:bench:column of signoff/pending.
+   * - MF-1
+     - high
+     - Wiring, not sizing, keeps the first XOR-XNOR behind the kit: 8.70 fF of signal
+       wiring against 5.22 fF for xor2_1 and xnor2_1, because every gate is a 4.8 um
+       poly column between rows that sit on the rails.
+     - Floorplan v2 puts the n and p rows next to the well split (hewfet.floorplan).
+       The AOI21 is redrawn on it; the XOR-XNOR is not yet.
+     - Rows xor_xnor_signal_wiring (at most 5.2 fF) and aoi21_signal_wiring (at most
+       2.0 fF), bench ``python3 -m hewfet.wiring``; both are pending with their measured
+       values.
+   * - MF-2
+     - high
+     - XN falls 1.66 times slower than X at tt (1.48 at ss), because the keeper nFET
+       with L = 0.35 um holds xi low until xni has fallen.
+     - Resize with short keepers when the cell is redrawn on floorplan v2.
+     - Row xor_xn_fall_ratio (bench benches/xor_fall.sp, extracted netlist, inv_1
+       drivers, 5 fF), pending.
+   * - MF-3
+     - high
+     - The router found no landing on the XOR-XNOR's B, and X of one XOR-XNOR and A of
+       the next sit on different rows.
+     - The port plan fixes each pin's edge and row and the router's landing 0.23 um in
+       from the edge. The AOI21 follows it; the XOR-XNOR is a listed miss.
+     - tests/test_port_plan.py (plan, landings 0.14 um clear, facing landings for every
+       pair of slices in both flips, a pin one grid step short, met1 one grid step
+       inside the clearance).
+   * - MF-4
+     - medium
+     - 31 connections of the first cells had one cut, and the fet PCell drew two cuts in
+       a 1.0 um strip where three fit.
+     - The PCell applies licon.5a across the strip. Gate contacts on floorplan v2 stack
+       two cuts, and joins to met1 use mcon pairs. hewfet_aoi21_1 now has no single cut.
+     - tests/test_pcells.py (0.985 um holds two cuts, 0.99 um three); the contact report
+       is pending (brief:check:contacts).
+   * - MF-5
+     - medium
+     - On a fresh machine ``make`` stopped with "No module named gdstk", because only CI
+       created the venv.
+     - The Makefile builds .venv from the pinned versions in pyproject.toml on first
+       use; .ci/run installs make and runs ``make test``.
+     - ``make`` and ``make test`` in a fresh clone with an empty HOME (doc/budget.md).
+   * - FR-1
+     - high
+     - CELL.wiring_fF holds capacitance between supply nets (2.97 fF in the XOR-XNOR),
+       which never switches.
+     - hewfet.wiring sums only capacitors that touch a signal net, per net and in total.
+       On both first cells its signal total plus its supply-only part equals signoff's
+       wiring_fF exactly (11.663 and 4.478 fF).
+     - tests/test_wiring.py; the wiring rows.
+   * - FR-2
+     - high
+     - Moving the rows shortens only vertical wiring; the horizontal lanes stay.
+     - Inputs enter at the edge next to their first gate. On the AOI21 the signal
+       wiring fell only from 2.760 to 2.607 fF, because the two-cut contacts need a
+       1.96 um gap and Y and p1 join on met1.
+     - Row aoi21_signal_wiring (pending); doc/notes/floorplan_v2.md.
+   * - FR-3
+     - medium
+     - The 0.52 um gap left by difftap.9 and difftap.8 holds no poly contact, and pads
+       on neighbouring gates at 0.46 um pitch break poly.2.
+     - The gap is 1.96 um: two stacked cuts per gate on pads at two heights 0.165 um
+       apart, and 0.185 um from pad to diffusion strap (li.3 corner to corner), which
+       the first estimate of 1.85 um left out.
+     - ``drc``; our relaxed check on every build.
+   * - FR-4
+     - medium
+     - Source straps wall off the band beside the rail, so an edge pin in that band has
+       no way in.
+     - Pins sit on the rows of the gap or of the device rows, and supply straps keep out
+       of the 0.53 um edge lanes.
+     - tests/test_port_plan.py (edge lanes, with a strap one grid step inside).
+   * - FR-5
+     - medium
+     - Building the routed block before the floorplan change proves pins that then move.
+     - The floorplan and port plan come first.
+     - Order of work.
