@@ -67,9 +67,12 @@ The gate columns are A1, A2 and B1 from the left, with the n row Y -A1- n1 -A2- 
 | Signal wiring (fF) | 2.760 | 2.607 | 1.582 |
 | A1, A2, B1 (fF) | 0.832, 0.719, 0.817 | 0.571, 0.673, 0.613 | 0.468, 0.352, 0.397 |
 | Y, p1, n1 (fF) | 0.682, 0.390, 0.132 | 0.925, 0.550, 0.025 | Y 0.467, pull-up node 0.427 |
+| Worst Y rise / fall at tt (ps) | 131.8 / 78.1 | 137.1 / 80.5 | 165.1 / 73.6 |
+| Worst Y rise / fall at ss (ps) | 177.3 / 130.5 | 185.0 / 134.9 | 241.9 / 121.9 |
+| Input charge per edge at tt, A1, A2, B1 (fC) | 5.39, 5.07, 5.48 | 4.94, 5.02, 5.16 | 4.70, 4.24, 4.64 |
 | Single cuts | 3 | 0 | |
 
-Signal wiring is the output of `python3 -m hewfet.wiring` on the netlist of `signoff extract` (row aoi21_signal_wiring of `signoff run signoff/hewfet.toml`). The inputs lost a third of their wiring. Y and p1 gained it back on their met1 joins, and the 1.96 um gap keeps every poly column 3.9 um long. The row stays pending at 2.607 fF against 2.0 fF.
+Signal wiring is the output of `python3 -m hewfet.wiring` on the netlist of `signoff extract` (row aoi21_signal_wiring of `signoff run signoff/hewfet.toml`). Delays and charges come from `benches/study/run_cell_figures.py` on the same netlists, with each input driven by inv_1 from a 100 ps ramp and 5 fF on Y; the worst arc is A2 with A1 = 1 and B1 = 0 in every column, and input charge is the larger of the two edges. The inputs lost a third of their wiring. Y and p1 gained it back on their met1 joins, and the 1.96 um gap keeps every poly column 3.9 um long. The row stays pending at 2.607 fF against 2.0 fF.
 
 ## The XOR-XNOR redraw
 
