@@ -7,7 +7,8 @@ from pathlib import Path
 
 from .rules import Rule
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
+# An unset PDK_ROOT leaves a path that does not exist, so reading a deck fails.
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech"
 PATHS = {
     "sky130A.lydrc": KIT / "klayout" / "drc" / "sky130A.lydrc",
     "sky130A.tech": KIT / "magic" / "sky130A.tech",

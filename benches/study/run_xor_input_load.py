@@ -32,10 +32,23 @@ def simulation_copy(run_dir):
     (run_dir / "hewfet_xor_xnor_1.sim.cdl").write_text("\n".join(lines) + "\n")
 
 
+def kit_headers(run_dir):
+    # ngspice expands no environment variable in .lib, so the paths are written out here.
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("PDK_ROOT is not set")
+    kit = Path(root) / "sky130A"
+    models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    cells = kit / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    for corner in ("tt", "ss"):
+        (run_dir / f"kit_{corner}.spice").write_text(f".lib {models} {corner}\n.include {cells}\n")
+
+
 def run_deck(deck, expected):
     run_dir = BUILD / deck
     run_dir.mkdir(parents=True, exist_ok=True)
     simulation_copy(run_dir)
+    kit_headers(run_dir)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     command = ["ngspice", "-b", str(STUDY / f"{deck}.sp")]

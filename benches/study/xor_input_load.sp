@@ -1,7 +1,7 @@
 * XOR-XNOR input loading and input energy, bare core against buffered cell, tt 1.8 V 25 C
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* The runner writes the kit paths from $PDK_ROOT into the run folder.
+.include kit_tt.spice
 
 * The buffered cell is read from a copy of the cell CDL in the run folder, with X
 * put in front of every M line, because the kit models are subcircuits.

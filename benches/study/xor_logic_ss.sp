@@ -1,6 +1,7 @@
 * XOR-XNOR cell logic levels, ss 1.6 V 100 C, all input states and transitions
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+* The runner writes the kit paths from $PDK_ROOT into the run folder.
+.include kit_ss.spice
 
 * The cell is read from a copy of the cell CDL in the run folder, with X put in
 * front of every M line, because the kit models are subcircuits.
