@@ -280,6 +280,12 @@ def test_reserved_tracks_are_tracks():
     assert band(floorplan.track(2)) == (620, 1080)
 
 
+def test_slice_met1_band_lies_between_the_reserved_bands():
+    low = max(band(track)[1] for track in RESERVED_TRACKS if track < floorplan.WELL_SPLIT)
+    high = min(band(track)[0] for track in RESERVED_TRACKS if track > floorplan.WELL_SPLIT)
+    assert (floorplan.MET1_LOW, floorplan.MET1_HIGH) == (low, high)
+
+
 # BROKEN COPIES
 @pytest.fixture
 def base():

@@ -181,7 +181,7 @@ def drop_problems(cell: Cell) -> list[str]:
     """A pin where a crossing net drops holds a second mcon beside its landing."""
     found = []
     drops = {pin for net in BIT_NETS if net.kind == "crossing"
-             for slice_name, pin in net.pins[:1] + net.pins[1:]
+             for slice_name, pin in net.pins
              if dict(BIT)[slice_name] == cell.name and PORTS[cell.name][pin].edge == "left"}
     for pin in signal_pins(cell):
         if pin.name not in drops:
