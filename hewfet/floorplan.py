@@ -122,9 +122,9 @@ class BitNet:
 
 PORTS = {
     "hewfet_xor_xnor_1": {
-        "A": Port("left", ROWS["low"][1]),
-        "B": Port("left", ROWS["high"][0]),
-        "X": Port("right", ROWS["low"][1]),
+        "A": Port("left", ROWS["high"][0]),
+        "B": Port("left", ROWS["low"][1]),
+        "X": Port("right", ROWS["high"][0]),
         "XN": Port("right", TRACKS[1]),
     },
     "hewfet_aoi21_1": {
@@ -134,14 +134,14 @@ PORTS = {
         "Y": Port("right", ROWS["n"][0]),
     },
     "hewfet_cgen_1": {
-        "A": Port("left", ROWS["low"][1]),
-        "B": Port("left", ROWS["high"][0]),
+        "A": Port("left", ROWS["high"][0]),
+        "B": Port("left", ROWS["low"][1]),
         "C": Port("left", ROWS["n"][1]),
-        "X": Port("right", ROWS["low"][1]),
+        "X": Port("right", ROWS["high"][0]),
     },
     "hewfet_tspc_dff_1": {
-        "D": Port("left", ROWS["low"][1]),
-        "Q": Port("right", ROWS["low"][1]),
+        "D": Port("left", ROWS["high"][0]),
+        "Q": Port("right", ROWS["high"][0]),
     },
 }
 
@@ -160,5 +160,5 @@ BIT_NETS = (
     BitNet("CLK", "clock", (("dff_s", "CLK"), ("dff_co", "CLK"))),
 )
 
-# Supply straps stay out of the edge lanes, where the landings of edge pins lie
+# Within this lane of each edge, supply straps keep clear of the rows of that edge's pins
 EDGE_LANE = MET2_OFFSET + VIA1_PAD[0] // 2 + LANDING_CLEAR      # 0.53 um

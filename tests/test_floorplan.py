@@ -249,9 +249,8 @@ def built(name: str) -> Cell:
     return _built[name]
 
 
-# Listed miss: the first XOR-XNOR runs met1 into the band of reserved track 4.59 um
-# (signoff/pending brief:cell:hewfet_xor_xnor_1-v2)
-MISSES = {("hewfet_xor_xnor_1", "reserved")}
+# Listed misses: (slice, check) pairs known to fail, each with a row in signoff/pending
+MISSES: set[tuple[str, str]] = set()
 
 
 def slice_checks():

@@ -14,8 +14,8 @@ MCON = 170
 SECOND_MCON = MCON + 190            # ct.2 pitch
 RAIL_REACH = 240
 
-# Listed misses: the first XOR-XNOR is not redrawn on floorplan v2 yet (signoff/pending)
-NOT_REDRAWN = {"hewfet_xor_xnor_1"}
+# Listed misses, slices not yet on floorplan v2 (signoff/pending)
+NOT_REDRAWN: set[str] = set()
 
 
 def drawn_with_plan():
@@ -49,6 +49,30 @@ def signal_pins(cell: Cell):
 def pin_li1(cell: Cell, pin) -> list[Rect]:
     li1 = [shape for shape in cell.shapes if shape.layer == "li1"]
     return _connected(pin.rect, li1 + [pin.rect])
+
+
+STACK = ("li1", "mcon", "met1", "via", "met2")
+
+
+def touching(a: Rect, b: Rect) -> bool:
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def net_of(cell: Cell, pin) -> list[Rect]:
+    """Shapes joined to a pin through li1, mcon, met1, via and met2."""
+    shapes = [s for s in cell.shapes if s.layer in STACK and isinstance(s, Rect)] + [pin.rect]
+    found, frontier = [pin.rect], [pin.rect]
+    rest = [s for s in shapes if s is not pin.rect]
+    while frontier:
+        shape = frontier.pop()
+        level = STACK.index(shape.layer)
+        for other in list(rest):
+            if abs(STACK.index(other.layer) - level) <= 1 and touching(shape, other):
+                if other.layer == shape.layer or "mcon" in (shape.layer, other.layer) or "via" in (shape.layer, other.layer):
+                    rest.remove(other)
+                    found.append(other)
+                    frontier.append(other)
+    return found
 
 
 def covered(shapes: list[Rect], box: Rect) -> bool:
@@ -134,14 +158,16 @@ def plan_problems(cell: Cell) -> list[str]:
 
 def landing_problems(cell: Cell) -> list[str]:
     found = []
-    shapes = met1(cell)
     for pin in signal_pins(cell):
         point = landing(cell, pin)
         if point is None:
             found.append(f"{cell.name}: pin {pin.name} covers no mcon {MET2_OFFSET} nm in from its edge")
             continue
         pad = via_pad(*point)
-        for shape in shapes:
+        own = net_of(cell, pin)
+        for shape in met1(cell):
+            if any(shape is mine for mine in own):
+                continue
             if gap(pad, shape) < LANDING_CLEAR:
                 found.append(f"{cell.name}: {shape.describe()} is {gap(pad, shape):.0f} nm from the landing of "
                              f"{pin.name}, under {LANDING_CLEAR} nm")
@@ -165,15 +191,24 @@ def facing_problems(left: Cell, right: Cell) -> list[str]:
 
 
 def supply_lane_problems(cell: Cell) -> list[str]:
-    """li1 joined to a rail keeps out of the edge lanes."""
+    """li1 joined to a rail keeps clear of the rows of the pins at its edge, inside the edge lane."""
     width = cell.boundary.x1
+    clear = 190 + 85                     # li.3 and half a pin
+    rows = {"left": [], "right": []}
+    for name, port in PORTS[cell.name].items():
+        rows[port.edge].append(port.row)
     found = []
     for shape in cell.shapes:
         if shape.layer != "li1" or shape.x1 - shape.x0 >= width:
             continue
-        on_rail = shape.y0 <= RAIL_REACH // 2 or shape.y1 >= HEIGHT - RAIL_REACH // 2
-        if on_rail and (shape.x0 < EDGE_LANE or shape.x1 > width - EDGE_LANE):
-            found.append(f"{cell.name}: supply {shape.describe()} enters an edge lane")
+        if not (shape.y0 <= RAIL_REACH // 2 or shape.y1 >= HEIGHT - RAIL_REACH // 2):
+            continue
+        edges = [edge for edge, inside in (("left", shape.x0 < EDGE_LANE), ("right", shape.x1 > width - EDGE_LANE))
+                 if inside]
+        for edge in edges:
+            for row in rows[edge]:
+                if shape.y0 - clear < row < shape.y1 + clear:
+                    found.append(f"{cell.name}: supply {shape.describe()} blocks the {edge} pin row at {row} nm")
     return found
 
 
@@ -215,7 +250,7 @@ def test_drop_pins_hold_two_mcons(name):
 
 
 @pytest.mark.parametrize("name", drawn_with_plan())
-def test_supply_straps_keep_out_of_edge_lanes(name):
+def test_supply_straps_keep_clear_of_edge_pin_rows(name):
     assert supply_lane_problems(built(name)) == []
 
 
@@ -365,13 +400,26 @@ def test_facing_is_checked_in_both_orders():
     assert facing_problems(placed(cell, 0, False, False), placed(intruder, width, False, False)) == []
 
 
-def test_supply_lane_catches_a_strap_at_the_edge():
+def test_supply_lane_catches_a_strap_one_grid_step_near_a_pin_row():
+    row = PORTS[BASE]["A1"].row
     cell = broken()
-    cell.add(Rect("li1", EDGE_LANE - 175, 0, EDGE_LANE - 5, 900))
+    cell.add(Rect("li1", EDGE_LANE - 175, 0, EDGE_LANE - 5, row - 275 + 5))
     assert supply_lane_problems(cell)
     cell = broken()
-    cell.add(Rect("li1", EDGE_LANE, 0, EDGE_LANE + 170, 900))
+    cell.add(Rect("li1", EDGE_LANE - 175, 0, EDGE_LANE - 5, row - 275))
     assert supply_lane_problems(cell) == []
+    cell = broken()
+    cell.add(Rect("li1", EDGE_LANE, 0, EDGE_LANE + 170, row + 500))
+    assert supply_lane_problems(cell) == []
+
+
+def test_landing_passes_met1_of_its_own_net():
+    cell = broken()
+    pin = next(p for p in cell.pins if p.name == "A1")
+    x, y = landing(cell, pin)
+    cell.add(Rect("mcon", x - 85, y - 85, x + 85, y + 85))
+    cell.add(Rect("met1", x - 115, y - 145, x + 400, y + 145))
+    assert not any("landing of A1" in problem for problem in landing_problems(cell))
 
 
 def test_drop_catches_a_single_mcon_pin():

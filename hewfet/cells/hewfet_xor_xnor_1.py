@@ -1,170 +1,227 @@
-"""XOR-XNOR with feedback keepers after the squarer thesis (Section 3.4.1, Figure 16),
-with an inverter on each output so that the load never reaches A or B.
+"""X = A ^ B and XN = !(A ^ B) with feedback keepers, after Figure 16 of the squarer thesis (Section 3.4.1)."""
 
-The pass pair sits on the left. The core, the keepers and the two output inverters
-share one diffusion strip on the right. In the channel between the n and p rows,
-li1 runs horizontally in lanes and met1 vertically on the contact columns.
-"""
-
-from ..floorplan import frame, track, well_pins
+from ..floorplan import GATE_CUTS, MET2_OFFSET, N_TOP, P_BOTTOM, ROWS, frame, pad_span, track, well_pins
 from ..geometry import Cell, Rect, Transform
 from ..pcells.fet import Gate, Node, chain
 from ..rules import relaxed
-from .draw import NMOS, PMOS, npc_over, pin_box, poly_contact, to_rail
+from .draw import (CUT, HALF, NMOS, PIN_INSET, PMOS, centre, edge_pin, gate_column, gate_contact, mcon_pair,
+                   npc_band, to_rail)
 
-SITES = 10
-LEFT = 150
-CORE = 1660                     # left edge of the core strip
-N_BOTTOM = 300
-P_TOP = 5140
-WN, WP_PASS, WP = 650, 840, 1000
-KEEPER_L = 350
+SITES = 12
+CORE_LEFT = 150                 # stacks and keepers
+PASS_LEFT = 2250                # pass pair
+INVERTER_LEFT = 3965            # output inverters
+WN, WP = 420, 650
+WN_PASS, WP_PASS = 650, 1100
 
-# LANES (li1 centres in the channel)
-XI_LOW = 1610
-B_LANE = 1970
-XNI = 2330
-XN_LANE = 2690
-XI_HIGH = 3050
-A_LANE = track(10)             # 3.57 um
-X_LANE = track(4)              # 1.53 um
+# Gate pad heights. A and B enter at the left on li1 lanes at their pad heights.
+HEIGHTS = {"A": "high", "B": "low", "xi": "high", "xni": "low"}
+PINS = {"A": ("left", ROWS["high"][0]), "B": ("left", ROWS["low"][1]),
+        "X": ("right", ROWS["high"][0]), "XN": ("right", track(2))}
 
-# STUB CONTACTS ON THE STRAPS (mcon centres)
-N_STUB = 1250
-P_STUB = 4485
+# The keeper column carries xni on its n half and xi on its p half. The xi pad stays
+# in the column; the xni poly turns right under it to a pad of its own, one pitch over.
+JOG_SHIFT = 460
 
-CUT = 170
-HALF = CUT // 2
+A_CORE_DROP = 230               # A's via stack, one node column right of its core pad
+A_PASS_DROP = 130               # and left of the pass B pad
+# li1 beside the pad of a neighbouring gate keeps li.3 corner to corner this far above it
+CORNER = 185
+
+# Local met1 (mcon bottoms and bar bottoms)
+BOTTOM_MCONS = 800              # under the n row, just above the reserved track band
+P_MCONS = 3600                  # on the p straps
+N_MCONS = 1000                  # on the pass pair's n strap
+MCON_PITCH = 360
+BAR = 230                       # met1 over one mcon row
+XNI_BAR = 1160                  # xni from its keeper pad to the pass pair
+XNI_MCONS = 4160                # xni over the core's p row
+
+# Horizontal met2 buses (bottom, top)
+A_BUS = (2800, 2970)
+B_BUS = (2045, 2215)
+XI_BUS = (3600, 3770)
+XNI_BUS = (945, 1115)
+XI_CLIMB = 3215                 # via bottom where xi leaves its keeper column for met2
+
+VIA = 150
+JOINT = 170                     # overlap of a moved column with the strap it joins
 
 
-def _mcon(cell: Cell, x: int, y: int) -> None:
-    cell.rect("mcon", x - HALF, y - HALF, x + HALF, y + HALF)
+def via_pair(cell: Cell, x: int, bottom: int) -> Rect:
+    """Two via1 cuts stacked from `bottom` at column x with their met1 pad; returns the met2 pad."""
+    pitch = VIA + relaxed("via.2")
+    top = bottom + pitch + VIA
+    for k in range(2):
+        cell.rect("via", x - VIA // 2, bottom + k * pitch, x + VIA // 2, bottom + k * pitch + VIA)
+    side, ends = VIA // 2 + relaxed("via.4a"), relaxed("via1.5a")
+    cell.rect("met1", x - side, bottom - ends, x + side, top + ends)
+    side, ends = VIA // 2 + relaxed("m2.4"), relaxed("m2.5")
+    return cell.rect("met2", x - side, bottom - ends, x + side, top + ends)
 
 
-def _met1(cell: Cell, x: int, y0: int, y1: int) -> None:
-    """A vertical met1 run between two mcon centres."""
-    side = relaxed("m1.4")
-    ends = relaxed("m1.5")
-    cell.rect("met1", x - HALF - side, min(y0, y1) - HALF - ends, x + HALF + side, max(y0, y1) + HALF + ends)
-    _mcon(cell, x, y0)
-    _mcon(cell, x, y1)
+def drop(cell: Cell, x: int, mcon_bottom: int) -> Rect:
+    """mcon pair and via pair stacked on the same li1 at column x; returns the met2 pad."""
+    mcon_pair(cell, x, mcon_bottom)
+    return via_pair(cell, x, mcon_bottom + 30)
 
 
-def _lane(cell: Cell, y: int, x0: int, x1: int) -> Rect:
-    return cell.rect("li1", x0, y - HALF, x1, y + HALF)
-
-
-def _strap_up(cell: Cell, strap: Rect, y: int) -> None:
-    """Extend an n-row strap up to an mcon at y."""
-    cell.rect("li1", strap.x0, strap.y0, strap.x1, y + HALF)
+def bus(cell: Cell, x0: int, x1: int, span: tuple[int, int]) -> Rect:
+    return cell.rect("met2", x0, span[0], x1, span[1])
 
 
 def build() -> Cell:
     cell = Cell("hewfet_xor_xnor_1")
     frame(cell, SITES)
     width = cell.boundary.x1
-    ends = relaxed("li.5")
+    li_space = relaxed("li.3")
+    low_cut, high_cut = GATE_CUTS["low"][0], GATE_CUTS["high"][0]
 
     # DEVICES
-    npass = chain("npass", NMOS, WN, [Node("A"), Gate("B"), Node("xni"), Gate("A"), Node("B")], implants=False)
-    ppass = chain("ppass", PMOS, WP_PASS, [Node("A"), Gate("B"), Node("xi"), Gate("A"), Node("B")],
-                  implants=False)
-    bare = Node("", contacts=False, width=310)
-    ncore = chain("ncore", NMOS, WN, [Node("XN"), Gate("xi"), Node("VGND"), Gate("xni", KEEPER_L), Node("xi"),
-                                      Gate("B"), bare, Gate("A"), Node("VGND"), Gate("xni"), Node("X")],
-                  implants=False)
-    pcore = chain("pcore", PMOS, WP, [Node("XN"), Gate("xi"), Node("VPWR"), Gate("xi", KEEPER_L), Node("xni"),
-                                      Gate("B"), bare, Gate("A"), Node("VPWR"), Gate("xni"), Node("X")],
-                  implants=False)
-    n1 = cell.merge(npass, Transform(LEFT, N_BOTTOM))
-    p1 = cell.merge(ppass, Transform(LEFT, P_TOP - WP_PASS))
-    n2 = cell.merge(ncore, Transform(CORE, N_BOTTOM))
-    p2 = cell.merge(pcore, Transform(CORE, P_TOP - WP))
+    # The core keeps its supplies at both ends, so the gap at the left edge is free for
+    # the input lanes and xi and xni stay in the middle of the slice.
+    ncore = chain("ncore", NMOS, WN, [Node("VGND"), Gate("A"), Node("n1", contacts=False, width=310), Gate("B"),
+                                      Node("xi"), Gate("xni"), Node("VGND")], implants=False)
+    pcore = chain("pcore", PMOS, WP, [Node("VPWR"), Gate("A"), Node("n2", contacts=False, width=310), Gate("B"),
+                                      Node("xni"), Gate("xi"), Node("VPWR")], implants=False)
+    npass = chain("npass", NMOS, WN_PASS, [Node("A"), Gate("B"), Node("xni"), Gate("A"), Node("B")], implants=False)
+    ppass = chain("ppass", PMOS, WP_PASS, [Node("A"), Gate("B"), Node("xi"), Gate("A"), Node("B")], implants=False)
+    ninv = chain("ninv", NMOS, WN, [Node("XN"), Gate("xi"), Node("VGND"), Gate("xni"), Node("X")], implants=False)
+    pinv = chain("pinv", PMOS, WP, [Node("XN"), Gate("xi"), Node("VPWR"), Gate("xni"), Node("X")], implants=False)
+    n_core = cell.merge(ncore, Transform(CORE_LEFT, N_TOP - WN))
+    p_core = cell.merge(pcore, Transform(CORE_LEFT, P_BOTTOM))
+    n_pass = cell.merge(npass, Transform(PASS_LEFT, N_TOP - WN_PASS))
+    p_pass = cell.merge(ppass, Transform(PASS_LEFT, P_BOTTOM))
+    n_inv = cell.merge(ninv, Transform(INVERTER_LEFT, N_TOP - WN))
+    p_inv = cell.merge(pinv, Transform(INVERTER_LEFT, P_BOTTOM))
 
-    def column(terminals: dict, net: str, index: int = 0) -> Rect:
-        return sorted(terminals[net], key=lambda r: r.x0)[index]
+    def left(terminals: dict, net: str) -> Rect:
+        return min(terminals[net], key=lambda r: r.x0)
 
-    def centre(rect: Rect) -> int:
-        return (rect.x0 + rect.x1) // 2
+    def right(terminals: dict, net: str) -> Rect:
+        return max(terminals[net], key=lambda r: r.x0)
 
-    # GATE COLUMNS
-    for low, high in ((n1["gate:B"][0], p1["gate:B"][0]), (n1["gate:A"][0], p1["gate:A"][0]),
-                      (n2["gate:xi"][0], p2["gate:xi"][0]), (n2["gate:B"][0], p2["gate:B"][0]),
-                      (n2["gate:A"][0], p2["gate:A"][0]), (column(n2, "gate:xni", 1), column(p2, "gate:xni", 0))):
-        cell.rect("poly", low.x0, low.y0, low.x1, high.y1)
-    keeper_low = column(n2, "gate:xni", 0)
-    keeper_high = column(p2, "gate:xi", 1)
-    keeper_x = centre(keeper_low)
-    cell.rect("poly", keeper_low.x0, keeper_low.y0, keeper_low.x1, XNI + HALF + relaxed("licon.8a"))
-    upper_bottom = XNI + HALF + relaxed("licon.8a") + relaxed("poly.2")
-    cell.rect("poly", keeper_high.x0, upper_bottom, keeper_high.x1, keeper_high.y1)
+    # GATES
+    pads = {}
+    columns = {"core A": (n_core, p_core, "A"), "core B": (n_core, p_core, "B"),
+               "pass B": (n_pass, p_pass, "B"), "pass A": (n_pass, p_pass, "A"),
+               "xi": (n_inv, p_inv, "xi"), "xni": (n_inv, p_inv, "xni")}
+    for name, (n, p, net) in columns.items():
+        low, high = n[f"gate:{net}"][0], p[f"gate:{net}"][0]
+        gate_column(cell, low, high)
+        pads[name] = gate_contact(cell, centre(low), HEIGHTS[net])
 
-    x_pass_b = centre(n1["gate:B"][0])
-    x_pass_a = centre(n1["gate:A"][0])
-    x_xi = centre(n2["gate:xi"][0])
-    x_b = centre(n2["gate:B"][0])
-    x_a = centre(n2["gate:A"][0])
-    x_xni = centre(column(n2, "gate:xni", 1))
-
-    # POLY CONTACTS
-    cuts = [
-        poly_contact(cell, x_pass_b, B_LANE), poly_contact(cell, x_pass_a, A_LANE),
-        poly_contact(cell, x_xi, XI_HIGH), poly_contact(cell, keeper_x, XNI, pad=False),
-        poly_contact(cell, x_b, B_LANE), poly_contact(cell, x_a, A_LANE), poly_contact(cell, x_xni, XNI),
-    ]
-    # The output inverter's xi gate reaches the upper keeper gate through a poly bridge.
-    cell.rect("poly", x_xi, XI_HIGH - 75, keeper_high.x0 + 10, XI_HIGH + 75)
-    npc_over(cell, cuts)
-
-    # STRAP COLUMNS
-    a_x = centre(column(n1, "A"))
-    m_x = centre(n1["xni"][0])
-    b_x = centre(column(n1, "B"))
-    xn_x = centre(n2["XN"][0])
-    s2_x = centre(n2["xi"][0])
-    x_x = centre(n2["X"][0])
-    supply = sorted(n2["VGND"], key=lambda r: r.x0)
-    sup1_x = centre(supply[0])
-
-    for strap in (column(n1, "A"), n1["xni"][0], column(n1, "B"), n2["XN"][0], n2["xi"][0]):
-        _strap_up(cell, strap, N_STUB)
-    _met1(cell, a_x, N_STUB, P_STUB)
-    _mcon(cell, a_x, A_LANE)
-    _met1(cell, b_x, N_STUB, P_STUB)
-    _mcon(cell, b_x, B_LANE)
-    _met1(cell, xn_x, N_STUB, P_STUB)
-    _mcon(cell, xn_x, XN_LANE)
-    _met1(cell, m_x, N_STUB, XNI)
-    _met1(cell, m_x, XI_HIGH, P_STUB)
-    _met1(cell, sup1_x, XI_LOW, XI_HIGH)
-    _met1(cell, s2_x, N_STUB, XI_LOW)
-    _met1(cell, s2_x, XNI, P_STUB)
-    x_strap = n2["X"][0]
-    cell.rect("li1", x_strap.x0, x_strap.y0, x_strap.x1, X_LANE + HALF)
-    _met1(cell, x_x, X_LANE, P_STUB)
-
-    # LANES
-    _lane(cell, A_LANE, 95, x_a + HALF + ends)
-    _lane(cell, B_LANE, 95, x_b + HALF + ends)
-    _lane(cell, XI_HIGH, m_x - HALF, sup1_x + HALF)
-    _lane(cell, XI_LOW, sup1_x - HALF, s2_x + HALF)
-    _lane(cell, XNI, m_x - HALF, x_xni + HALF + ends)
-    _lane(cell, XN_LANE, xn_x - HALF, width - 95)
-    _lane(cell, X_LANE, x_strap.x0, width - 95)
+    # Keeper column
+    keeper_n, keeper_p = n_core["gate:xni"][0], p_core["gate:xi"][0]
+    keeper_x = centre(keeper_n)
+    cell.rect("poly", keeper_p.x0, pad_span("high")[0], keeper_p.x1, keeper_p.y1)
+    pads["keeper xi"] = gate_contact(cell, keeper_x, "high")
+    jog_x = keeper_x + JOG_SHIFT
+    jog_bottom = N_TOP + relaxed("poly.4")
+    cell.rect("poly", keeper_n.x0, jog_bottom, jog_x + HALF + relaxed("licon.8"), jog_bottom + keeper_n.width)
+    pads["keeper xni"] = gate_contact(cell, jog_x, "low")
+    npc_band(cell)
 
     # SUPPLIES
-    for strap in n2["VGND"]:
+    for strap in n_core["VGND"] + n_inv["VGND"]:
         to_rail(cell, strap, "VGND")
-    for strap in p2["VPWR"]:
+    for strap in p_core["VPWR"] + p_inv["VPWR"]:
         to_rail(cell, strap, "VPWR")
 
+    # OUTER NODES OF THE PASS PAIR AND THE INVERTERS
+    # Each joins its n and p straps with an li1 column moved out past the pad of the
+    # gate beside it.
+    def join(n_strap: Rect, p_strap: Rect, pad: Rect, side: str) -> Rect:
+        if side == "left":
+            x1 = pad.x0 - li_space
+            x0 = x1 - n_strap.width
+        else:
+            x0 = pad.x1 + li_space
+            x1 = x0 + n_strap.width
+        return cell.rect("li1", x0, n_strap.y1 - JOINT, x1, p_strap.y0 + JOINT)
+
+    a_column = join(left(n_pass, "A"), left(p_pass, "A"), pads["pass B"], "left")
+    b_column = join(right(n_pass, "B"), right(p_pass, "B"), pads["pass A"], "right")
+    join(n_inv["XN"][0], p_inv["XN"][0], pads["xi"], "left")
+    x_column = join(n_inv["X"][0], p_inv["X"][0], pads["xni"], "right")
+
+    # A
+    # A drops to met2 one node column right of its core pad, away from the landing, and
+    # again beside the pass pair's A column; a lane carries it on to the pass A gate.
+    a_row, b_row = PINS["A"][1], PINS["B"][1]
+    core_a, pass_b = pads["core A"], pads["pass B"]
+    a_left_x = centre(core_a) + A_CORE_DROP
+    a_right_x = pass_b.x0 - A_PASS_DROP
+    high_pad = pad_span("high")
+    cell.rect("li1", PIN_INSET, a_row - HALF, a_left_x + HALF, a_row + HALF)
+    cell.rect("li1", core_a.x0, pad_span("low")[1] + CORNER, a_left_x + HALF, high_pad[1])
+    cell.rect("li1", a_column.x0, pass_b.y1 + CORNER, a_right_x + HALF, high_pad[1])
+    cell.rect("li1", a_column.x0, a_row - HALF, pads["pass A"].x1, a_row + HALF)
+    a_pads = [drop(cell, x, high_cut) for x in (a_left_x, a_right_x)]
+    bus(cell, a_pads[0].x0, a_pads[1].x1, A_BUS)
+
+    # B
+    core_b = pads["core B"]
+    cell.rect("li1", PIN_INSET, b_row - HALF, core_b.x1, b_row + HALF)
+    cell.rect("li1", pass_b.x0, b_row - HALF, b_column.x1, b_row + HALF)
+    b_pads = [drop(cell, centre(pad), low_cut) for pad in (core_b, pass_b)]
+    bus(cell, b_pads[0].x0, b_pads[1].x1, B_BUS)
+
+    # XI
+    # xi climbs the keeper column from the core's n strap to the keeper pad, then runs
+    # on met2 to the pass pair's p strap and the inverter gate.
+    xi_core = n_core["xi"][0]
+    cell.rect("li1", xi_core.x0, BOTTOM_MCONS - 30, xi_core.x1, xi_core.y1)
+    foot = mcon_pair(cell, centre(xi_core), BOTTOM_MCONS)
+    cell.rect("met1", foot.x0, foot.y0, keeper_x + HALF + 30, BOTTOM_MCONS + CUT + 30)
+    mcon_pair(cell, keeper_x, high_cut)
+    climb = via_pair(cell, keeper_x, XI_CLIMB)
+    cell.rect("met1", keeper_x - HALF - 30, foot.y0, keeper_x + HALF + 30, climb.y1)
+    pass_xi = p_pass["xi"][0]
+    mcon_pair(cell, centre(pass_xi), P_MCONS)
+    via_pair(cell, centre(pass_xi), P_MCONS + 30)
+    xi_gate = drop(cell, centre(pads["xi"]), high_cut)
+    bus(cell, climb.x0, xi_gate.x1, XI_BUS)
+    bus(cell, xi_gate.x0, xi_gate.x1, (xi_gate.y0, XI_BUS[1]))
+
+    # XNI
+    # xni runs over the core's p row to the jog column, drops to the keeper pad and
+    # carries on under the gap to the pass pair's n strap, then on met2 to the inverter.
+    # Its mcons sit over the p row and one node column left, to keep the bar clear of
+    # xi on the keeper column.
+    xni_core = p_core["xni"][0]
+    spare = xni_core.x0 - MCON_PITCH
+    cell.rect("li1", xni_core.x0, xni_core.y0, xni_core.x1, XNI_MCONS + CUT)
+    cell.rect("li1", spare, XNI_MCONS, xni_core.x1, XNI_MCONS + CUT)
+    for x0 in (spare, xni_core.x0):
+        cell.rect("mcon", x0, XNI_MCONS, x0 + CUT, XNI_MCONS + CUT)
+    cell.rect("met1", spare - 60, XNI_MCONS - 30, jog_x + HALF + 30, XNI_MCONS + CUT + 30)
+    keeper = mcon_pair(cell, jog_x, low_cut)
+    cell.rect("met1", keeper.x0, XNI_BAR, keeper.x1, XNI_MCONS + CUT + 30)
+    pass_xni = n_pass["xni"][0]
+    xni_pass = drop(cell, centre(pass_xni), N_MCONS)
+    cell.rect("met1", keeper.x0, XNI_BAR, xni_pass.x1 - 15, XNI_BAR + BAR)
+    xni_gate = drop(cell, centre(pads["xni"]), low_cut)
+    bus(cell, xni_pass.x0, xni_gate.x1, XNI_BUS)
+    bus(cell, xni_gate.x0, xni_gate.x1, (XNI_BUS[0], xni_gate.y1))
+
+    # XN
+    # XN leaves on a met1 bar under the inverters and comes up to its pin under X's strap.
+    xn = n_inv["XN"][0]
+    cell.rect("li1", xn.x0, BOTTOM_MCONS - 30, xn.x1, xn.y1)
+    mcon_pair(cell, centre(xn), BOTTOM_MCONS)
+    landing = width - MET2_OFFSET
+    xn_mcons = (landing - HALF, landing - HALF - MCON_PITCH)
+    cell.rect("li1", xn_mcons[1], PINS["XN"][1] - HALF, width - PIN_INSET, BOTTOM_MCONS + CUT + 30)
+    for x0 in xn_mcons:
+        cell.rect("mcon", x0, BOTTOM_MCONS, x0 + CUT, BOTTOM_MCONS + CUT)
+    cell.rect("met1", xn.x0 - 30, BOTTOM_MCONS - 60, xn_mcons[0] + CUT + 60, BOTTOM_MCONS + CUT + 30)
+
     # PINS
-    cell.pin("A", pin_box(95, A_LANE, 265))
-    cell.rect("li1", 95, track(5) - HALF, 265, B_LANE + HALF)
-    cell.pin("B", pin_box(95, track(5), 265))
-    cell.pin("X", pin_box(width - 265, X_LANE, width - 95), "OUTPUT")
-    cell.rect("li1", width - 265, XN_LANE - HALF, width - 95, track(8) + HALF)
-    cell.pin("XN", pin_box(width - 265, track(8), width - 95), "OUTPUT")
+    edge_pin(cell, "A", "left", a_row, MET2_OFFSET)
+    edge_pin(cell, "B", "left", b_row, MET2_OFFSET)
+    edge_pin(cell, "X", "right", PINS["X"][1], centre(x_column), "OUTPUT")
+    edge_pin(cell, "XN", "right", PINS["XN"][1], landing, "OUTPUT")
 
     well_pins(cell)
     return cell
