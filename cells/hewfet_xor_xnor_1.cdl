@@ -11,8 +11,8 @@ MN4 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MP7 xni B n2 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 MP8 n2 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 * KEEPERS
-MP5 xni xi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-MN6 xi xni VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MP5 xni xi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.2
+MN6 xi xni VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.2
 * OUTPUT INVERTERS
 MP11 X xni VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 MN11 X xni VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -9,10 +9,11 @@ from .draw import (CUT, HALF, NMOS, PIN_INSET, PMOS, centre, edge_pin, gate_colu
 
 SITES = 12
 CORE_LEFT = 150                 # stacks and keepers
-PASS_LEFT = 2250                # pass pair
+PASS_LEFT = 2300                # pass pair
 INVERTER_LEFT = 3965            # output inverters
 WN, WP = 420, 650
 WN_PASS, WP_PASS = 650, 1100
+KEEPER_L = 200
 
 # Gate pad heights. A and B enter at the left on li1 lanes at their pad heights.
 HEIGHTS = {"A": "high", "B": "low", "xi": "high", "xni": "low"}
@@ -81,9 +82,9 @@ def build() -> Cell:
     # The core keeps its supplies at both ends, so the gap at the left edge is free for
     # the input lanes and xi and xni stay in the middle of the slice.
     ncore = chain("ncore", NMOS, WN, [Node("VGND"), Gate("A"), Node("n1", contacts=False, width=310), Gate("B"),
-                                      Node("xi"), Gate("xni"), Node("VGND")], implants=False)
+                                      Node("xi"), Gate("xni", KEEPER_L), Node("VGND")], implants=False)
     pcore = chain("pcore", PMOS, WP, [Node("VPWR"), Gate("A"), Node("n2", contacts=False, width=310), Gate("B"),
-                                      Node("xni"), Gate("xi"), Node("VPWR")], implants=False)
+                                      Node("xni"), Gate("xi", KEEPER_L), Node("VPWR")], implants=False)
     npass = chain("npass", NMOS, WN_PASS, [Node("A"), Gate("B"), Node("xni"), Gate("A"), Node("B")], implants=False)
     ppass = chain("ppass", PMOS, WP_PASS, [Node("A"), Gate("B"), Node("xi"), Gate("A"), Node("B")], implants=False)
     ninv = chain("ninv", NMOS, WN, [Node("XN"), Gate("xi"), Node("VGND"), Gate("xni"), Node("X")], implants=False)
@@ -177,6 +178,7 @@ def build() -> Cell:
     mcon_pair(cell, keeper_x, high_cut)
     climb = via_pair(cell, keeper_x, XI_CLIMB)
     cell.rect("met1", keeper_x - HALF - 30, foot.y0, keeper_x + HALF + 30, climb.y1)
+    cell.rect("met1", foot.x0, foot.y0, keeper_x, foot.y1)
     pass_xi = p_pass["xi"][0]
     mcon_pair(cell, centre(pass_xi), P_MCONS)
     via_pair(cell, centre(pass_xi), P_MCONS + 30)
