@@ -139,11 +139,11 @@ row of signoff/pending and the case waits for it.
        be redrawn after they are characterised.
      - Three met1 tracks are kept free of every slice shape (floorplan.RESERVED_TRACKS).
        On floorplan v2 they are 0.51 um in the VGND band and 4.59 and 4.93 um in the
-       VPWR band, and slice met1 stays between 0.74 and 4.36 um. The first XOR-XNOR
-       still runs met1 into the band of 4.59 um. The tiler is not built yet.
+       VPWR band, and slice met1 stays between 0.74 and 4.36 um. The tiler is not
+       built yet.
      - tests/test_floorplan.py (no met1 in a reserved band, a met1 shape at the band
-       edge; the XOR-XNOR case is a listed miss); tests/test_port_plan.py (crossing
-       nets on reserved tracks, never two on one track over a slice).
+       edge); tests/test_port_plan.py (crossing nets on reserved tracks, never two on
+       one track over a slice).
    * - XR-6
      - high
      - A column bench that changes inputs only while CLK is low and samples soon after
@@ -157,24 +157,30 @@ row of signoff/pending and the case waits for it.
      - Wiring, not sizing, keeps the first XOR-XNOR behind the kit: 8.70 fF of signal
        wiring against 5.22 fF for xor2_1 and xnor2_1, because every gate is a 4.8 um
        poly column between rows that sit on the rails.
-     - Floorplan v2 puts the n and p rows next to the well split (hewfet.floorplan).
-       The AOI21 is redrawn on it; the XOR-XNOR is not yet.
+     - Floorplan v2 puts the n and p rows next to the well split (hewfet.floorplan), and
+       both cells are redrawn on it. Signal wiring fell from 8.858 to 8.008 fF
+       (XOR-XNOR) and from 2.760 to 2.607 fF (AOI21). The two-cut gate contacts need a
+       1.96 um gap, and the gate columns and straps alone take 3.4 fF of the
+       XOR-XNOR's 5.2 fF budget.
      - Rows xor_xnor_signal_wiring (at most 5.2 fF) and aoi21_signal_wiring (at most
        2.0 fF), bench ``python3 -m hewfet.wiring``; both are pending with their measured
-       values.
+       values; doc/notes/floorplan_v2.md.
    * - MF-2
      - high
      - XN falls 1.66 times slower than X at tt (1.48 at ss), because the keeper nFET
        with L = 0.35 um holds xi low until xni has fallen.
-     - Resize with short keepers when the cell is redrawn on floorplan v2.
+     - The redrawn cell has keepers 0.42 um wide (n) and 0.65 um wide (p) with L =
+       0.2 um, and XN fall is 1.139 times X fall at tt and 1.104 at ss.
      - Row xor_xn_fall_ratio (bench benches/xor_fall.sp, extracted netlist, inv_1
-       drivers, 5 fF), pending.
+       drivers, 5 fF, at most 1.25); benches/study/run_cell_figures.py gives the same
+       arcs within 0.3 ps.
    * - MF-3
      - high
      - The router found no landing on the XOR-XNOR's B, and X of one XOR-XNOR and A of
        the next sit on different rows.
      - The port plan fixes each pin's edge and row and the router's landing 0.23 um in
-       from the edge. The AOI21 follows it; the XOR-XNOR is a listed miss.
+       from the edge. Both cells follow it, and X and A of the XOR-XNOR share row
+       2.89 um.
      - tests/test_port_plan.py (plan, landings 0.14 um clear, facing landings for every
        pair of slices in both flips, a pin one grid step short, met1 one grid step
        inside the clearance).
@@ -183,7 +189,8 @@ row of signoff/pending and the case waits for it.
      - 31 connections of the first cells had one cut, and the fet PCell drew two cuts in
        a 1.0 um strip where three fit.
      - The PCell applies licon.5a across the strip. Gate contacts on floorplan v2 stack
-       two cuts, and joins to met1 use mcon pairs. hewfet_aoi21_1 now has no single cut.
+       two cuts, and joins to met1 and met2 use mcon and via1 pairs. The only single
+       cuts left are the licons of the XOR-XNOR's 0.42 um n straps.
      - tests/test_pcells.py (0.985 um holds two cuts, 0.99 um three); the contact report
        is pending (brief:check:contacts).
    * - MF-5
@@ -204,9 +211,10 @@ row of signoff/pending and the case waits for it.
    * - FR-2
      - high
      - Moving the rows shortens only vertical wiring; the horizontal lanes stay.
-     - Inputs enter at the edge next to their first gate. On the AOI21 the signal
-       wiring fell only from 2.760 to 2.607 fF, because the two-cut contacts need a
-       1.96 um gap and Y and p1 join on met1.
+     - Inputs enter at the edge next to their first gate. The signal wiring fell only
+       from 2.760 to 2.607 fF (AOI21) and from 8.858 to 8.008 fF (XOR-XNOR), because
+       the two-cut contacts need a 1.96 um gap and the nets that join the blocks run on
+       met1 and met2.
      - Row aoi21_signal_wiring (pending); doc/notes/floorplan_v2.md.
    * - FR-3
      - medium
@@ -220,9 +228,12 @@ row of signoff/pending and the case waits for it.
      - medium
      - Source straps wall off the band beside the rail, so an edge pin in that band has
        no way in.
-     - Pins sit on the rows of the gap or of the device rows, and supply straps keep out
-       of the 0.53 um edge lanes.
-     - tests/test_port_plan.py (edge lanes, with a strap one grid step inside).
+     - Pins sit on the rows of the gap or of the device rows, away from the bands.
+       Within 0.53 um of an edge, supply li1 keeps 0.275 um in y from every pin row of
+       that edge. A supply node may then sit at an edge whose pins all lie in the gap,
+       as in the XOR-XNOR, where it keeps xi and xni off the edge column.
+     - tests/test_port_plan.py (a strap one grid step near a pin row, and one at the
+       limit).
    * - FR-5
      - medium
      - Building the routed block before the floorplan change proves pins that then move.

@@ -27,19 +27,19 @@ Every signal pin is an li1 box at the left or right edge, centred on a port row.
 
 | Slice | Pin | Edge | Row (um) |
 |---|---|---|---|
-| hewfet_xor_xnor_1 | A | left | 2.21 |
-| hewfet_xor_xnor_1 | B | left | 2.89 |
-| hewfet_xor_xnor_1 | X | right | 2.21 |
+| hewfet_xor_xnor_1 | A | left | 2.89 |
+| hewfet_xor_xnor_1 | B | left | 2.21 |
+| hewfet_xor_xnor_1 | X | right | 2.89 |
 | hewfet_xor_xnor_1 | XN | right | 0.85 |
 | hewfet_aoi21_1 | A1 | left | 2.21 |
 | hewfet_aoi21_1 | A2 | left | 2.89 |
 | hewfet_aoi21_1 | B1 | right | 2.21 |
 | hewfet_aoi21_1 | Y | right | 1.19 |
-| hewfet_cgen_1 | A, B, C | left | 2.21, 2.89, 1.53 |
-| hewfet_cgen_1 | X | right | 2.21 |
-| hewfet_tspc_dff_1 | D, Q | left, right | 2.21 |
+| hewfet_cgen_1 | A, B, C | left | 2.89, 2.21, 1.53 |
+| hewfet_cgen_1 | X | right | 2.89 |
+| hewfet_tspc_dff_1 | D, Q | left, right | 2.89 |
 
-The XOR-XNOR rows are the plan for its redraw. The first XOR-XNOR does not follow them yet, and tests/test_port_plan.py lists it as a miss.
+The CGEN and flip-flop rows are planned and not drawn yet. A supply node may sit at an edge whose pins all lie in the gap, because its strap runs only from its row to the rail. Within 0.53 um of an edge, supply li1 keeps 0.275 um in y from every pin row of that edge (li.3 and half a pin), so a supply node at an edge takes away the port rows over its own device row.
 
 ## Nets of a bit
 
@@ -50,7 +50,7 @@ A bit is, from left to right, a tap, the XOR-XNOR that forms P, the XOR-XNOR tha
 | A | crossing, track 0.51 um | enters at the column's left edge, drops at A of the first XOR-XNOR and at A of CGEN |
 | B | crossing, track 4.59 um | drops at B of the first XOR-XNOR and at B of CGEN |
 | C | crossing, track 4.93 um | drops at B of the second XOR-XNOR and at C of CGEN |
-| P | li1 bridge | X of the first XOR-XNOR to A of the second, both on row 2.21 um |
+| P | li1 bridge | X of the first XOR-XNOR to A of the second, both on row 2.89 um |
 | S | crossing, track 4.59 um | rises at X of the second XOR-XNOR, crosses CGEN, drops at D of the first flip-flop |
 | CO | crossing, track 0.51 um | rises at X of CGEN, crosses the first flip-flop, drops at D of the second |
 | CLK | met2 | a fixed vertical track in each flip-flop |
@@ -74,13 +74,36 @@ The gate columns are A1, A2 and B1 from the left, with the n row Y -A1- n1 -A2- 
 
 Signal wiring is the output of `python3 -m hewfet.wiring` on the netlist of `signoff extract` (row aoi21_signal_wiring of `signoff run signoff/hewfet.toml`). Delays and charges come from `benches/study/run_cell_figures.py` on the same netlists, with each input driven by inv_1 from a 100 ps ramp and 5 fF on Y; the worst arc is A2 with A1 = 1 and B1 = 0 in every column, and input charge is the larger of the two edges. The inputs lost a third of their wiring. Y and p1 gained it back on their met1 joins, and the 1.96 um gap keeps every poly column 3.9 um long. The row stays pending at 2.607 fF against 2.0 fF.
 
-## The XOR-XNOR redraw
+## XOR-XNOR on floorplan v2
 
-The XOR-XNOR is not redrawn yet. Drawing it on the new rows showed these constraints, which any arrangement must meet.
+The cell is three blocks of one diffusion strip each, in 12 sites.
 
-- Its inputs enter at the left edge, so the first two gate columns must be its B and A gates, and the outer n and p nodes at the left must be different nets, or the join of the two would block the second pin's landing.
-- xi lives on the n side of the stacks and the p side of the pass pair, and xni the reverse, so the two cross between the blocks. With met1 verticals only on every other node column, a crossing needs li1 under met1 in the gap, where the pads leave almost no room, or a short met2 bus.
-- X must share its row with A for the P bridge. Its n and p straps can join on li1 just beside the last gate's pad, which keeps the gap at the right edge free for X's own pin.
-- A sizing check of the schematic with estimated wiring (pass nFETs 0.65 um, pass pFETs 1.1 um, one width for each core chain, inv_1 drivers, 5 fF loads) found no point with every L at 0.15 um inside the 1.25 limit on XN fall over X fall. n core 0.42 um and p core 0.65 um gave 1.285 at tt and 1.257 at ss. With keeper L of 0.2 um the same point gave 1.151 and 1.130, and the lowest delay x energy of the points run.
+| Block | n row | p row |
+|---|---|---|
+| Stacks and keepers | VGND -A- n1 -B- xi -xni- VGND, W 0.42 | VPWR -A- n2 -B- xni -xi- VPWR, W 0.65 |
+| Pass pair | A -B- xni -A- B, W 0.65 | A -B- xi -A- B, W 1.1 |
+| Output inverters | XN -xi- VGND -xni- X, W 0.42 | XN -xi- VPWR -xni- X, W 0.65 |
 
-A stacks-and-keepers block at the left (n: xi -B- n1 -A- VGND -xni- xi, p: xni -B- n2 -A- VPWR -xi- xni), the pass pair in the middle and the output inverters at the right fits in 11 sites and meets the first and third points. The crossing of xi and xni is the open part.
+The stacks come first with a supply at each end, so xi and xni stay off the left edge and A and B enter on li1 lanes to the first two gates. The keeper column carries xni on its n half and xi on its p half. The xi pad stays in the column at the high height, and the xni poly turns right just above the n row to a low pad one pitch over, so both keeper pads keep two cuts. A, B, xi and xni run between the blocks on short met2 buses through doubled via1, and the outer nodes of the pass pair and of the inverters join their n and p straps with li1 columns moved clear of the neighbouring gate pad. XN leaves on a met1 bar in the VGND band under the inverters and reaches its pin on row 0.85 um.
+
+A sizing check of the schematic with estimated wiring (pass nFETs 0.65 um, pass pFETs 1.1 um, one width for each core chain, inv_1 drivers, 5 fF loads) found no point with every L at 0.15 um inside 1.25 on XN fall over X fall. The n core at 0.42 um and the p core at 0.65 um came closest, at 1.285 (tt) and 1.257 (ss). With the keepers at L = 0.2 um the same point gave 1.151 and 1.130, and the lowest delay x energy of the points run, so the keepers are drawn 0.2 um long.
+
+| Figure | First XOR-XNOR | On floorplan v2 | xor2_1 and xnor2_1 |
+|---|---|---|---|
+| Size | 4.60 x 5.44 um (25.02 um2) | 5.52 x 5.44 um (30.03 um2) | 2 x 3.22 x 2.72 um (17.52 um2) |
+| Signal wiring (fF) | 8.858 | 8.008 | 5.225 |
+| A, B (fF) | 2.711, 2.915 | 2.441, 2.397 | |
+| xi, xni (fF) | 2.485, 2.739 | 2.560, 2.728 | |
+| X, XN (fF) | 0.656, 1.457 | 0.434, 0.942 | |
+| XN fall over X fall, tt / ss | 1.656 / 1.476 | 1.139 / 1.104 | |
+| Worst delays at tt, X rise / fall (ps) | 246.3 / 211.9 | 228.4 / 250.5 | xor2_1 189.6 / 167.9 |
+| Worst delays at tt, XN rise / fall (ps) | 262.4 / 351.2 | 285.5 / 285.5 | xnor2_1 172.8 / 126.2 |
+| Worst delays at ss, X rise / fall (ps) | 400.4 / 359.8 | 368.5 / 401.7 | xor2_1 288.1 / 260.3 |
+| Worst delays at ss, XN rise / fall (ps) | 375.9 / 530.9 | 417.4 / 443.3 | xnor2_1 256.0 / 195.6 |
+| Input charge per edge at tt, A / B (fC) | 34.55 / 33.73 | 29.06 / 27.73 | xor2_1 7.97 / 7.90 |
+| Input charge per edge at ss, A / B (fC) | 30.67 / 30.93 | 25.78 / 25.50 | xor2_1 6.93 / 6.92 |
+| Single cuts | 31 | the licons of the 0.42 um n straps | |
+
+The first cell was measured with the fet PCell that now draws three cuts in its 1.0 um strips, which raised its wiring from the 8.70 fF first reported to 8.858 fF. Delays and charges come from benches/study/run_cell_figures.py, and the XN-over-X figures from row xor_xn_fall_ratio of `signoff run signoff/hewfet.toml`; the two agree within 0.3 ps on the same arcs. Input charge is the larger edge.
+
+The worst delay fell from 351 to 286 ps at tt and from 531 to 443 ps at ss, while X fall rose by 39 ps at tt, partly from the longer keepers. Signal wiring fell by a tenth and is still 1.53 times the kit pair. A one-off extraction of copies of the layout with layers removed (its script is not kept in the repository) shows where it sits: gate poly alone gives 2.45 fF, with the device straps 3.44 fF, with li1 routing 4.85 fF, with met1 6.55 fF and with met2 the full 8.00 fF (before the keepers grew to 0.2 um). The seven gate columns across the 1.96 um gap and their straps take 3.4 fF of the 5.2 fF budget, which leaves 1.8 fF for four nets that each span 3 to 4.5 um. Narrower buses and bars, or blocks set further apart, gained 0.02 to 0.07 fF each. We do not expect 5.2 fF from this device order and this gap, and the row stays pending with its measured value.
