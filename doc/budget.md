@@ -49,9 +49,20 @@ We timed `make .venv/installed` in two fresh clones of 5d1e514 that carried the 
 
 Unlike the build/ci-venv step, this one does not install the project itself.
 
+## Whole CI with floorplan v2
+
+At commit 4eca521 (both cells on floorplan v2, the Makefile venv, 816 unit tests) we ran .ci/run once in each of two fresh clones with an empty HOME, on 2026-12-19 between 23:00 and 23:05 UTC. Other work was running on the machine, and we did not read the load. Only the whole run and the unit tests were timed; the unit-test figure is pytest's own, read from the CI log.
+
+| Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
+|---|---|---|---|---|
+| Unit tests | 2 min | 4 min | 27.85 s | 27.39 s |
+| Total (.ci/run in a fresh clone) | 32 min | 56 min | 95.61 s | 103.52 s |
+
+Both runs ended with `SIGNOFF OPEN hewfet (not signed off): 10 passed; open: routed, liberty, arcs, spec; not applicable: goals` and exit status 0. Unit tests took about twice as long as at cb5c877, mostly for the facing-landing test, which places every pair of slices in four flips.
+
 ## Commands
 
-The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder.
+The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder, whose parent folder holds a copy of shared/ so that `signoff lock` has the lock to compare with.
 
 Steps 0 to 4 on all cores, in one clean clone:
 
