@@ -58,7 +58,7 @@ At commit 4eca521 (both cells on floorplan v2, the Makefile venv, 816 unit tests
 | Unit tests | 2 min | 4 min | 27.85 s | 27.39 s |
 | Total (.ci/run in a fresh clone) | 32 min | 56 min | 95.61 s | 103.52 s |
 
-Both runs ended with `SIGNOFF OPEN hewfet (not signed off): 10 passed; open: routed, liberty, arcs, spec; not applicable: goals` and exit status 0. Unit tests took about twice as long as at cb5c877. In one later run of `pytest --durations=8` the build of a project copy took 11.2 s and the relaxed check of the slices in a row 9.1 s, both of which grew with the 12-site XOR-XNOR and its met2.
+Both runs ended with `SIGNOFF OPEN hewfet (not signed off): 10 passed; open: routed, liberty, arcs, spec; not applicable: goals` and exit status 0. Unit tests took about twice as long as at cb5c877. In one later run of `pytest --durations=8` the build of a project copy took 11.2 s and the relaxed check of the slices in a row 9.1 s.
 
 ## Commands
 
