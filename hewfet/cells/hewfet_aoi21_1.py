@@ -1,6 +1,6 @@
 """Y = !((A1 & A2) | B1), after the AOI of Figure 19 in the squarer thesis (Section 3.4.3)."""
 
-from ..floorplan import N_TOP, P_BOTTOM, ROWS, frame, well_pins
+from ..floorplan import N_TOP, P_BOTTOM, PORTS, frame, well_pins
 from ..geometry import Cell, Transform
 from ..pcells.fet import Gate, Node, chain
 from .draw import HALF, NMOS, PMOS, centre, edge_pin, gate_column, gate_contact, mcon_pair, npc_band, to_rail
@@ -12,8 +12,7 @@ WN, WP = 650, 1000
 # Gate columns A1, A2, B1 from the left. A1 and A2 enter at the left edge on li1 lanes
 # at their pad heights; B1 enters at the right, because A1's pad blocks its lane.
 HEIGHTS = {"A1": "low", "A2": "high", "B1": "low"}
-PINS = {"A1": ("left", ROWS["low"][1]), "A2": ("left", ROWS["high"][0]),
-        "B1": ("right", ROWS["low"][1]), "Y": ("right", ROWS["n"][0])}
+PINS = {name: (port.edge, port.row) for name, port in PORTS["hewfet_aoi21_1"].items()}
 
 # Y's right column moves this far left of its strap, to clear B1's landing
 Y_SHIFT = 20

@@ -1,6 +1,6 @@
 """X = A ^ B and XN = !(A ^ B) with feedback keepers, after Figure 16 of the squarer thesis (Section 3.4.1)."""
 
-from ..floorplan import GATE_CUTS, MET2_OFFSET, N_TOP, P_BOTTOM, ROWS, frame, pad_span, track, well_pins
+from ..floorplan import GATE_CUTS, MET1_HIGH, MET1_LOW, MET2_OFFSET, N_TOP, P_BOTTOM, PORTS, frame, pad_span, well_pins
 from ..geometry import Cell, Rect, Transform
 from ..pcells.fet import Gate, Node, chain
 from ..rules import relaxed
@@ -17,8 +17,7 @@ KEEPER_L = 200
 
 # Gate pad heights. A and B enter at the left on li1 lanes at their pad heights.
 HEIGHTS = {"A": "high", "B": "low", "xi": "high", "xni": "low"}
-PINS = {"A": ("left", ROWS["high"][0]), "B": ("left", ROWS["low"][1]),
-        "X": ("right", ROWS["high"][0]), "XN": ("right", track(2))}
+PINS = {name: (port.edge, port.row) for name, port in PORTS["hewfet_xor_xnor_1"].items()}
 
 # The keeper column carries xni on its n half and xi on its p half. The xi pad stays
 # in the column; the xni poly turns right under it to a pad of its own, one pitch over.
@@ -30,20 +29,20 @@ A_PASS_DROP = 130               # and left of the pass B pad
 CORNER = 185
 
 # Local met1 (mcon bottoms and bar bottoms)
-BOTTOM_MCONS = 800              # under the n row, just above the reserved track band
-P_MCONS = 3600                  # on the p straps
-N_MCONS = 1000                  # on the pass pair's n strap
+BOTTOM_MCONS = MET1_LOW + 60    # under the n row, just above the reserved track band
+P_MCONS = P_BOTTOM + 60         # on the p straps
+N_MCONS = N_TOP - WN_PASS + 70  # on the pass pair's n strap
 MCON_PITCH = 360
 BAR = 230                       # met1 over one mcon row
-XNI_BAR = 1160                  # xni from its keeper pad to the pass pair
-XNI_MCONS = 4160                # xni over the core's p row
+XNI_BAR = N_MCONS + 160         # xni from its keeper pad to the pass pair
+XNI_MCONS = MET1_HIGH - 200     # xni over the core's p row
 
 # Horizontal met2 buses (bottom, top)
-A_BUS = (2800, 2970)
-B_BUS = (2045, 2215)
-XI_BUS = (3600, 3770)
-XNI_BUS = (945, 1115)
-XI_CLIMB = 3215                 # via bottom where xi leaves its keeper column for met2
+A_BUS = (GATE_CUTS["high"][0] + 80, GATE_CUTS["high"][0] + 250)
+B_BUS = (GATE_CUTS["low"][0] + 180, GATE_CUTS["low"][0] + 350)
+XI_BUS = (P_MCONS, P_MCONS + 170)
+XNI_BUS = (N_MCONS - 55, N_MCONS + 115)
+XI_CLIMB = GATE_CUTS["high"][1] + 135      # via bottom where xi leaves its keeper column for met2
 
 VIA = 150
 JOINT = 170                     # overlap of a moved column with the strap it joins
