@@ -70,7 +70,7 @@ The gate columns are A1, A2 and B1 from the left, with the n row Y -A1- n1 -A2- 
 | Worst Y rise / fall at tt (ps) | 131.8 / 78.1 | 137.1 / 80.5 | 165.1 / 73.6 |
 | Worst Y rise / fall at ss (ps) | 177.3 / 130.5 | 185.0 / 134.9 | 241.9 / 121.9 |
 | Input charge per edge at tt, A1, A2, B1 (fC) | 5.39, 5.07, 5.48 | 4.94, 5.02, 5.16 | 4.70, 4.24, 4.64 |
-| Single cuts | 3 | 0 | |
+| Single cuts | 3 (poly) | 0 | |
 
 Signal wiring is the output of `python3 -m hewfet.wiring` on the netlist of `signoff extract` (row aoi21_signal_wiring of `signoff run signoff/hewfet.toml`). Delays and charges come from `benches/study/run_cell_figures.py` on the same netlists, with each input driven by inv_1 from a 100 ps ramp and 5 fF on Y; the worst arc is A2 with A1 = 1 and B1 = 0 in every column, and input charge is the larger of the two edges. The inputs lost a third of their wiring. Y and p1 gained it back on their met1 joins, and the 1.96 um gap keeps every poly column 3.9 um long. The row stays pending at 2.607 fF against 2.0 fF.
 
@@ -102,7 +102,7 @@ A sizing check of the schematic with estimated wiring (pass nFETs 0.65 um, pass 
 | Worst delays at ss, XN rise / fall (ps) | 375.9 / 530.9 | 417.4 / 443.3 | xnor2_1 256.0 / 195.6 |
 | Input charge per edge at tt, A / B (fC) | 34.55 / 33.73 | 29.06 / 27.73 | xor2_1 7.97 / 7.90 |
 | Input charge per edge at ss, A / B (fC) | 30.67 / 30.93 | 25.78 / 25.50 | xor2_1 6.93 / 6.92 |
-| Single cuts | 31 | the licons of the 0.42 um n straps | |
+| Single cuts | 28 (7 poly, 21 li1 to met1) | 6, the licons of the 0.42 um n straps | |
 
 The first cell was measured with the fet PCell that now draws three cuts in its 1.0 um strips, which raised its wiring from the 8.70 fF first reported to 8.858 fF. Delays and charges come from benches/study/run_cell_figures.py, and the XN-over-X figures from row xor_xn_fall_ratio of `signoff run signoff/hewfet.toml`; the two agree within 0.3 ps on the same arcs. Input charge is the larger edge.
 
