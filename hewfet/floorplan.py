@@ -128,10 +128,10 @@ PORTS = {
         "XN": Port("right", TRACKS[1]),
     },
     "hewfet_aoi21_1": {
-        "A1": Port("left", ROWS["low"][1]),
-        "A2": Port("left", ROWS["high"][0]),
+        "A1": Port("left", ROWS["high"][0]),
+        "A2": Port("left", ROWS["low"][1]),
         "B1": Port("right", ROWS["low"][1]),
-        "Y": Port("right", ROWS["n"][0]),
+        "Y": Port("right", ROWS["p"][1]),
     },
     "hewfet_cgen_1": {
         "A": Port("left", ROWS["high"][0]),

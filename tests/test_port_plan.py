@@ -401,7 +401,7 @@ def test_facing_is_checked_in_both_orders():
 
 
 def test_supply_lane_catches_a_strap_one_grid_step_near_a_pin_row():
-    row = PORTS[BASE]["A1"].row
+    row = min(port.row for port in PORTS[BASE].values() if port.edge == "left")
     cell = broken()
     cell.add(Rect("li1", EDGE_LANE - 175, 0, EDGE_LANE - 5, row - 275 + 5))
     assert supply_lane_problems(cell)
