@@ -159,7 +159,7 @@ row of signoff/pending and the case waits for it.
        poly column between rows that sit on the rails.
      - Floorplan v2 puts the n and p rows next to the well split (hewfet.floorplan), and
        both cells are redrawn on it. Signal wiring fell from 8.858 to 8.008 fF
-       (XOR-XNOR) and from 2.760 to 2.607 fF (AOI21). The two-cut gate contacts need a
+       (XOR-XNOR) and from 2.760 to 2.445 fF (AOI21). The two-cut gate contacts need a
        1.96 um gap, and the gate columns and straps alone take 3.4 fF of the
        XOR-XNOR's 5.2 fF budget.
      - Rows xor_xnor_signal_wiring (at most 5.2 fF) and aoi21_signal_wiring (at most
@@ -212,7 +212,7 @@ row of signoff/pending and the case waits for it.
      - high
      - Moving the rows shortens only vertical wiring; the horizontal lanes stay.
      - Inputs enter at the edge next to their first gate. The signal wiring fell only
-       from 2.760 to 2.607 fF (AOI21) and from 8.858 to 8.008 fF (XOR-XNOR), because
+       from 2.760 to 2.445 fF (AOI21) and from 8.858 to 8.008 fF (XOR-XNOR), because
        the two-cut contacts need a 1.96 um gap and the nets that join the blocks run on
        met1 and met2.
      - Row aoi21_signal_wiring (pending); doc/notes/floorplan_v2.md.
@@ -230,8 +230,9 @@ row of signoff/pending and the case waits for it.
        no way in.
      - Pins sit on the rows of the gap or of the device rows, away from the bands.
        Within 0.53 um of an edge, supply li1 keeps 0.275 um in y from every pin row of
-       that edge. A supply node may then sit at an edge whose pins all lie in the gap,
-       as in the XOR-XNOR, where it keeps xi and xni off the edge column.
+       that edge. A supply node may then sit at an edge whose pins all lie in the gap.
+       In the XOR-XNOR this keeps xi and xni off the edge column, and in the AOI21 it
+       leaves Y one n strap (2.607 fF of signal wiring became 2.445 fF).
      - tests/test_port_plan.py (a strap one grid step near a pin row, and one at the
        limit).
    * - FR-5

@@ -31,10 +31,10 @@ Every signal pin is an li1 box at the left or right edge, centred on a port row.
 | hewfet_xor_xnor_1 | B | left | 2.21 |
 | hewfet_xor_xnor_1 | X | right | 2.89 |
 | hewfet_xor_xnor_1 | XN | right | 0.85 |
-| hewfet_aoi21_1 | A1 | left | 2.21 |
-| hewfet_aoi21_1 | A2 | left | 2.89 |
+| hewfet_aoi21_1 | A1 | left | 2.89 |
+| hewfet_aoi21_1 | A2 | left | 2.21 |
 | hewfet_aoi21_1 | B1 | right | 2.21 |
-| hewfet_aoi21_1 | Y | right | 1.19 |
+| hewfet_aoi21_1 | Y | right | 3.91 |
 | hewfet_cgen_1 | A, B, C | left | 2.89, 2.21, 1.53 |
 | hewfet_cgen_1 | X | right | 2.89 |
 | hewfet_tspc_dff_1 | D, Q | left, right | 2.89 |
@@ -59,20 +59,22 @@ A drop is a via1 and met2 on the landing's met2 track, then two mcons onto the p
 
 ## AOI21 on floorplan v2
 
-The gate columns are A1, A2 and B1 from the left, with the n row Y -A1- n1 -A2- VGND -B1- Y and the p row p1 -A1- VPWR -A2- p1 -B1- Y, so both edges are signal nodes. A1 and A2 enter at the left on li1 lanes. B1 enters at the right, because A1's pad blocks the third column from the left. The two n straps of Y join on met1 over the n row, and the right column carries Y up to the p strap. Every contact has two or more cuts.
+The gate columns are A2, A1 and B1 from the left, with the n row VGND -A2- n1 -A1- Y -B1- VGND and the p row p1 -A2- VPWR -A1- p1 -B1- Y. A2 and A1 enter at the left on li1 lanes. B1 enters at the right, because A2's pad blocks the third column from the left. Y has a single n strap, and its met1 climbs from there to the high pads, steps right over B1's column and rises to the p strap at the right edge, where its pin sits on row 3.91 um. p1 joins its two p straps on a met1 bar over the p row. Every contact has two or more cuts.
+
+A first drawing on floorplan v2 kept Y at both ends of the n row (Y -A1- n1 -A2- VGND -B1- Y), so that no supply sat at an edge. Y then needed a met1 bar across the n row as well as the climb, and the cell measured 2.607 fF (Y 0.925 fF). Closing the n row with VGND at both ends took Y down to 0.724 fF.
 
 | Figure | First AOI21 | On floorplan v2 | a21oi_1 |
 |---|---|---|---|
 | Size | 2.30 x 5.44 um | 2.30 x 5.44 um | 1.84 x 2.72 um |
-| Signal wiring (fF) | 2.760 | 2.607 | 1.582 |
-| A1, A2, B1 (fF) | 0.832, 0.719, 0.817 | 0.571, 0.673, 0.613 | 0.468, 0.352, 0.397 |
-| Y, p1, n1 (fF) | 0.682, 0.390, 0.132 | 0.925, 0.550, 0.025 | Y 0.467, pull-up node 0.427 |
-| Worst Y rise / fall at tt (ps) | 131.8 / 78.1 | 137.1 / 80.5 | 165.1 / 73.6 |
-| Worst Y rise / fall at ss (ps) | 177.3 / 130.5 | 185.0 / 134.9 | 241.9 / 121.9 |
-| Input charge per edge at tt, A1, A2, B1 (fC) | 5.39, 5.07, 5.48 | 4.94, 5.02, 5.16 | 4.70, 4.24, 4.64 |
+| Signal wiring (fF) | 2.760 | 2.445 | 1.582 |
+| A1, A2, B1 (fF) | 0.832, 0.719, 0.817 | 0.676, 0.569, 0.605 | 0.468, 0.352, 0.397 |
+| Y, p1, n1 (fF) | 0.682, 0.390, 0.132 | 0.724, 0.550, 0.021 | Y 0.467, pull-up node 0.427 |
+| Worst Y rise / fall at tt (ps) | 131.8 / 78.1 | 131.2 / 77.5 | 165.1 / 73.6 |
+| Worst Y rise / fall at ss (ps) | 177.3 / 130.5 | 176.3 / 129.6 | 241.9 / 121.9 |
+| Input charge per edge at tt, A1, A2, B1 (fC) | 5.39, 5.07, 5.48 | 5.14, 4.80, 5.10 | 4.70, 4.24, 4.64 |
 | Single cuts | 3 (poly) | 0 | |
 
-Signal wiring is the output of `python3 -m hewfet.wiring` on the netlist of `signoff extract` (row aoi21_signal_wiring of `signoff run signoff/hewfet.toml`). Delays and charges come from `benches/study/run_cell_figures.py` on the same netlists, with each input driven by inv_1 from a 100 ps ramp and 5 fF on Y; the worst arc is A2 with A1 = 1 and B1 = 0 in every column, and input charge is the larger of the two edges. The inputs lost a third of their wiring. Y and p1 gained it back on their met1 joins, and the 1.96 um gap keeps every poly column 3.9 um long. The row stays pending at 2.607 fF against 2.0 fF.
+Signal wiring is the output of `python3 -m hewfet.wiring` on the netlist of `signoff extract` (row aoi21_signal_wiring of `signoff run signoff/hewfet.toml`). Delays and charges come from `benches/study/run_cell_figures.py` on the same netlists, with each input driven by inv_1 from a 100 ps ramp and 5 fF on Y; the worst arc is A2 with A1 = 1 and B1 = 0 in every column, and input charge is the larger of the two edges. The inputs lost a fifth of their wiring, but p1 gained on its met1 bar, and the 1.96 um gap keeps every poly column 3.9 um long. The row stays pending at 2.445 fF against 2.0 fF.
 
 ## XOR-XNOR on floorplan v2
 
