@@ -152,7 +152,7 @@ def plan_problems(cell: Cell) -> list[str]:
         row = (pin.rect.y0 + pin.rect.y1) // 2
         if Port(pin_edge(cell, pin), row) != plan[pin.name]:
             found.append(f"{cell.name}: pin {pin.name} is at the {pin_edge(cell, pin)} edge on row {row} nm, "
-                         f"the plan says {plan[pin.name]}")
+                         f"the port plan has {plan[pin.name]}")
     return found
 
 
