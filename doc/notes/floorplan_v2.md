@@ -93,7 +93,7 @@ A sizing check of the schematic with estimated wiring (pass nFETs 0.65 um, pass 
 | Figure | First XOR-XNOR | On floorplan v2 | xor2_1 and xnor2_1 |
 |---|---|---|---|
 | Size | 4.60 x 5.44 um (25.02 um2) | 5.52 x 5.44 um (30.03 um2) | 2 x 3.22 x 2.72 um (17.52 um2) |
-| Signal wiring (fF) | 8.858 | 8.008 | 5.225 |
+| Signal wiring (fF) | 8.697 | 8.008 | 5.225 |
 | A, B (fF) | 2.711, 2.915 | 2.441, 2.397 | |
 | xi, xni (fF) | 2.485, 2.739 | 2.560, 2.728 | |
 | X, XN (fF) | 0.656, 1.457 | 0.434, 0.942 | |
@@ -106,6 +106,6 @@ A sizing check of the schematic with estimated wiring (pass nFETs 0.65 um, pass 
 | Input charge per edge at ss, A / B (fC) | 30.67 / 30.93 | 25.78 / 25.50 | xor2_1 6.93 / 6.92 |
 | Single cuts | 28 (7 poly, 21 li1 to met1) | 6, the licons of the 0.42 um n straps | |
 
-The first cell was measured with the fet PCell that now draws three cuts in its 1.0 um strips, which raised its wiring from the 8.70 fF first reported to 8.858 fF. Delays and charges come from benches/study/run_cell_figures.py, and the XN-over-X figures from row xor_xn_fall_ratio of `signoff run signoff/hewfet.toml`; the two agree within 0.3 ps on the same arcs. Input charge is the larger edge.
+The first cell's figures were taken at commit 5d1e514. Built with the fet PCell that now draws three cuts in its 1.0 um strips, the same layout measures 8.858 fF. Delays and charges come from benches/study/run_cell_figures.py, and the XN-over-X figures from row xor_xn_fall_ratio of `signoff run signoff/hewfet.toml`; the two agree within 0.3 ps on the same arcs. Input charge is the larger edge.
 
 The worst delay fell from 351 to 286 ps at tt and from 531 to 443 ps at ss, while X fall rose by 39 ps at tt, partly from the longer keepers. Signal wiring fell by a tenth and is still 1.53 times the kit pair. A one-off extraction of copies of the layout with layers removed (its script is not kept in the repository) shows where it sits: gate poly alone gives 2.45 fF, with the device straps 3.44 fF, with li1 routing 4.85 fF, with met1 6.55 fF and with met2 the full 8.00 fF (before the keepers grew to 0.2 um). The seven gate columns across the 1.96 um gap and their straps take 3.4 fF of the 5.2 fF budget, which leaves 1.8 fF for four nets that each span 3 to 4.5 um. Narrower buses and bars, or blocks set further apart, gained 0.02 to 0.07 fF each. We do not expect 5.2 fF from this device order and this gap, and the row stays pending with its measured value.
