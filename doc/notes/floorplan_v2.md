@@ -97,7 +97,7 @@ A sizing check of the schematic with estimated wiring (pass nFETs 0.65 um, pass 
 | A, B (fF) | 2.711, 2.915 | 2.441, 2.397 | |
 | xi, xni (fF) | 2.485, 2.739 | 2.560, 2.728 | |
 | X, XN (fF) | 0.656, 1.457 | 0.434, 0.942 | |
-| XN fall over X fall, tt / ss | 1.656 / 1.476 | 1.139 / 1.104 | |
+| XN fall over X fall, tt / ss | 1.660 / 1.478 | 1.139 / 1.104 | |
 | Worst delays at tt, X rise / fall (ps) | 246.3 / 211.9 | 228.4 / 250.5 | xor2_1 189.6 / 167.9 |
 | Worst delays at tt, XN rise / fall (ps) | 262.4 / 351.2 | 285.5 / 285.5 | xnor2_1 172.8 / 126.2 |
 | Worst delays at ss, X rise / fall (ps) | 400.4 / 359.8 | 368.5 / 401.7 | xor2_1 288.1 / 260.3 |
