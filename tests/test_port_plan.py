@@ -7,7 +7,7 @@ from hewfet import cells
 from hewfet.floorplan import (BIT, BIT_NETS, EDGE_LANE, HEIGHT, LANDING_CLEAR, MET2_OFFSET, MET2_PITCH,
                               PORTS, RESERVED_TRACKS, VIA1_PAD, Port)
 from hewfet.geometry import Cell, Rect
-from hewfet.lef import _connected
+from hewfet.lef import _connected, _touching
 
 SUPPLIES = {"VGND", "VPWR", "VPB", "VNB"}
 MCON = 170
@@ -54,10 +54,6 @@ def pin_li1(cell: Cell, pin) -> list[Rect]:
 STACK = ("li1", "mcon", "met1", "via", "met2")
 
 
-def touching(a: Rect, b: Rect) -> bool:
-    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
-
-
 def net_of(cell: Cell, pin) -> list[Rect]:
     """Shapes joined to a pin through li1, mcon, met1, via and met2."""
     shapes = [s for s in cell.shapes if s.layer in STACK and isinstance(s, Rect)] + [pin.rect]
@@ -67,11 +63,11 @@ def net_of(cell: Cell, pin) -> list[Rect]:
         shape = frontier.pop()
         level = STACK.index(shape.layer)
         for other in list(rest):
-            if abs(STACK.index(other.layer) - level) <= 1 and touching(shape, other):
-                if other.layer == shape.layer or "mcon" in (shape.layer, other.layer) or "via" in (shape.layer, other.layer):
-                    rest.remove(other)
-                    found.append(other)
-                    frontier.append(other)
+            # Neighbours in STACK are a conductor and its cut, so touching joins them
+            if abs(STACK.index(other.layer) - level) <= 1 and _touching(shape, other):
+                rest.remove(other)
+                found.append(other)
+                frontier.append(other)
     return found
 
 

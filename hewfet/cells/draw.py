@@ -79,23 +79,3 @@ def edge_pin(cell: Cell, name: str, edge: str, row: int, reach: int, direction: 
             cell.add(replace(box, x0=reach))
     cell.pin(name, box, direction)
 
-
-# FIRST FLOORPLAN
-# The first XOR-XNOR still places single poly contacts on its lanes.
-def poly_contact(cell: Cell, x: int, y: int, pad: bool = True) -> Rect:
-    """A poly contact centred on (x, y); returns its licon. npc is drawn by the caller.
-
-    pad=False leaves out the poly pad where the gate is already wide enough around the cut.
-    """
-    cut = cell.rect("licon1", x - HALF, y - HALF, x + HALF, y + HALF)
-    if pad:
-        side, ends = relaxed("licon.8"), relaxed("licon.8a")
-        cell.rect("poly", x - HALF - side, y - HALF - ends, x + HALF + side, y + HALF + ends)
-    return cut
-
-
-def npc_over(cell: Cell, cuts: list[Rect]) -> Rect:
-    """One npc rectangle over a group of poly contacts, so that no two npc shapes sit too close."""
-    grow = relaxed("licon.15")
-    return cell.rect("npc", min(c.x0 for c in cuts) - grow, min(c.y0 for c in cuts) - grow,
-                     max(c.x1 for c in cuts) + grow, max(c.y1 for c in cuts) + grow)
