@@ -52,7 +52,7 @@ def main(argv: list[str] | None = None) -> int:
             continue
         # The LEF goes first: its pins are checked against the schematic's ports.
         order = ports(root / "cells" / f"{name}.cdl", name)
-        lef.write(cell, out / "lef" / f"{name}.lef", GENERATOR, order, welltap=name in cells.WELLTAPS)
+        lef.write(cell, out / "lef" / f"{name}.lef", GENERATOR, order, cells.lef_class(name))
         gds.write([cell], out / "gds" / f"{name}.gds")
         model = out / "verilog" / f"{name}.v"
         model.parent.mkdir(parents=True, exist_ok=True)

@@ -2,8 +2,17 @@
 
 import importlib
 
-NAMES = ("hewfet_xor_xnor_1", "hewfet_aoi21_1", "hewfet_tap_1")
+NAMES = ("hewfet_xor_xnor_1", "hewfet_aoi21_1", "hewfet_tap_1", "hewfet_fill_1", "hewfet_fill_2", "hewfet_fill_4")
 WELLTAPS = ("hewfet_tap_1",)
+FILLS = ("hewfet_fill_1", "hewfet_fill_2", "hewfet_fill_4")
+
+
+def lef_class(name: str) -> str:
+    if name in WELLTAPS:
+        return "CORE WELLTAP"
+    if name in FILLS:
+        return "CORE SPACER"
+    return "CORE"
 
 
 def build(name: str):

@@ -2,7 +2,7 @@
 
 from dataclasses import replace
 
-from ..floorplan import GATE_CUTS, HEIGHT, LI_RAIL_WIDTH, MET2_OFFSET, pad_span
+from ..floorplan import GATE_CUTS, HEIGHT, LI_RAIL_WIDTH, MET2_OFFSET, frame, pad_span, well_pins
 from ..geometry import Cell, Rect
 from ..rules import relaxed
 
@@ -79,3 +79,11 @@ def edge_pin(cell: Cell, name: str, edge: str, row: int, reach: int, direction: 
             cell.add(replace(box, x0=reach))
     cell.pin(name, box, direction)
 
+
+
+def fill(name: str, sites: int) -> Cell:
+    """Rails, n-well, implants and well pins of a logic slice, with no devices."""
+    cell = Cell(name)
+    frame(cell, sites)
+    well_pins(cell)
+    return cell
