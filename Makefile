@@ -5,14 +5,23 @@ INSTALLED := $(VENV)/installed
 # The pins in pyproject.toml were resolved on 3.11, so no other version is taken
 BASE_PYTHON = $(firstword $(foreach name,python3.11 python3,$(shell $(name) -c 'import sys; sys.version_info[:2] == (3, 11) and print(sys.executable)' 2>/dev/null)))
 
-.PHONY: all test unit signoff update clean
+.PHONY: all block test unit signoff update clean
 
 all: $(INSTALLED)
 	$(PYTHON) -m hewfet.build --out build
 
+# The routed block: OpenROAD places and routes flow/csa4_gp, KLayout streams it with the slices
+block: all
+	mkdir -p build/csa4_gp
+	openroad -exit -no_init -no_splash flow/csa4_gp/place_route.tcl >build/csa4_gp/place_route.log 2>&1 \
+		|| { tail -n 30 build/csa4_gp/place_route.log; exit 1; }
+	grep 'Number of violations' build/csa4_gp/place_route.log | tail -n 1
+	$(PYTHON) flow/csa4_gp/stream.py
+
 test: unit
 	$(MAKE) clean
 	$(MAKE) all
+	$(MAKE) block
 	signoff run signoff/hewfet.toml
 
 unit: $(INSTALLED)

@@ -18,6 +18,9 @@ TRACK_OFFSET = 170
 TRACK_PITCH = 340
 TRACKS = tuple(TRACK_OFFSET + TRACK_PITCH * k for k in range(1, 15))   # 0.51 to 4.93 um
 UPPER_INSET = 380              # met2 and above stay this far inside the top and bottom edges
+# The grid's met3 pad under a met4 strap reaches 0.24 um into the row, and m3.2 is 0.30 um.
+# Row cells draw no met4, because the met4 straps cross every cell.
+MET3_INSET = 540
 
 # DEVICE ROWS
 # The n row hangs below N_TOP and the p row stands on P_BOTTOM, both next to the well split.

@@ -7,8 +7,8 @@ import pytest
 
 from hewfet import cells, floorplan
 from hewfet.build import ports
-from hewfet.floorplan import HEIGHT, NWELL_OVERHANG, RESERVED_TRACKS, SITE_WIDTH, TRACKS, UPPER_INSET
-from hewfet.geometry import Cell, Polygon, Rect
+from hewfet.floorplan import HEIGHT, MET3_INSET, NWELL_OVERHANG, RESERVED_TRACKS, SITE_WIDTH, TRACKS, UPPER_INSET
+from hewfet.geometry import Cell, GeometryError, Polygon, Rect
 from hewfet.layers import LAYERS
 from hewfet.rules import relaxed
 
@@ -268,6 +268,14 @@ def test_drawn_slice(name, check):
 def test_upper_layers_cover_routing_above_met1():
     routing = {name for name, layer in LAYERS.items() if layer.routing}
     assert routing - {"li1", "met1"} == set(UPPER_LAYERS)
+
+
+@pytest.mark.parametrize("layer", ["met3", "met4"])
+def test_slices_cannot_draw_met3_or_met4_yet(layer):
+    # The met3 inset test (MET3_INSET) comes with the first slice that draws met3
+    cell = Cell("probe")
+    with pytest.raises(GeometryError, match=f"unknown layer '{layer}'"):
+        cell.rect(layer, 0, MET3_INSET, 500, 1000)
 
 
 def test_inset_rules_cover_every_layer():
