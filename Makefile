@@ -15,7 +15,7 @@ block: all
 	mkdir -p build/csa4_gp
 	openroad -exit -no_init -no_splash flow/csa4_gp/place_route.tcl >build/csa4_gp/place_route.log 2>&1 \
 		|| { tail -n 30 build/csa4_gp/place_route.log; exit 1; }
-	grep 'Number of violations' build/csa4_gp/place_route.log | tail -n 1
+	grep -e '^step ' -e 'Number of violations' build/csa4_gp/place_route.log | tail -n 9
 	$(PYTHON) flow/csa4_gp/stream.py
 
 test: unit

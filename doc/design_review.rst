@@ -7,8 +7,10 @@ the first review. XR-1 to XR-6 came from a second review that read the plan and 
 specification without simulating; we ran the shortest simulation that would show each
 case where the part exists. MF-1 to MF-5 are measurements of the first cells (extraction,
 benches beside the kit's cells and a place-and-route trial), and FR-1 to FR-5 came from
-the review of floorplan v2. Where the part is not built yet, the rule is written into its
-row of signoff/pending and the case waits for it.
+the review of floorplan v2. RB-1 and RB-2 are what a place-and-route trial of 40 slices
+found, and RR-1 to RR-4 came from the review of the plan that put the routed block
+first. Where the part is not built yet, the rule is written into its row of
+signoff/pending and the case waits for it.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +33,11 @@ row of signoff/pending and the case waits for it.
      - high
      - Met2 near the top or bottom edge shorts to the via stacks that the power grid
        drops on the rails.
-     - Met2 and above stay 0.38 um inside both edges (floorplan.UPPER_INSET). No slice
-       of this release uses met2 yet.
+     - Met2 and above stay 0.38 um inside both edges (floorplan.UPPER_INSET). The
+       XOR-XNOR's met2 buses keep it.
      - tests/test_floorplan.py (met2 inset on every slice, and a met2 shape at 0.375 um
-       that must be caught); ``routed`` once the block exists (pending).
+       that must be caught); ``routed`` on flow/csa4_gp, whose met4 grid drops via
+       stacks on every rail it crosses.
    * - DR-3
      - high
      - Characterisation sized for 8 cores takes CI past its time limit on 2 cores.
@@ -240,3 +243,62 @@ row of signoff/pending and the case waits for it.
      - Building the routed block before the floorplan change proves pins that then move.
      - The floorplan and port plan come first.
      - Order of work.
+   * - RB-1
+     - high
+     - The LEF put the met1 that a cell joins to A, B, X and XN through mcons under OBS.
+       The router took that metal for another net's, and TritonRoute stopped at pin
+       access (DRT-0073).
+     - The LEF writer traces each pin through li1, licon, poly, mcon, met1, via and
+       met2, and writes every li1, met1 and met2 shape it reaches into the pin. OBS
+       keeps only the metal of internal nets, and two pins joined in the layout stop
+       the build.
+     - tests/test_lef.py (met1 through an mcon, met2 through a via and li1 through a
+       gate land in the pin; an internal net in OBS; a cut that only touches joins
+       nothing; no OBS shape of any slice joins a pin); ``lef`` and ``routed``.
+   * - RB-2
+     - high
+     - Gaps of one to three sites between slices broke nwell.2a, rows ending at
+       different x left a 0.38 um n-well neck (nwell.1), and a slice beyond a gap lost
+       its well tie (nwell.4 and an LVS mismatch). The two-site tap could not fill odd
+       gaps (DPL-0002).
+     - Fill slices hewfet_fill_1, _2 and _4 carry the rails, the n-well and the
+       implants of a logic slice with no devices, and ``filler_placement`` closes
+       every gap with them.
+     - ``drc``, ``abutment`` and ``lvs`` of each fill slice; ``routed`` on
+       flow/csa4_gp (6 rows, 67 fill slices).
+   * - RR-1
+     - high
+     - Landings 0.095 um from the edge put facing pads of two abutting slices 0.07 um
+       apart (via1 pads 0.04 um) against the 0.14 um of m1.2, though each pin passes
+       on its own.
+     - An edge pin's landing is centred on the first vertical met2 track, 0.23 um in
+       from the edge, so facing pads clear by 0.17 um.
+     - tests/test_port_plan.py (facing landings for every pair of slices in R0 and MY,
+       in both bit orientations); ``routed``.
+   * - RR-2
+     - high
+     - Magic regrows nsdm and psdm from the diffusion when it writes GDS from a .mag,
+       so abutting .mag slices leave an implant gap and a fill slice has none.
+     - The .mag writer records the drawn implant boxes as MASKHINTS_NSDM and
+       MASKHINTS_PSDM properties.
+     - tests/test_mag.py (Magic's GDS of each .mag against ours, layer by layer, and a
+       .mag one shape off that must fail); the .mag configuration run whole in CI.
+   * - RR-3
+     - medium
+     - An mcon landing with a 0.23 by 0.29 um met1 pad (0.067 um2) is under m1.6's
+       0.083 um2, and in a pocket that just holds it the router's via1 pad sits
+       0.125 um from other metal.
+     - A landing is an mcon whose met1 holds a via1 pad (0.32 by 0.26 um) 0.14 um
+       clear of other metal.
+     - tests/test_port_plan.py (every pin has such a landing; met1 one grid step inside
+       the clearance is caught); ``routed``.
+   * - RR-4
+     - medium
+     - The grid's met3 pad under a met4 strap reaches 0.24 um into the row, so a cell's
+       met3 at 0.38 um is 0.14 um from it against m3.2's 0.30 um, and a cell's met4
+       would short to the straps.
+     - Met3 stays 0.54 um inside the top and bottom edges (floorplan.MET3_INSET) and
+       row cells draw no met4. The layer table has neither layer yet, so no slice can
+       draw them.
+     - tests/test_floorplan.py (met3 and met4 are refused); the inset test comes with
+       the first slice that draws met3; ``routed``.
