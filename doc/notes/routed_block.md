@@ -1,0 +1,45 @@
+# Routed block
+
+The routed block flow/csa4_gp shows that the slices can be placed, filled and routed by OpenROAD in a real block, and `signoff run` judges its DRC and LVS (check `routed`). It is built by `make block` and by `make test` before sign-off.
+
+## Netlist
+
+csa4_gp.v holds four bits of a carry-save stage with a generate and propagate level behind it. Until CGEN and the flip-flop are drawn, each bit uses the slices that exist.
+
+| Instance | Slice | Function |
+|---|---|---|
+| xor_p | hewfet_xor_xnor_1 | p = A xor B |
+| xor_s | hewfet_xor_xnor_1 | sum s = p xor C |
+| inv_a, and_ab, carry | hewfet_aoi21_1 | carry slot: con = not majority(A, B, C), standing in for CGEN |
+| xor_h | hewfet_xor_xnor_1 | H = s xor carry of the bit below |
+| gen | hewfet_aoi21_1 | G = s and carry of the bit below |
+
+Two AOI21s of the carry slot have tied inputs (an inverter and a NOR). The registers and CGEN replace the carry slot as they arrive, and every row cell of the library must appear in the netlist.
+
+## Flow
+
+place_route.tcl reads the kit's technology LEF and our LEFs, and runs the OpenROAD commands in order:
+
+- `initialize_floorplan` on unithddbl, six rows of 80 sites (core 36.8 by 32.64 um in a 47.84 by 43.52 um die), `make_tracks` and `place_pins` on met2 and met3
+- `tapcell` with hewfet_tap_1 as tap and end cap, 14 um apart
+- `pdngen` with met1 rails on the slices' own rails and 1.6 um met4 straps at a 13.8 um pitch
+- `global_placement`, `detailed_placement` and `filler_placement` with the three fill slices
+- `global_route` and `detailed_route` on met1 to met4 (`-or_seed 1`, two threads)
+
+stream.py then reads the DEF with KLayout and takes every slice from our GDS by its FOREIGN name, so that no LEF abstract reaches the block's GDS. A slice with no GDS stops the stream.
+
+## Results
+
+From `make block` at commit cfd5632, with `signoff run signoff/hewfet.toml --only routed`:
+
+| Figure | Value |
+|---|---|
+| Rows | 6, alternating R0 and MX |
+| Logic slices | 12 hewfet_xor_xnor_1, 16 hewfet_aoi21_1 |
+| Taps and end caps | 20 hewfet_tap_1 |
+| Fill | 10 hewfet_fill_1, 11 hewfet_fill_2, 46 hewfet_fill_4 |
+| Utilisation | 46.7% logic, 55.0% with taps (660.6 of 1201.2 um2) |
+| TritonRoute violations | 0 after the third iteration |
+| `routed` | pass: 264 devices match, no DRC violation in KLayout or Magic |
+
+The fill slices and the LEF pins that carry their own met1 are what the trial of the first cells lacked. With them the router needs no change of the technology LEF and no pin-access setting.
