@@ -42,4 +42,6 @@ From `make block` at commit cfd5632, with `signoff run signoff/hewfet.toml --onl
 | TritonRoute violations | 0 after the third iteration |
 | `routed` | pass: 264 devices match, no DRC violation in KLayout or Magic |
 
+We also ran the same script once with the core narrowed from 80 to 60 sites, and once to 52 sites (62% and 72% logic utilisation, 85% with taps at 52). Both routed to 0 violations and passed `routed`. That was a single run each, and the committed flow keeps 80 sites.
+
 The fill slices and the LEF pins that carry their own met1 are what the trial of the first cells lacked. With them the router needs no change of the technology LEF and no pin-access setting.
