@@ -23,6 +23,7 @@ test: unit
 	$(MAKE) all
 	$(MAKE) block
 	signoff run signoff/hewfet.toml
+	signoff run signoff/hewfet.toml -D view=mag
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q
@@ -31,6 +32,7 @@ unit: $(INSTALLED)
 # this venv along and so need not install their own.
 signoff: $(INSTALLED)
 	signoff run signoff/hewfet.toml
+	signoff run signoff/hewfet.toml -D view=mag
 
 update: all
 	cp build/lef/*.lef lef/

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, gds, lef
+from . import cells, gds, lef, mag
 from .checks import spacing
 
 GENERATOR = "python3 -m hewfet.build (make)"
@@ -54,6 +54,7 @@ def main(argv: list[str] | None = None) -> int:
         order = ports(root / "cells" / f"{name}.cdl", name)
         lef.write(cell, out / "lef" / f"{name}.lef", GENERATOR, order, cells.lef_class(name))
         gds.write([cell], out / "gds" / f"{name}.gds")
+        mag.write(cell, out / "mag" / f"{name}.mag", order)
         model = out / "verilog" / f"{name}.v"
         model.parent.mkdir(parents=True, exist_ok=True)
         model.write_text(verilog_model(name, root / "cells" / f"{name}.v"))

@@ -13,8 +13,9 @@ class Layer:
     routing: bool = False                  # appears in LEF as pin or OBS metal
 
 
-# Magic types are those of sky130A.tech; diff and tap split into n and p
-# types by implant when the .mag writer paints them.
+# Magic types are those of sky130A.tech. The .mag writer splits diff and tap into
+# n and p types by implant, and writes the implants and npc as mask hints and the
+# boundary as FIXED_BBOX, so those four Magic names are never painted.
 LAYERS = {
     layer.name: layer
     for layer in (

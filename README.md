@@ -8,12 +8,13 @@ hewfet is a library of SKY130 standard cells for datapath slices. Every cell is 
 |---|---|
 | hewfet_xor_xnor_1 | X = A xor B, XN = not X |
 | hewfet_aoi21_1 | Y = !((A1 & A2) \| B1) |
-| hewfet_tap_1 | well and substrate tie |
+| hewfet_tap_1 | well and substrate tie, also the end cell of a row |
+| hewfet_fill_1, hewfet_fill_2, hewfet_fill_4 | fill of 1, 2 and 4 sites: rails, n-well and implants with no devices |
 
 ## Tools
 
 - Python 3.11 as python3.11 or python3, and no other version, because the pins in pyproject.toml were resolved on it
-- ngspice, Magic, Netgen and KLayout, as installed on the machine
+- ngspice, Magic, Netgen, KLayout and OpenROAD, as installed on the machine
 - `signoff`, the project's sign-off command
 - make
 
@@ -24,13 +25,15 @@ A run of `signoff` is signed off only when its last line is SIGNOFF PASS. SIGNOF
 On a fresh machine, with the tools above installed:
 
     make          # builds every view under build/
-    make test     # unit tests, a clean rebuild, then signoff run signoff/hewfet.toml
+    make test     # unit tests, a clean rebuild, the routed block, then sign-off
 
 The first `make` creates a venv in .venv and installs from PyPI the exact versions that pyproject.toml pins: gdstk, klayout (imported as klayout.db), pytest and the packages they depend on. Every target runs Python from this venv. A change to pyproject.toml makes the next `make` create the venv again, and `make clean` removes build/ but leaves .venv alone.
 
 The committed LEF and Verilog views must equal the ones just built, and sign-off checks this. After a change to a cell, run `make update` to copy build/lef/*.lef into lef/ and build/verilog/*.v into verilog/, then commit both folders. GDS files are never committed.
 
-`make unit` runs the unit tests alone and `make signoff` runs sign-off alone on the current build. CI runs .ci/run, which installs make with apt-get, checks that the tools are on PATH and runs `make test`.
+`make` writes each cell as GDS and as a Magic .mag from the same geometry. Sign-off runs twice, once on the GDS (`signoff run signoff/hewfet.toml`) and once on the .mag views (`signoff run signoff/hewfet.toml -D view=mag`), and both must pass. `make block` places and routes the block flow/csa4_gp with OpenROAD and streams it to build/csa4_gp/final.gds, which the check `routed` reads.
+
+`make unit` runs the unit tests alone and `make signoff` runs both sign-off runs alone on the current build. CI runs .ci/run, which installs make with apt-get, checks that the tools are on PATH and runs `make test`.
 
 ## Layout of the repository
 
@@ -41,6 +44,7 @@ The committed LEF and Verilog views must equal the ones just built, and sign-off
 | cells/ | hand-written CDL and Verilog model of every cell |
 | lef/ | committed LEF views |
 | verilog/ | committed Verilog models |
+| flow/ | the routed block: netlist, OpenROAD and KLayout scripts |
 | signoff/ | sign-off configuration, limits and the pending list |
 | benches/ | ngspice decks that sign-off runs, and studies of single cells in benches/study/ |
 | doc/ | engineering notes |
