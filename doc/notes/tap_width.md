@@ -1,6 +1,6 @@
 # Width of the tap slice
 
-hewfet_tap_1 is two sites (0.92 um) wide. The kit's sky130_fd_sc_hd__tapvpwrvgnd_1 ties both wells in one 0.46 um site, so we drew one-site versions of our tap and measured whether any of them meets both our relaxed rules with the edge inset and the kit's rules. None does, and we keep the two-site tap.
+hewfet_tap_1 is two sites (0.92 um) wide. The kit's sky130_fd_sc_hd__tapvpwrvgnd_1 ties both wells in one 0.46 um site, so we drew one-site versions of our tap and measured whether any of them meets both our relaxed rules with the edge inset and the kit's rules. The tables below were printed by benches/study/one_site_tap.py on the library of commit 6836713. None does, and we keep the two-site tap.
 
 ## Candidates
 
