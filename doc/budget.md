@@ -60,6 +60,27 @@ At commit 4eca521 (both cells on floorplan v2, the Makefile venv, 816 unit tests
 
 Both runs ended with `SIGNOFF OPEN hewfet (not signed off): 10 passed; open: routed, liberty, arcs, spec; not applicable: goals` and exit status 0. Unit tests took about twice as long as at cb5c877. In one later run of `pytest --durations=8` the build of a project copy took 11.2 s and the relaxed check of the slices in a row 9.1 s.
 
+## Routed block and .mag sign-off
+
+At commit bf84b4b `make test` also places and routes flow/csa4_gp and runs sign-off a second time on the .mag views. We ran .ci/run once in each of two fresh clones with an empty HOME on 2026-12-19 between 23:47 and 23:55 UTC, the second under `taskset -c 0,1`, and then timed the block step alone in the second clone. The block step is the OpenROAD script and the KLayout stream; `make block` also remakes the views first, which the Views row covers. OpenROAD runs two threads on either machine (`set_thread_count 2`), so the two figures of the block step are close.
+
+| Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
+|---|---|---|---|---|
+| Unit tests (pytest's own figure) | 2 min | 4 min | 32.38 s | 29.60 s |
+| Routed block, OpenROAD | | | 9.70 s | 9.39 s |
+| Routed block, KLayout stream | | | 0.40 s | 0.34 s |
+| Routed block, both | 4 min | 8 min | 10.10 s | 9.73 s |
+| Total (.ci/run in a fresh clone) | 32 min | 56 min | 156.05 s | 190.07 s |
+
+Of the OpenROAD time, detailed routing took 9.06 s on all cores and 8.93 s on 2 cores; every other step took 0.1 s or less. The load before each whole run was 2.00 and 2.28 (one-minute average), with other work on the machine, and 0.16 and 0.36 before the two block runs. Both CI runs ended with `SIGNOFF OPEN hewfet-gds (not signed off): 11 passed; open: liberty, arcs, spec; not applicable: goals` and the same line for hewfet-mag, and exit status 0.
+
+The block step alone, in a clone where `make test` has run:
+
+    /usr/bin/time -f %e openroad -exit -no_init -no_splash flow/csa4_gp/place_route.tcl
+    /usr/bin/time -f %e .venv/bin/python flow/csa4_gp/stream.py
+    /usr/bin/time -f %e taskset -c 0,1 openroad -exit -no_init -no_splash flow/csa4_gp/place_route.tcl
+    /usr/bin/time -f %e taskset -c 0,1 .venv/bin/python flow/csa4_gp/stream.py
+
 ## Commands
 
 The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder, whose parent folder holds a copy of shared/ so that `signoff lock` has the lock to compare with.
