@@ -62,7 +62,7 @@ Both runs ended with `SIGNOFF OPEN hewfet (not signed off): 10 passed; open: rou
 
 ## Routed block and .mag sign-off
 
-At commit bf84b4b `make test` also places and routes flow/csa4_gp and runs sign-off a second time on the .mag views. We ran .ci/run once in each of two fresh clones with an empty HOME on 2026-12-19 between 23:47 and 23:55 UTC, the second under `taskset -c 0,1`, and then timed the block step alone in the second clone. The block step is the OpenROAD script and the KLayout stream; `make block` also remakes the views first, which the Views row covers. OpenROAD runs two threads on either machine (`set_thread_count 2`), so the two figures of the block step are close.
+At commit bf84b4b `make test` also places and routes flow/csa4_gp and runs sign-off a second time on the .mag views. We ran .ci/run once in each of two fresh clones with an empty HOME on 2026-12-19 between 23:33 and 23:40 UTC, the second under `taskset -c 0,1`, and then timed the block step alone in the second clone, between 23:41 and 23:43 UTC. The block step is the OpenROAD script and the KLayout stream; `make block` also remakes the views first, which the Views row covers. OpenROAD runs two threads on either machine (`set_thread_count 2`), so the two figures of the block step are close.
 
 | Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
 |---|---|---|---|---|
