@@ -18,9 +18,9 @@ block: all
 	grep -e '^step ' -e 'Number of violations' build/csa4_gp/place_route.log | tail -n 9
 	$(PYTHON) flow/csa4_gp/stream.py
 
+# block builds the views first, so test needs no separate make all
 test: unit
 	$(MAKE) clean
-	$(MAKE) all
 	$(MAKE) block
 	signoff run signoff/hewfet.toml
 	signoff run signoff/hewfet.toml -D view=mag

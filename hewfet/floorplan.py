@@ -22,6 +22,23 @@ UPPER_INSET = 380              # met2 and above stay this far inside the top and
 # Row cells draw no met4, because the met4 straps cross every cell.
 MET3_INSET = 540
 
+# EDGE INSET
+# Every shape but rails, wells and implants keeps half its layer's relaxed spacing from the
+# cell boundary, so that any two slices abut in any flip.
+INSET_RULES = {
+    "li1": "li.3",
+    "met1": "m1.2",
+    "met2": "m2.2",
+    "diff": "difftap.3",
+    "tap": "difftap.3",
+    "poly": "poly.2",
+    "licon1": "licon.2",
+    "mcon": "ct.2",
+    "via": "via.2",
+    "npc": "npc.2",
+}
+INSET_FREE = {"nwell", "nsdm", "psdm", "prBoundary"}     # pwell is a pin layer, never drawn
+
 # DEVICE ROWS
 # The n row hangs below N_TOP and the p row stands on P_BOTTOM, both next to the well split.
 # The gap between them holds every gate contact: two cuts stacked, on pads at two heights

@@ -18,21 +18,6 @@ def _touching(a: Rect, b: Rect) -> bool:
     return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
 
 
-def _connected(seed: Rect, shapes: list[Rect]) -> list[Rect]:
-    """Shapes on the seed's layer that touch it, directly or through each other."""
-    found = [seed]
-    rest = [shape for shape in shapes if shape != seed]
-    grew = True
-    while grew:
-        grew = False
-        for shape in list(rest):
-            if any(_touching(shape, member) for member in found):
-                found.append(shape)
-                rest.remove(shape)
-                grew = True
-    return found
-
-
 def _joined(a: Rect, b: Rect) -> bool:
     """Same conductor touching, or a cut overlapping the conductor above or below it."""
     if a.layer == b.layer:

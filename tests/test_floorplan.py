@@ -7,7 +7,8 @@ import pytest
 
 from hewfet import cells, floorplan
 from hewfet.build import ports
-from hewfet.floorplan import HEIGHT, MET3_INSET, NWELL_OVERHANG, RESERVED_TRACKS, SITE_WIDTH, TRACKS, UPPER_INSET
+from hewfet.floorplan import (HEIGHT, INSET_FREE, INSET_RULES, MET3_INSET, NWELL_OVERHANG, RESERVED_TRACKS, SITE_WIDTH,
+                              TRACKS, UPPER_INSET)
 from hewfet.geometry import Cell, GeometryError, Polygon, Rect
 from hewfet.layers import LAYERS
 from hewfet.rules import relaxed
@@ -21,20 +22,6 @@ EDGE_REGION = 500
 UPPER_LAYERS = ("met2",)
 WIRE_HALF = 70
 
-# Half of each layer's relaxed spacing keeps shapes of abutting slices apart
-INSET_RULES = {
-    "li1": "li.3",
-    "met1": "m1.2",
-    "met2": "m2.2",
-    "diff": "difftap.3",
-    "tap": "difftap.3",
-    "poly": "poly.2",
-    "licon1": "licon.2",
-    "mcon": "ct.2",
-    "via": "via.2",
-    "npc": "npc.2",
-}
-UNBOUNDED = {"nwell", "nsdm", "psdm", "prBoundary"}
 
 # Base of the broken copies; any slice with signal pins on both sides would do
 BASE = "hewfet_aoi21_1"
@@ -184,7 +171,7 @@ def inset_problems(cell: Cell) -> list[str]:
     width = width_of(cell)
     found = []
     for shape in drawn(cell):
-        if shape.layer in UNBOUNDED or is_rail(cell, shape):
+        if shape.layer in INSET_FREE or is_rail(cell, shape):
             continue
         if shape.layer not in INSET_RULES:
             found.append(f"{cell.name}: {shape.describe()} is on a layer with no inset rule")
@@ -279,7 +266,8 @@ def test_slices_cannot_draw_met3_or_met4_yet(layer):
 
 
 def test_inset_rules_cover_every_layer():
-    assert set(INSET_RULES) | UNBOUNDED | {"pwell"} == set(LAYERS)
+    assert set(INSET_RULES) | INSET_FREE | {"pwell"} == set(LAYERS)
+    assert not set(INSET_RULES) & INSET_FREE
 
 
 def test_reserved_tracks_are_tracks():

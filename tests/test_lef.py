@@ -48,14 +48,18 @@ def layer_rects(section: str) -> dict[str, set[str]]:
     return found
 
 
-def write(cell: Cell) -> dict[str, dict[str, set[str]]]:
-    text = lef.macro(cell, "test", ORDER)
-    return {name: layer_rects(body) for name, body in sections(text).items()}
-
-
-def write_real(cell: Cell, order: list[str]) -> dict[str, dict[str, set[str]]]:
+def write(cell: Cell, order: list[str] = ORDER) -> dict[str, dict[str, set[str]]]:
     text = lef.macro(cell, "test", order)
     return {name: layer_rects(body) for name, body in sections(text).items()}
+
+
+def met1_on_a() -> Cell:
+    """The base cell with A's li1 reaching an mcon and a met1 riser above it."""
+    cell = base()
+    cell.rect("li1", 95, 2805, 600, 2975)
+    cell.rect("mcon", 430, 2805, 600, 2975)
+    cell.rect("met1", 400, 2775, 630, 3600)
+    return cell
 
 
 def add_via_stack(cell: Cell, x: int, y: int) -> None:
@@ -67,20 +71,13 @@ def add_via_stack(cell: Cell, x: int, y: int) -> None:
 
 # PIN METAL
 def test_met1_through_mcon_is_in_the_pin():
-    cell = base()
-    cell.rect("li1", 95, 2805, 600, 2975)
-    cell.rect("mcon", 430, 2805, 600, 2975)
-    cell.rect("met1", 400, 2775, 630, 3600)
-    found = write(cell)
+    found = write(met1_on_a())
     assert "0.400 2.775 0.630 3.600" in found["A"]["met1"]
     assert "OBS" not in found
 
 
 def test_met2_through_via_is_in_the_pin():
-    cell = base()
-    cell.rect("li1", 95, 2805, 600, 2975)
-    cell.rect("mcon", 430, 2805, 600, 2975)
-    cell.rect("met1", 400, 2775, 630, 3600)
+    cell = met1_on_a()
     cell.rect("via", 450, 3300, 600, 3450)
     cell.rect("met2", 400, 3250, 1000, 3500)
     assert "0.400 3.250 1.000 3.500" in write(cell)["A"]["met2"]
@@ -177,7 +174,7 @@ def test_cell_without_pins_fails():
 def test_no_obstruction_belongs_to_a_pin(name):
     cell = cells.build(name)
     order = build.ports(SOURCE / "cells" / f"{name}.cdl", name)
-    found = write_real(cell, order)
+    found = write(cell, order)
     pins = {pin.rect for pin in cell.pins}
     for layer, rects in found.get("OBS", {}).items():
         for text in rects:
@@ -188,6 +185,6 @@ def test_no_obstruction_belongs_to_a_pin(name):
 
 def test_aoi21_output_carries_its_met1():
     cell = cells.build("hewfet_aoi21_1")
-    found = write_real(cell, build.ports(SOURCE / "cells" / "hewfet_aoi21_1.cdl", "hewfet_aoi21_1"))
+    found = write(cell, build.ports(SOURCE / "cells" / "hewfet_aoi21_1.cdl", "hewfet_aoi21_1"))
     assert found["Y"]["met1"]
     assert not found["Y"]["met1"] & found["OBS"]["met1"]

@@ -44,15 +44,12 @@ def test_inset_passes_li1_at_the_limit():
     assert study.inset(probe(relaxed("li.3") // 2)) == []
 
 
-def test_inset_refuses_a_layer_without_a_rule():
+def test_inset_refuses_a_layer_without_a_rule(monkeypatch):
     cell = probe(200)
     cell.rect("met2", 100, 1000, 300, 1500)
-    study.INSET_RULES.pop("met2")
-    try:
-        with pytest.raises(study.StudyError, match="no inset rule"):
-            study.inset(cell)
-    finally:
-        study.INSET_RULES["met2"] = "m2.2"
+    monkeypatch.delitem(study.INSET_RULES, "met2")
+    with pytest.raises(study.StudyError, match="no inset rule"):
+        study.inset(cell)
 
 
 # OUTLINE, AGAINST THE HAND FIGURES

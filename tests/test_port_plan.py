@@ -3,11 +3,10 @@ from dataclasses import replace
 
 import pytest
 
-from hewfet import cells
+from hewfet import cells, lef
 from hewfet.floorplan import (BIT, BIT_NETS, EDGE_LANE, HEIGHT, LANDING_CLEAR, MET2_OFFSET, MET2_PITCH,
                               PORTS, RESERVED_TRACKS, VIA1_PAD, Port)
 from hewfet.geometry import Cell, Rect
-from hewfet.lef import _connected, _touching
 
 SUPPLIES = {"VGND", "VPWR", "VPB", "VNB"}
 MCON = 170
@@ -47,27 +46,17 @@ def signal_pins(cell: Cell):
 
 
 def pin_li1(cell: Cell, pin) -> list[Rect]:
-    li1 = [shape for shape in cell.shapes if shape.layer == "li1"]
-    return _connected(pin.rect, li1 + [pin.rect])
-
-
-STACK = ("li1", "mcon", "met1", "via", "met2")
-
-
-def net_of(cell: Cell, pin) -> list[Rect]:
-    """Shapes joined to a pin through li1, mcon, met1, via and met2."""
-    shapes = [s for s in cell.shapes if s.layer in STACK and isinstance(s, Rect)] + [pin.rect]
-    found, frontier = [pin.rect], [pin.rect]
-    rest = [s for s in shapes if s is not pin.rect]
-    while frontier:
-        shape = frontier.pop()
-        level = STACK.index(shape.layer)
-        for other in list(rest):
-            # Neighbours in STACK are a conductor and its cut, so touching joins them
-            if abs(STACK.index(other.layer) - level) <= 1 and _touching(shape, other):
-                rest.remove(other)
-                found.append(other)
-                frontier.append(other)
+    """li1 shapes that touch the pin, directly or through each other."""
+    found = [pin.rect]
+    rest = [shape for shape in cell.shapes if shape.layer == "li1" and shape != pin.rect]
+    grew = True
+    while grew:
+        grew = False
+        for shape in list(rest):
+            if any(lef._touching(shape, member) for member in found):
+                found.append(shape)
+                rest.remove(shape)
+                grew = True
     return found
 
 
@@ -160,7 +149,7 @@ def landing_problems(cell: Cell) -> list[str]:
             found.append(f"{cell.name}: pin {pin.name} covers no mcon {MET2_OFFSET} nm in from its edge")
             continue
         pad = via_pad(*point)
-        own = net_of(cell, pin)
+        own = lef.net(cell, pin.rect)
         for shape in met1(cell):
             if any(shape is mine for mine in own):
                 continue

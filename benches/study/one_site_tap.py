@@ -18,9 +18,10 @@ sys.path.insert(0, str(ROOT))
 
 from hewfet import build as library
 from hewfet import cells, gds, lef
+from hewfet.cells.hewfet_tap_1 import place_ties
 from hewfet.checks.spacing import check_in_row
-from hewfet.floorplan import HEIGHT, IMPLANT_OVERHANG, RESERVED_TRACKS, SITE_WIDTH, WELL_SPLIT, frame
-from hewfet.geometry import Cell, Rect, Transform, um
+from hewfet.floorplan import HEIGHT, INSET_FREE, INSET_RULES, RESERVED_TRACKS, SITE_WIDTH, frame
+from hewfet.geometry import Cell, Rect, um
 from hewfet.pcells.tap import CUT, tap
 from hewfet.rules import Rule, load, relaxed
 
@@ -30,21 +31,6 @@ TAP = "hewfet_tap_1"
 KIT_CHECKS = ("drc", "abutment")
 TIMEOUT = 1800                 # seconds, against a hung signoff only
 WIRE_HALF = 70                 # router's met1 wire on a reserved track
-
-# Half of each layer's relaxed spacing keeps shapes of abutting slices apart
-INSET_RULES = {
-    "li1": "li.3",
-    "met1": "m1.2",
-    "met2": "m2.2",
-    "diff": "difftap.3",
-    "tap": "difftap.3",
-    "poly": "poly.2",
-    "licon1": "licon.2",
-    "mcon": "ct.2",
-    "via": "via.2",
-    "npc": "npc.2",
-}
-UNBOUNDED = {"nwell", "pwell", "nsdm", "psdm", "prBoundary"}
 
 
 class StudyError(Exception):
@@ -99,31 +85,13 @@ def one_site(variant: Variant) -> Cell:
     """hewfet_tap_1 on one site, with the tap of the variant."""
     cell = Cell(variant.name)
     frame(cell, 1, implants="none")
-    width = cell.boundary.x1
-    left = (width - variant.width) // 2
-    grow = relaxed("n/psdm.5b")
-    bottom = IMPLANT_OVERHANG + grow
-
     if variant.pcell:
         substrate = tap("ptap", "p", variant.width, implants=False)
         well = tap("ntap", "n", variant.width, implants=False)
     else:
         substrate = cut_column("ptap", variant.width)
         well = cut_column("ntap", variant.width)
-    height = substrate.bbox().height
-    low = cell.merge(substrate, Transform(left, bottom))["li1"][0]
-    high = cell.merge(well, Transform(left, HEIGHT - bottom - height))["li1"][0]
-    cell.rect("li1", low.x0, 0, low.x1, low.y1)
-    cell.rect("li1", high.x0, high.y0, high.x1, HEIGHT)
-
-    # IMPLANTS
-    island = bottom + height + grow
-    cell.rect("nsdm", 0, -IMPLANT_OVERHANG, width, IMPLANT_OVERHANG)
-    cell.rect("psdm", 0, IMPLANT_OVERHANG, width, island)
-    cell.rect("nsdm", 0, island, width, WELL_SPLIT)
-    cell.rect("psdm", 0, WELL_SPLIT, width, HEIGHT - island)
-    cell.rect("nsdm", 0, HEIGHT - island, width, HEIGHT - IMPLANT_OVERHANG)
-    cell.rect("psdm", 0, HEIGHT - IMPLANT_OVERHANG, width, HEIGHT + IMPLANT_OVERHANG)
+    place_ties(cell, substrate, well, variant.width)
     return cell
 
 
@@ -176,7 +144,7 @@ def inset(cell: Cell) -> list[Finding]:
     width = cell.boundary.x1
     least: dict[str, int] = {}
     for shape in cell.shapes:
-        if shape.layer in UNBOUNDED:
+        if shape.layer in INSET_FREE:
             continue
         if shape.layer not in INSET_RULES:
             raise StudyError(f"{cell.name}: {shape.describe()} is on a layer with no inset rule")

@@ -9,16 +9,13 @@ SITES = 2
 TAP_WIDTH = 280
 
 
-def build() -> Cell:
-    cell = Cell("hewfet_tap_1")
-    frame(cell, SITES, implants="none")
+def place_ties(cell: Cell, substrate: Cell, well: Cell, tap_width: int) -> None:
+    """Puts the substrate tie over VGND and the well tie under VPWR, centred on a framed
+    cell, with the implant islands around them. Each tie's terminal "li1" is its strap."""
     width = cell.boundary.x1
-    left = (width - TAP_WIDTH) // 2
+    left = (width - tap_width) // 2
     grow = relaxed("n/psdm.5b")
     bottom = IMPLANT_OVERHANG + grow
-
-    substrate = tap("ptap", "p", TAP_WIDTH, implants=False)
-    well = tap("ntap", "n", TAP_WIDTH, implants=False)
     height = substrate.bbox().height
     low = cell.merge(substrate, Transform(left, bottom))["li1"][0]
     high = cell.merge(well, Transform(left, HEIGHT - bottom - height))["li1"][0]
@@ -35,4 +32,12 @@ def build() -> Cell:
     cell.rect("psdm", 0, WELL_SPLIT, width, HEIGHT - island)
     cell.rect("nsdm", 0, HEIGHT - island, width, HEIGHT - IMPLANT_OVERHANG)
     cell.rect("psdm", 0, HEIGHT - IMPLANT_OVERHANG, width, HEIGHT + IMPLANT_OVERHANG)
+
+
+def build() -> Cell:
+    cell = Cell("hewfet_tap_1")
+    frame(cell, SITES, implants="none")
+    substrate = tap("ptap", "p", TAP_WIDTH, implants=False)
+    well = tap("ntap", "n", TAP_WIDTH, implants=False)
+    place_ties(cell, substrate, well, TAP_WIDTH)
     return cell
