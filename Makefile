@@ -9,6 +9,7 @@ BASE_PYTHON = $(firstword $(foreach name,python3.11 python3,$(shell $(name) -c '
 
 all: $(INSTALLED)
 	$(PYTHON) -m hewfet.build --out build
+	$(PYTHON) -m hewfet.checks.contacts --gds build/gds --out build/reports/contacts.md
 
 # The routed block: OpenROAD places and routes flow/csa4_gp, KLayout streams it with the slices
 block: all
@@ -37,6 +38,7 @@ signoff: $(INSTALLED)
 update: all
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	mkdir -p reports && cp build/reports/contacts.md reports/
 
 clean:
 	rm -rf build
