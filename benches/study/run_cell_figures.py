@@ -20,10 +20,11 @@ DRIVER = "sky130_fd_sc_hd__inv_1"
 PERIOD = 2e-9
 RAMP = 100e-12
 LOAD = 5e-15
-SETTLED = 0.95          # fraction of a period where levels are read and charge windows end
+SETTLED = 0.95          # fraction of a period where levels are read and charge and energy windows end
 RAIL_MARGIN = 0.1
 TIMEOUT = 1800          # seconds, against a hung ngspice only
-SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+DRIVER_SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+CELL_SUPPLY_NETS = {"VPWR": "vcell", "VPB": "vcell", "VGND": "vgnd", "VNB": "vgnd"}
 
 
 class StudyError(Exception):
@@ -69,6 +70,9 @@ FUNCTIONS = {
     "sky130_fd_sc_hd__xor2_1": Function(("A", "B"), {"X": "A ^ B"}),
     "sky130_fd_sc_hd__xnor2_1": Function(("A", "B"), {"Y": "not (A ^ B)"}),
     "sky130_fd_sc_hd__a21oi_1": Function(("A1", "A2", "B1"), {"Y": "not ((A1 and A2) or B1)"}),
+    "hewfet_cgen_1": Function(("A", "B", "C"), {"X": "(A and B) or (A and C) or (B and C)"}),
+    "sky130_fd_sc_hd__maj3_1": Function(("A", "B", "C"), {"X": "(A and B) or (A and C) or (B and C)"}),
+    "sky130_fd_sc_hd__inv_1": Function(("A",), {"Y": "not A"}),
 }
 
 
@@ -92,6 +96,12 @@ def schedule(function):
                 edges.append(Edge(len(states), pin, rising, states[-1], state))
                 states.append(state)
     return states, edges
+
+
+def switching(function, edges, output, rising):
+    return [edge for edge in edges
+            if evaluate(function, edge.before)[output] != evaluate(function, edge.after)[output]
+            and evaluate(function, edge.after)[output] == rising]
 
 
 def worst(candidates):
@@ -128,7 +138,7 @@ def instance(name, cell, ports, nets):
 
 def cell_nets(function, ports):
     nets = {pin: pin.lower() for pin in (*function.inputs, *function.outputs)}
-    return nets | {port: SUPPLY_NETS[port] for port in ports if port in SUPPLY_NETS}
+    return nets | {port: CELL_SUPPLY_NETS[port] for port in ports if port in CELL_SUPPLY_NETS}
 
 
 # DECK
@@ -146,7 +156,10 @@ def ramp_points(levels, supply):
 
 
 def measurements(function, states, edges, half):
-    lines, names = [], []
+    # Power into an input pin turns negative where the pin returns charge to its driver
+    input_power = " + ".join(f"v({pin.lower()})*i(vsense_{pin.lower()})" for pin in function.inputs)
+    lines = ["let cell_power = -v(vcell)*i(vcell)", f"let input_power = {input_power}"]
+    names = []
     for period, state in enumerate(states):
         for output in function.outputs:
             name = f"level_{period:02d}_{output.lower()}"
@@ -161,6 +174,11 @@ def measurements(function, states, edges, half):
         names.append(name)
 
         before, after = evaluate(function, edge.before), evaluate(function, edge.after)
+        if before != after:
+            window = f"from={spice_time(start)} to={spice_time(start + SETTLED * PERIOD)}"
+            lines += [f"meas tran supply_{edge.period:02d} integ cell_power {window}",
+                      f"meas tran inputs_{edge.period:02d} integ input_power {window}"]
+            names += [f"supply_{edge.period:02d}", f"inputs_{edge.period:02d}"]
         for output in function.outputs:
             if before[output] == after[output]:
                 continue
@@ -172,21 +190,23 @@ def measurements(function, states, edges, half):
     return lines, names
 
 
-def deck(cell, corner_name, netlist, driver_netlist, pdk_root):
+def deck(cell, corner_name, netlist, driver_netlist, pdk_root, load=LOAD):
     function, corner = FUNCTIONS[cell], CORNERS[corner_name]
     ports = subcircuit_ports(netlist, cell)
     driver_ports = subcircuit_ports(driver_netlist, DRIVER)
     states, edges = schedule(function)
 
     lines = [
-        f"* {cell} at {corner_name}, inv_1 on every input, {LOAD * 1e15:g} fF on every output",
+        f"* {cell} at {corner_name}, inv_1 on every input, {load * 1e15:g} fF on every output",
         f".lib {Path(pdk_root, MODELS)} {corner.process}",
-        f".include {netlist}",
-        f".include {driver_netlist}",
+        # One file can hold both cells (the kit's library, or inv_1 measured against itself)
+        *(f".include {path}" for path in dict.fromkeys((netlist, driver_netlist))),
         f".temp {corner.temperature:g}",
         "",
         "* SUPPLIES",
+        "* VCELL feeds the cell alone (VPWR and VPB), and its current gives the cell's energy.",
         f"VPWR vpwr 0 {corner.supply:g}",
+        f"VCELL vcell 0 {corner.supply:g}",
         "VGND vgnd 0 0",
         "",
         "* DRIVERS",
@@ -196,7 +216,7 @@ def deck(cell, corner_name, netlist, driver_netlist, pdk_root):
         node = pin.lower()
         # Driver input is the complement of the pin
         levels = [1 - state[pin] for state in states]
-        driver_nets = {"A": f"drive_{node}", "Y": f"driven_{node}", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+        driver_nets = {"A": f"drive_{node}", "Y": f"driven_{node}"} | DRIVER_SUPPLY_NETS
         lines += [
             f"VDRIVE_{node} drive_{node} 0 PWL({ramp_points(levels, corner.supply)})",
             instance(f"XDRIVER_{node}", DRIVER, driver_ports, driver_nets),
@@ -204,7 +224,7 @@ def deck(cell, corner_name, netlist, driver_netlist, pdk_root):
         ]
 
     lines += ["", "* CELL AND LOADS", instance("XDUT", cell, ports, cell_nets(function, ports))]
-    lines += [f"C{output} {output.lower()} 0 {LOAD * 1e15:g}f" for output in function.outputs]
+    lines += [f"C{output} {output.lower()} 0 {load * 1e15:g}f" for output in function.outputs]
 
     meas, _ = measurements(function, states, edges, corner.supply / 2)
     lines += ["", ".control", "set num_threads=1", f"tran 1p {spice_time(len(states) * PERIOD)} 0 5p", *meas, ".endc", ".end"]
@@ -226,18 +246,21 @@ def figures(cell, corner_name, log):
                 raise StudyError(f"{output} is {level:.3f} V at the end of period {period}, "
                                  f"not within {RAIL_MARGIN:.0%} of {'VPWR' if high else 'VGND'}")
 
-    delays = {}
+    delays, energies = {}, {}
     for output in function.outputs:
         for rising in (True, False):
             candidates = []
-            for edge in edges:
-                before, after = evaluate(function, edge.before)[output], evaluate(function, edge.after)[output]
-                if before != after and after == rising:
-                    delay = values[f"delay_{edge.period:02d}_{output.lower()}"]
-                    if delay <= 0:
-                        raise StudyError(f"{output} crossed before {edge.pin} on {edge.label}")
-                    candidates.append((delay, edge.label))
+            for edge in switching(function, edges, output, rising):
+                delay = values[f"delay_{edge.period:02d}_{output.lower()}"]
+                if delay <= 0:
+                    raise StudyError(f"{output} crossed before {edge.pin} on {edge.label}")
+                candidates.append((delay, edge.label))
             delays[output, rising] = worst(candidates)
+
+            candidates = [(values[f"supply_{edge.period:02d}"] + values[f"inputs_{edge.period:02d}"], edge.label)
+                          for edge in switching(function, edges, output, rising)]
+            highest = worst(candidates)
+            energies[output, rising] = (sum(energy for energy, _ in candidates) / len(candidates), highest)
 
     # A falling pin returns charge to its driver. Its figure is the integral negated.
     charges = {}
@@ -246,17 +269,17 @@ def figures(cell, corner_name, log):
             sign = 1 if rising else -1
             charges[pin, rising] = worst([(sign * values[f"charge_{edge.period:02d}"], edge.label)
                                           for edge in edges if edge.pin == pin and edge.rising == rising])
-    return delays, charges
+    return delays, charges, energies
 
 
-def run(cell, corner_name, netlist, driver_netlist):
+def run(cell, corner_name, netlist, driver_netlist, folder=None, load=LOAD):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not Path(pdk_root, MODELS).is_file():
         raise StudyError(f"no {MODELS} under PDK_ROOT ({pdk_root or 'not set'})")
 
-    folder = BUILD / cell / corner_name
+    folder = Path(folder or BUILD / cell / corner_name)
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck(cell, corner_name, Path(netlist).resolve(), Path(driver_netlist).resolve(), pdk_root)
+    text = deck(cell, corner_name, Path(netlist).resolve(), Path(driver_netlist).resolve(), pdk_root, load)
     (folder / "deck.sp").write_text(text)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -280,17 +303,27 @@ def run(cell, corner_name, netlist, driver_netlist):
 def table(results):
     lines = ["| Cell | Corner | Output | Rise (ps) | Worst rise | Fall (ps) | Worst fall |",
              "|---|---|---|---|---|---|---|"]
-    for (cell, corner_name), (delays, _) in results.items():
+    for (cell, corner_name), (delays, _, _) in results.items():
         for output in FUNCTIONS[cell].outputs:
             (rise, rise_label), (fall, fall_label) = delays[output, True], delays[output, False]
             lines.append(f"| {cell} | {corner_name} | {output} | {rise * 1e12:.1f} | {rise_label} "
                          f"| {fall * 1e12:.1f} | {fall_label} |")
 
     lines += ["", "| Cell | Corner | Input | Rise (fC) | Fall (fC) |", "|---|---|---|---|---|"]
-    for (cell, corner_name), (_, charges) in results.items():
+    for (cell, corner_name), (_, charges, _) in results.items():
         for pin in FUNCTIONS[cell].inputs:
             lines.append(f"| {cell} | {corner_name} | {pin} | {charges[pin, True][0] * 1e15:.2f} "
                          f"| {charges[pin, False][0] * 1e15:.2f} |")
+
+    lines += ["", "| Cell | Corner | Output | Rise mean (fJ) | Rise worst (fJ) | Worst rise "
+                  "| Fall mean (fJ) | Fall worst (fJ) | Worst fall |", "|---|---|---|---|---|---|---|---|---|"]
+    for (cell, corner_name), (_, _, energies) in results.items():
+        for output in FUNCTIONS[cell].outputs:
+            cells = []
+            for rising in (True, False):
+                mean, (energy, label) = energies[output, rising]
+                cells += [f"{mean * 1e15:.2f}", f"{energy * 1e15:.2f}", label]
+            lines.append(f"| {cell} | {corner_name} | {output} | {' | '.join(cells)} |")
     return "\n".join(lines)
 
 
