@@ -8,7 +8,7 @@ from .draw import HALF, NMOS, PIN_INSET, PMOS, centre, edge_pin, gate_column, ga
 
 SITES = 8
 LEFT = 500                      # clear of C's pin column and landing at the left edge
-WN, WP = 650, 1000
+WN, WP = 420, 650
 
 # One diffusion chain per row, gate columns B A C A B and the inverter. n3 (p3) is both
 # end nodes of the mirror, so the two are joined on met1 over the row.
@@ -88,12 +88,18 @@ def build() -> Cell:
         to_rail(cell, strap, "VPWR")
 
     # N3 AND P3
-    for terminals, bottom in ((n, N_TOP - WN + 60), (p, P_BOTTOM + 80)):
-        first, second = sorted(terminals["n3" if terminals is n else "p3"], key=lambda r: r.x0)
-        left = mcon_pair(cell, centre(first), bottom)
-        right = mcon_pair(cell, centre(second), bottom)
-        middle = (left.y0 + left.y1) // 2
-        cell.rect("met1", left.x0, middle - 85, right.x1, middle + 85)
+    # The 0.42 um n straps are too short for an mcon pair, so li1 carries the lower
+    # mcon of n3 below the row, clear of the B pad above it.
+    pitch = 2 * HALF + relaxed("ct.2")
+    for net, straps in (("n3", n["n3"]), ("p3", p["p3"])):
+        first, second = sorted(straps, key=lambda r: r.x0)
+        bottom = first.y1 - 80 - HALF * 2 - pitch if net == "n3" else P_BOTTOM + 80
+        pair = [mcon_pair(cell, centre(strap), bottom) for strap in (first, second)]
+        if net == "n3":
+            for strap in (first, second):
+                cell.rect("li1", strap.x0, bottom - 80, strap.x1, strap.y1)
+        middle = (pair[0].y0 + pair[0].y1) // 2
+        cell.rect("met1", pair[0].x0, middle - 85, pair[1].x1, middle + 85)
 
     # MB
     # mb leaves its straps on an li1 column moved right past C's pad, over the bare A

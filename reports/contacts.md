@@ -7,7 +7,7 @@ A joint is one piece of a conductor joined to one piece of the layer above throu
 | Cell | Joints | Single cut |
 |---|---|---|
 | hewfet_xor_xnor_1 | 51 | 6 |
-| hewfet_cgen_1 | 24 | 0 |
+| hewfet_cgen_1 | 24 | 6 |
 | hewfet_aoi21_1 | 16 | 0 |
 | hewfet_tap_1 | 4 | 0 |
 | hewfet_fill_1 | 2 | 2 |
@@ -27,7 +27,14 @@ A joint is one piece of a conductor joined to one piece of the layer above throu
 
 ## hewfet_cgen_1
 
-Every joint has two or more cuts.
+| Layer | Node | Place (um) | Why |
+|---|---|---|---|
+| ndiff | internal | 0.645, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | VGND | 1.105, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 1.565, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 2.025, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | VGND | 2.905, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | X | 3.365, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
 
 ## hewfet_aoi21_1
 
