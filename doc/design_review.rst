@@ -9,7 +9,8 @@ case where the part exists. MF-1 to MF-5 are measurements of the first cells (ex
 benches beside the kit's cells and a place-and-route trial), and FR-1 to FR-5 came from
 the review of floorplan v2. RB-1 and RB-2 are what a place-and-route trial of 40 slices
 found, and RR-1 to RR-4 came from the review of the plan that put the routed block
-first. Where the part is not built yet, the rule is written into its row of
+first. CG-1 to CG-3 came from drawing and measuring CGEN, and CT-1 and CT-2 from the
+first contact report. Where the part is not built yet, the rule is written into its row of
 signoff/pending and the case waits for it.
 
 .. list-table::
@@ -57,13 +58,13 @@ signoff/pending and the case waits for it.
      - medium
      - The block and the column needed cells drawn much later.
      - The column uses only the central cells; the block takes each cell as it is drawn.
-     - ``routed`` when the block exists (pending, step 3).
+     - ``routed`` on flow/csa4_gp, which holds every row cell drawn so far.
    * - DR-6
      - medium
      - The ramp fault moves delay by about 1.3 ps, under the 2 ps floor of ``arcs``.
      - Read which point ``arcs`` compared; our test of the applied edge stands in if it
        misses. Characterisation is not built yet.
-     - The [[fault]] entry, with characterisation (pending, step 4).
+     - The [[fault]] entry, with characterisation (pending, step 6).
    * - DR-7
      - medium
      - Met1 tracks at 0.34 k put a wire 0.03 um from the VGND rail and off the router's
@@ -76,7 +77,7 @@ signoff/pending and the case waits for it.
      - Subtracting C V^2 on both output edges makes internal energy negative.
      - Subtract it only where the output rises, and see XR-4. Characterisation is not
        built yet.
-     - Hand check of an inverter and of the XOR-XNOR against C V^2 (pending, step 4).
+     - Hand check of an inverter and of the XOR-XNOR against C V^2 (pending, step 6).
    * - DR-9
      - high
      - An n-well that stops at the slice edge leaves p+ diffusion and n+ taps short of
@@ -91,13 +92,13 @@ signoff/pending and the case waits for it.
        100 C.
      - Retention and hold at ff_100C_1v95 in their own configuration. The flip-flop is
        not built yet.
-     - Retention bench (pending, step 2).
+     - Retention bench (pending, step 5).
    * - DR-11
      - medium
      - Calling the mux data inputs non-unate makes ``liberty`` and ``arcs`` fail on S.
      - S is non-unate with two ``when`` states; A0 and A1 are negative unate. MUX2I is
        not built yet.
-     - Unit test of timing_sense against the function (pending, step 6).
+     - Unit test of timing_sense against the function (pending, MUX2I in step 8).
    * - XR-1
      - high
      - In the ten-transistor XOR-XNOR the pass pFET lets A charge the load on X, so the
@@ -302,3 +303,48 @@ signoff/pending and the case waits for it.
        draw them.
      - tests/test_floorplan.py (met3 and met4 are refused); the inset test comes with
        the first slice that draws met3; ``routed``.
+   * - CG-1
+     - high
+     - Three inputs that enter CGEN at one edge cannot all reach two-cut gate pads on
+       li1. Each pad fills its height band in the gap, so a third lane must cross a pad
+       of the band it runs in.
+     - A and B run on li1 to the pads of the first two columns, one in each band. C
+       enters on li1 at 1.53 um beside the n row and reaches its pad on met1. The
+       chains start 0.50 um from the edge to keep C's pin and landing clear of the n3
+       strap and its met1. The second A and B columns join the first on poly bars
+       under the n row and over the p row, so they need no pad.
+     - tests/test_port_plan.py (landing, second mcon of a drop pin, facing landings);
+       ``drc``, ``lvs``, ``abutment`` and ``routed`` with four CGENs in flow/csa4_gp.
+   * - CG-2
+     - medium
+     - CGEN with 0.65 um n and 1.0 um p devices loaded A and B with 10.3 fC per edge,
+       1.9 times maj3_1's, and spent 5 to 10% more energy per output edge.
+     - Resized to 0.42 um n and 0.65 um p devices. The delay stays about half of
+       maj3_1's, the energy falls below it, and A and B draw 7.5 fC. The n straps
+       then hold one licon each, and the contact report lists them.
+     - doc/notes/cgen.md (benches/study/run_cell_figures.py at e96a81b and 6589fb9).
+   * - CG-3
+     - medium
+     - CGEN's signal wiring is 4.636 fF against 3.307 fF for maj3_1.
+     - None yet. The six gate columns cross the 1.96 um gap of the two-cut gate
+       contacts, as in the XOR-XNOR and the AOI21 (MF-1).
+     - Row cgen_signal_wiring of signoff/hewfet.toml, open in signoff/pending with the
+       measured value.
+   * - CT-1
+     - medium
+     - A 0.42 um diffusion strap holds one licon, so a missing cut leaves a device
+       terminal open. hewfet_xor_xnor_1 and hewfet_cgen_1 have six such straps each.
+     - None for the drawn sizes, because the strap cannot hold a second cut at the
+       relaxed licon.2 and licon.5a. reports/contacts.md lists every single-cut joint
+       with its reason, and a planted fault shows that ``lvs`` notices a missing one.
+     - ``rebuilt`` (reports/contacts.md); tests/test_contacts.py; the fault
+       tests/faults/xor_single_contact.patch, which leaves out the licon of the XN n
+       strap and must fail ``lvs``.
+   * - CT-2
+     - low
+     - The contact report of hewfet_fill_1 lists its two rail mcons as single cuts,
+       which holds only for the slice alone. In a row its rails merge with those of
+       its neighbours.
+     - None. A one-site rail (0.46 um) holds one mcon at the 0.46 um rail pitch, and
+       the report says so.
+     - reports/contacts.md.

@@ -7,6 +7,7 @@ hewfet is a library of SKY130 standard cells for datapath slices. Every cell is 
 | Cell | Function |
 |---|---|
 | hewfet_xor_xnor_1 | X = A xor B, XN = not X |
+| hewfet_cgen_1 | X = majority(A, B, C), the carry of a carry-save bit |
 | hewfet_aoi21_1 | Y = !((A1 & A2) \| B1) |
 | hewfet_tap_1 | well and substrate tie, also the end cell of a row |
 | hewfet_fill_1, hewfet_fill_2, hewfet_fill_4 | fill of 1, 2 and 4 sites: rails, n-well and implants with no devices |
@@ -29,7 +30,9 @@ On a fresh machine, with the tools above installed:
 
 The first `make` creates a venv in .venv and installs from PyPI the exact versions that pyproject.toml pins: gdstk, klayout (imported as klayout.db), pytest and the packages they depend on. Every target runs Python from this venv. A change to pyproject.toml makes the next `make` create the venv again, and `make clean` removes build/ but leaves .venv alone.
 
-The committed LEF and Verilog views must equal the ones just built, and sign-off checks this. After a change to a cell, run `make update` to copy build/lef/*.lef into lef/ and build/verilog/*.v into verilog/, then commit both folders. GDS files are never committed.
+`make` also writes the contact report build/reports/contacts.md, which lists every node of every cell that is joined to the layer above by a single cut, with the reason a second cut does not fit.
+
+The committed LEF and Verilog views and the contact report must equal the ones just built, and sign-off checks this. After a change to a cell, run `make update` to copy build/lef/*.lef into lef/, build/verilog/*.v into verilog/ and the contact report into reports/, then commit the three folders. GDS files are never committed.
 
 `make` writes each cell as GDS and as a Magic .mag from the same geometry. Sign-off runs twice, once on the GDS (`signoff run signoff/hewfet.toml`) and once on the .mag views (`signoff run signoff/hewfet.toml -D view=mag`), and both must pass. `make block` places and routes the block flow/csa4_gp with OpenROAD and streams it to build/csa4_gp/final.gds, which the check `routed` reads.
 
@@ -44,6 +47,7 @@ The committed LEF and Verilog views must equal the ones just built, and sign-off
 | cells/ | hand-written CDL and Verilog model of every cell |
 | lef/ | committed LEF views |
 | verilog/ | committed Verilog models |
+| reports/ | the committed contact report |
 | flow/ | the routed block: netlist, OpenROAD and KLayout scripts |
 | signoff/ | sign-off configuration, limits and the pending list |
 | benches/ | ngspice decks that sign-off runs, and studies of single cells in benches/study/ |

@@ -4,17 +4,17 @@ The routed block flow/csa4_gp shows that the slices can be placed, filled and ro
 
 ## Netlist
 
-csa4_gp.v holds four bits of a carry-save stage with a generate and propagate level behind it. Until CGEN and the flip-flop are drawn, each bit uses the slices that exist.
+csa4_gp.v holds four bits of a carry-save stage with a generate and propagate level behind it, built from the slices that exist. The flip-flops join it when they are drawn.
 
 | Instance | Slice | Function |
 |---|---|---|
 | xor_p | hewfet_xor_xnor_1 | p = A xor B |
-| xor_s | hewfet_xor_xnor_1 | sum s = p xor C |
-| inv_a, and_ab, carry | hewfet_aoi21_1 | carry slot: con = not majority(A, B, C), standing in for CGEN |
-| xor_h | hewfet_xor_xnor_1 | H = s xor carry of the bit below |
-| gen | hewfet_aoi21_1 | G = s and carry of the bit below |
+| xor_s | hewfet_xor_xnor_1 | sum s = p xor C, and sn = not s |
+| cgen | hewfet_cgen_1 | carry co = majority(A, B, C) |
+| xor_h | hewfet_xor_xnor_1 | H = s xor the carry of the bit below (CIN in bit 0) |
+| gen | hewfet_aoi21_1 | G = not (sn or H) = s and the carry of the bit below |
 
-Two AOI21s of the carry slot have tied inputs (an inverter and a NOR). The registers and CGEN replace the carry slot as they arrive, and every row cell of the library must appear in the netlist.
+The carry of bit 3 leaves as CO3. Every row cell of the library must appear in the netlist.
 
 ## Flow
 
@@ -30,18 +30,18 @@ stream.py then reads the DEF with KLayout and takes every slice from our GDS by 
 
 ## Results
 
-From `make block` at commit cfd5632, with `signoff run signoff/hewfet.toml --only routed`:
+From `make block` at commit 6589fb9, with `signoff run signoff/hewfet.toml --only routed`:
 
 | Figure | Value |
 |---|---|
 | Rows | 6, alternating R0 and MX |
-| Logic slices | 12 hewfet_xor_xnor_1, 16 hewfet_aoi21_1 |
+| Logic slices | 12 hewfet_xor_xnor_1, 4 hewfet_cgen_1, 4 hewfet_aoi21_1 |
 | Taps and end caps | 20 hewfet_tap_1 |
-| Fill | 10 hewfet_fill_1, 11 hewfet_fill_2, 46 hewfet_fill_4 |
-| Utilisation | 46.7% logic, 55.0% with taps (660.6 of 1201.2 um2) |
-| TritonRoute violations | 0 after the third iteration |
-| `routed` | pass: 264 devices match, no DRC violation in KLayout or Magic |
+| Fill | 8 hewfet_fill_1, 10 hewfet_fill_2, 54 hewfet_fill_4 |
+| Utilisation | 40.8% logic, 49.2% with taps (590.6 of 1201.2 um2) |
+| TritonRoute violations | 7 after the first iteration, 0 after the second |
+| `routed` | pass: 240 devices match, no DRC violation in KLayout or Magic |
 
-We also ran the same script once with the core narrowed from 80 to 60 sites, and once to 52 sites (62% and 72% logic utilisation, 85% with taps at 52). Both routed to 0 violations and passed `routed`. That was a single run each, and the committed flow keeps 80 sites.
+Until CGEN was drawn, three AOI21s per bit stood in for it, and the block held 16 AOI21s. With that netlist (commit cfd5632) we also ran the same script once with the core narrowed from 80 to 60 sites, and once to 52 sites (62% and 72% logic utilisation, 85% with taps at 52). Both routed to 0 violations and passed `routed`. That was a single run each, and the committed flow keeps 80 sites.
 
 The fill slices and the LEF pins that carry their own met1 are what the trial of the first cells lacked. With them the router needs no change of the technology LEF and no pin-access setting.
