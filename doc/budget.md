@@ -81,6 +81,18 @@ The block step alone, in a clone where `make test` has run:
     /usr/bin/time -f %e taskset -c 0,1 openroad -exit -no_init -no_splash flow/csa4_gp/place_route.tcl
     /usr/bin/time -f %e taskset -c 0,1 .venv/bin/python flow/csa4_gp/stream.py
 
+## CGEN and the contact report
+
+At commit b0620a4 the library has hewfet_cgen_1, `make` also writes the contact report, the block holds four CGENs and the faults are two. We ran .ci/run once in each of two fresh clones with an empty HOME on 2026-12-20 between 00:26 and 00:36 UTC, the second under `taskset -c 0,1`. Each whole run was timed with the shell's `time` (real), and the other figures are read from the CI log. Other work was running on the machine, and we did not read the load.
+
+| Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
+|---|---|---|---|---|
+| Unit tests (pytest's own figure, 1170 tests) | 2 min | 4 min | 40.96 s | 44.27 s |
+| Routed block, detailed routing | | | 5.95 s | 6.87 s |
+| Total (.ci/run in a fresh clone) | 32 min | 56 min | 151.88 s | 196.27 s |
+
+Both runs ended with `SIGNOFF OPEN hewfet-gds (not signed off): 11 passed; open: liberty, arcs, spec; not applicable: goals`, the same line for hewfet-mag, and exit status 0.
+
 ## Commands
 
 The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder, whose parent folder holds a copy of shared/ so that `signoff lock` has the lock to compare with.
