@@ -20,7 +20,7 @@ HEIGHTS = {"B": "low", "A": "high", "C": "low", "mb": "low"}
 PINS = {name: (port.edge, port.row) for name, port in PORTS["hewfet_cgen_1"].items()}
 BAR_WIDTH = 150                 # poly.1a
 
-# C enters at the left on li1 over the n row and crosses to its gate pad on met1, above
+# C enters at the left on li1 beside the n row and crosses to its gate pad on met1, above
 # the n3 bar and far enough below B's landing to leave room for the router's via1 pad.
 C_COLUMN = (145, 315)           # li1 under C's mcon pair at the landing
 C_MCONS = 1085
@@ -91,13 +91,14 @@ def build() -> Cell:
     # The 0.42 um n straps are too short for an mcon pair, so li1 carries the lower
     # mcon of n3 below the row, clear of the B pad above it.
     pitch = 2 * HALF + relaxed("ct.2")
+    strap_end = relaxed("li.5")
     for net, straps in (("n3", n["n3"]), ("p3", p["p3"])):
         first, second = sorted(straps, key=lambda r: r.x0)
-        bottom = first.y1 - 80 - HALF * 2 - pitch if net == "n3" else P_BOTTOM + 80
+        bottom = first.y1 - strap_end - 2 * HALF - pitch if net == "n3" else P_BOTTOM + 80
         pair = [mcon_pair(cell, centre(strap), bottom) for strap in (first, second)]
         if net == "n3":
             for strap in (first, second):
-                cell.rect("li1", strap.x0, bottom - 80, strap.x1, strap.y1)
+                cell.rect("li1", strap.x0, bottom - strap_end, strap.x1, strap.y1)
         middle = (pair[0].y0 + pair[0].y1) // 2
         cell.rect("met1", pair[0].x0, middle - 85, pair[1].x1, middle + 85)
 
@@ -118,7 +119,7 @@ def build() -> Cell:
     # C's pin hangs a second mcon below the landing and climbs on met1 to its pad.
     row = PINS["C"][1]
     cell.rect("li1", C_COLUMN[0], C_MCONS - 80, C_COLUMN[1], row + HALF)
-    foot = mcon_pair(cell, centre(Rect("li1", C_COLUMN[0], 0, C_COLUMN[1], 0)), C_MCONS)
+    foot = mcon_pair(cell, (C_COLUMN[0] + C_COLUMN[1]) // 2, C_MCONS)
     gate = mcon_pair(cell, centre(pads["C"]), GATE_CUTS["low"][0])
     cell.rect("met1", foot.x0, foot.y0, foot.x1, C_BAR[1])
     cell.rect("met1", foot.x0, C_BAR[0], gate.x1, C_BAR[1])
