@@ -55,6 +55,14 @@ def test_ngspice_error_line_fails(report):
         runner.parse_log(LOG + report + "\n", NAMES)
 
 
+@pytest.mark.parametrize("field", ["from=  nan", "to= -nan", "from=  8.0e-10.0"])
+def test_garbled_window_fails(field):
+    log = LOG.replace("1.49160e-14 from=  8.00000e-10", "0.00000e+00 " + field)
+    assert log != LOG
+    with pytest.raises(runner.LogError, match="q_a_c0"):
+        runner.parse_log(log, NAMES)
+
+
 def test_empty_log_fails():
     with pytest.raises(runner.LogError, match="missing"):
         runner.parse_log("", NAMES)

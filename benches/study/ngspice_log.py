@@ -2,11 +2,22 @@ import math
 import re
 
 MEASURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)")
+FIELD = re.compile(r"(\w+)=\s*(\S+)")
 BAD_LOG = re.compile(r"error|failed|can't find|singular|timestep too small", re.IGNORECASE)
 
 
 class LogError(Exception):
     pass
+
+
+def _number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LogError(f"{name} is not a number: {text}") from None
+    if not math.isfinite(value):
+        raise LogError(f"{name} is not a number: {text}")
+    return value
 
 
 def parse_log(log, expected):
@@ -19,13 +30,10 @@ def parse_log(log, expected):
         match = MEASURE_LINE.match(line.strip())
         if match and match.group(1) in expected:
             name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise LogError(f"{name} is not a number: {text}") from None
-            if not math.isfinite(value):
-                raise LogError(f"{name} is not a number: {text}")
-            values[name] = value
+            values[name] = _number(name, text)
+            # An integ window outside the run prints 0 with from= nan, which is no measurement
+            for field, number in FIELD.findall(line.strip()[match.end():]):
+                _number(f"{name} ({field})", number)
 
     missing = [name for name in expected if name not in values]
     if missing:
