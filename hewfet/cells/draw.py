@@ -11,6 +11,8 @@ HALF = CUT // 2
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
 PIN_INSET = 95                 # half of li.3
+JOINT = 170                    # overlap of a moved strap column with the strap it joins
+PAD_BAR = 170                  # met1 joining two mcon pads
 
 
 def gate_contact(cell: Cell, x: int, height: str) -> Rect:
@@ -41,6 +43,23 @@ def mcon_pair(cell: Cell, x: int, bottom: int) -> Rect:
     side = HALF + relaxed("m1.4")
     ends = relaxed("m1.5")
     return cell.rect("met1", x - side, bottom - ends, x + side, bottom + pitch + CUT + ends)
+
+
+def pad_bar(cell: Cell, left: Rect, right: Rect) -> Rect:
+    """met1 across the middle of two mcon pads at the same height."""
+    middle = (left.y0 + left.y1) // 2
+    return cell.rect("met1", left.x0, middle - PAD_BAR // 2, right.x1, middle + PAD_BAR // 2)
+
+
+def strap_column(cell: Cell, n_strap: Rect, p_strap: Rect, pad: Rect, side: str) -> Rect:
+    """li1 joining an n strap to the p strap above it, moved past the gate pad on one side."""
+    if side == "left":
+        x1 = pad.x0 - relaxed("li.3")
+        x0 = x1 - n_strap.width
+    else:
+        x0 = pad.x1 + relaxed("li.3")
+        x1 = x0 + n_strap.width
+    return cell.rect("li1", x0, n_strap.y1 - JOINT, x1, p_strap.y0 + JOINT)
 
 
 def gate_column(cell: Cell, low: Rect, high: Rect) -> Rect:

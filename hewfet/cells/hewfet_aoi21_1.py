@@ -3,7 +3,7 @@
 from ..floorplan import GATE_CUTS, N_TOP, P_BOTTOM, PORTS, frame, well_pins
 from ..geometry import Cell, Transform
 from ..pcells.fet import Gate, Node, chain
-from .draw import HALF, NMOS, PMOS, centre, edge_pin, gate_column, gate_contact, mcon_pair, npc_band, to_rail
+from .draw import NMOS, PMOS, centre, edge_pin, gate_column, gate_contact, mcon_pair, npc_band, pad_bar, to_rail
 
 SITES = 5
 LEFT = 150                      # first diffusion edge
@@ -14,7 +14,7 @@ WN, WP = 650, 1000
 HEIGHTS = {"A2": "low", "A1": "high", "B1": "low"}
 PINS = {name: (port.edge, port.row) for name, port in PORTS["hewfet_aoi21_1"].items()}
 
-BAR = 170                       # met1 joining two mcon pads
+BAR = 170                       # height of the met1 that carries Y across
 Y_JOG = GATE_CUTS["high"][0]    # bottom of Y's met1 across to the p strap, over the high pads
 
 
@@ -59,10 +59,7 @@ def build() -> Cell:
 
     # PULL-UP MIDPOINT
     p_left, p_middle = sorted(p["p1"], key=lambda r: r.x0)
-    a = mcon_pair(cell, centre(p_left), p_mcons)
-    b = mcon_pair(cell, centre(p_middle), p_mcons)
-    bar = (a.y0 + a.y1) // 2
-    cell.rect("met1", a.x0, bar - BAR // 2, b.x1, bar + BAR // 2)
+    pad_bar(cell, mcon_pair(cell, centre(p_left), p_mcons), mcon_pair(cell, centre(p_middle), p_mcons))
 
     # PINS
     for net, (edge, row) in PINS.items():

@@ -4,7 +4,8 @@ from ..floorplan import GATE_CUTS, N_TOP, P_BOTTOM, PORTS, frame, well_pins
 from ..geometry import Cell, Rect, Transform
 from ..pcells.fet import Gate, Node, chain
 from ..rules import relaxed
-from .draw import HALF, NMOS, PIN_INSET, PMOS, centre, edge_pin, gate_column, gate_contact, mcon_pair, npc_band, to_rail
+from .draw import (HALF, NMOS, PIN_INSET, PMOS, centre, edge_pin, gate_column, gate_contact, mcon_pair, npc_band,
+                   pad_bar, strap_column, to_rail)
 
 SITES = 8
 LEFT = 500                      # clear of C's pin column and landing at the left edge
@@ -26,7 +27,6 @@ C_COLUMN = (145, 315)           # li1 under C's mcon pair at the landing
 C_MCONS = 1085
 C_BAR = (1740, 1930)            # met1 from C's pin to its gate pad
 MB_LANE = GATE_CUTS["low"][0] + 95     # bottom of mb's li1 lane to the inverter pad
-JOINT = 170                     # overlap of a moved column with the strap it joins
 
 
 def nodes(supply: str, inner: str) -> list:
@@ -44,7 +44,6 @@ def nodes(supply: str, inner: str) -> list:
 def build() -> Cell:
     cell = Cell("hewfet_cgen_1")
     frame(cell, SITES)
-    li_space = relaxed("li.3")
     poly_space = relaxed("poly.2")
 
     # DEVICES
@@ -99,21 +98,16 @@ def build() -> Cell:
         if net == "n3":
             for strap in (first, second):
                 cell.rect("li1", strap.x0, bottom - strap_end, strap.x1, strap.y1)
-        middle = (pair[0].y0 + pair[0].y1) // 2
-        cell.rect("met1", pair[0].x0, middle - 85, pair[1].x1, middle + 85)
+        pad_bar(cell, *pair)
 
     # MB
     # mb leaves its straps on an li1 column moved right past C's pad, over the bare A
     # column, and runs in the gap to the inverter's pad.
-    n_mb, p_mb = n["mb"][0], p["mb"][0]
-    mb_x0 = pads["C"].x1 + li_space
-    column = cell.rect("li1", mb_x0, n_mb.y1 - JOINT, mb_x0 + n_mb.width, p_mb.y0 + JOINT)
+    column = strap_column(cell, n["mb"][0], p["mb"][0], pads["C"], "right")
     cell.rect("li1", column.x0, MB_LANE, pads["mb"].x1, MB_LANE + 2 * HALF)
 
     # X
-    n_x, p_x = n["X"][0], p["X"][0]
-    x0 = pads["mb"].x1 + li_space
-    x_column = cell.rect("li1", x0, n_x.y1 - JOINT, x0 + n_x.width, p_x.y0 + JOINT)
+    x_column = strap_column(cell, n["X"][0], p["X"][0], pads["mb"], "right")
 
     # C
     # C's pin hangs a second mcon below the landing and climbs on met1 to its pad.

@@ -5,7 +5,7 @@ from ..geometry import Cell, Rect, Transform
 from ..pcells.fet import Gate, Node, chain
 from ..rules import relaxed
 from .draw import (CUT, HALF, NMOS, PIN_INSET, PMOS, centre, edge_pin, gate_column, gate_contact, mcon_pair,
-                   npc_band, to_rail)
+                   npc_band, strap_column, to_rail)
 
 SITES = 12
 CORE_LEFT = 150                 # stacks and keepers
@@ -45,7 +45,6 @@ XNI_BUS = (N_MCONS - 55, N_MCONS + 115)
 XI_CLIMB = GATE_CUTS["high"][1] + 135      # via bottom where xi leaves its keeper column for met2
 
 VIA = 150
-JOINT = 170                     # overlap of a moved column with the strap it joins
 
 
 def via_pair(cell: Cell, x: int, bottom: int) -> Rect:
@@ -74,7 +73,6 @@ def build() -> Cell:
     cell = Cell("hewfet_xor_xnor_1")
     frame(cell, SITES)
     width = cell.boundary.x1
-    li_space = relaxed("li.3")
     low_cut, high_cut = GATE_CUTS["low"][0], GATE_CUTS["high"][0]
 
     # DEVICES
@@ -131,19 +129,10 @@ def build() -> Cell:
     # OUTER NODES OF THE PASS PAIR AND THE INVERTERS
     # Each joins its n and p straps with an li1 column moved out past the pad of the
     # gate beside it.
-    def join(n_strap: Rect, p_strap: Rect, pad: Rect, side: str) -> Rect:
-        if side == "left":
-            x1 = pad.x0 - li_space
-            x0 = x1 - n_strap.width
-        else:
-            x0 = pad.x1 + li_space
-            x1 = x0 + n_strap.width
-        return cell.rect("li1", x0, n_strap.y1 - JOINT, x1, p_strap.y0 + JOINT)
-
-    a_column = join(left(n_pass, "A"), left(p_pass, "A"), pads["pass B"], "left")
-    b_column = join(right(n_pass, "B"), right(p_pass, "B"), pads["pass A"], "right")
-    join(n_inv["XN"][0], p_inv["XN"][0], pads["xi"], "left")
-    x_column = join(n_inv["X"][0], p_inv["X"][0], pads["xni"], "right")
+    a_column = strap_column(cell, left(n_pass, "A"), left(p_pass, "A"), pads["pass B"], "left")
+    b_column = strap_column(cell, right(n_pass, "B"), right(p_pass, "B"), pads["pass A"], "right")
+    strap_column(cell, n_inv["XN"][0], p_inv["XN"][0], pads["xi"], "left")
+    x_column = strap_column(cell, n_inv["X"][0], p_inv["X"][0], pads["xni"], "right")
 
     # A
     # A drops to met2 one node column right of its core pad, away from the landing, and
