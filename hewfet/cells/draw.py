@@ -13,6 +13,7 @@ PMOS = "sky130_fd_pr__pfet_01v8"
 PIN_INSET = 95                 # half of li.3
 JOINT = 170                    # overlap of a moved strap column with the strap it joins
 PAD_BAR = 170                  # met1 joining two mcon pads
+VIA = 150
 
 
 def gate_contact(cell: Cell, x: int, height: str) -> Rect:
@@ -43,6 +44,24 @@ def mcon_pair(cell: Cell, x: int, bottom: int) -> Rect:
     side = HALF + relaxed("m1.4")
     ends = relaxed("m1.5")
     return cell.rect("met1", x - side, bottom - ends, x + side, bottom + pitch + CUT + ends)
+
+
+def via_pair(cell: Cell, x: int, bottom: int) -> Rect:
+    """Two via1 cuts stacked from `bottom` at column x with their met1 pad; returns the met2 pad."""
+    pitch = VIA + relaxed("via.2")
+    top = bottom + pitch + VIA
+    for k in range(2):
+        cell.rect("via", x - VIA // 2, bottom + k * pitch, x + VIA // 2, bottom + k * pitch + VIA)
+    side, ends = VIA // 2 + relaxed("via.4a"), relaxed("via1.5a")
+    cell.rect("met1", x - side, bottom - ends, x + side, top + ends)
+    side, ends = VIA // 2 + relaxed("m2.4"), relaxed("m2.5")
+    return cell.rect("met2", x - side, bottom - ends, x + side, top + ends)
+
+
+def drop(cell: Cell, x: int, mcon_bottom: int) -> Rect:
+    """mcon pair and via pair stacked on the same li1 at column x; returns the met2 pad."""
+    mcon_pair(cell, x, mcon_bottom)
+    return via_pair(cell, x, mcon_bottom + 30)
 
 
 def pad_bar(cell: Cell, left: Rect, right: Rect) -> Rect:

@@ -4,8 +4,8 @@ from ..floorplan import GATE_CUTS, MET1_HIGH, MET1_LOW, MET2_OFFSET, N_TOP, P_BO
 from ..geometry import Cell, Rect, Transform
 from ..pcells.fet import Gate, Node, chain
 from ..rules import relaxed
-from .draw import (CUT, HALF, NMOS, PIN_INSET, PMOS, centre, edge_pin, gate_column, gate_contact, mcon_pair,
-                   npc_band, strap_column, to_rail)
+from .draw import (CUT, HALF, NMOS, PIN_INSET, PMOS, centre, drop, edge_pin, gate_column, gate_contact, mcon_pair,
+                   npc_band, strap_column, to_rail, via_pair)
 
 SITES = 12
 CORE_LEFT = 150                 # stacks and keepers
@@ -43,27 +43,6 @@ B_BUS = (GATE_CUTS["low"][0] + 180, GATE_CUTS["low"][0] + 350)
 XI_BUS = (P_MCONS, P_MCONS + 170)
 XNI_BUS = (N_MCONS - 55, N_MCONS + 115)
 XI_CLIMB = GATE_CUTS["high"][1] + 135      # via bottom where xi leaves its keeper column for met2
-
-VIA = 150
-
-
-def via_pair(cell: Cell, x: int, bottom: int) -> Rect:
-    """Two via1 cuts stacked from `bottom` at column x with their met1 pad; returns the met2 pad."""
-    pitch = VIA + relaxed("via.2")
-    top = bottom + pitch + VIA
-    for k in range(2):
-        cell.rect("via", x - VIA // 2, bottom + k * pitch, x + VIA // 2, bottom + k * pitch + VIA)
-    side, ends = VIA // 2 + relaxed("via.4a"), relaxed("via1.5a")
-    cell.rect("met1", x - side, bottom - ends, x + side, top + ends)
-    side, ends = VIA // 2 + relaxed("m2.4"), relaxed("m2.5")
-    return cell.rect("met2", x - side, bottom - ends, x + side, top + ends)
-
-
-def drop(cell: Cell, x: int, mcon_bottom: int) -> Rect:
-    """mcon pair and via pair stacked on the same li1 at column x; returns the met2 pad."""
-    mcon_pair(cell, x, mcon_bottom)
-    return via_pair(cell, x, mcon_bottom + 30)
-
 
 def bus(cell: Cell, x0: int, x1: int, span: tuple[int, int]) -> Rect:
     return cell.rect("met2", x0, span[0], x1, span[1])

@@ -1,0 +1,584 @@
+import argparse
+import math
+import os
+import queue
+import re
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+PORTS = ("CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR")
+SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+SLEW = 100e-12              # 20-80% of a ramp
+SLEW_SPAN = 0.6             # a straight ramp spends 60% of its length between 20% and 80%
+LONGEST_RAMP = 400e-12      # 0-100%, so the hold pulse at the short end keeps its shape
+LOAD = 5e-15
+RAIL_MARGIN = 0.1
+
+# CLOCK
+# The first rising edge loads the old value, the second is measured, and Q must hold
+# the captured value until the third begins to rise.
+PERIOD = 4e-9
+PRIMING_EDGE = 1e-9
+MEASURED_EDGE = PRIMING_EDGE + PERIOD
+NEXT_EDGE = MEASURED_EDGE + PERIOD
+
+# OFFSETS
+# Setup is the time from D's 50% point to CLK's 50% point, positive with D first. Hold is
+# the time from CLK's 50% point to the 50% point of D's return to the old value, positive
+# with D after CLK, so a negative hold lets D return before the edge. Either figure is the
+# least offset that passes. The long end of a bracket passes, the short end fails.
+SETUP_BRACKET = (-500e-12, 1000e-12)
+HOLD_BRACKET = (-1000e-12, 500e-12)
+HOLD_LEAD = 1.5e-9          # D takes the new value this long before the edge in a hold run
+CLOCK_TO_Q_LEAD = 1.5e-9    # D changes this long before the edge in a clock-to-Q run
+STEPS = 12
+
+TIME_STEP = 1e-12
+MAX_STEP = 5e-12
+MEASURE_AGREEMENT = 1e-12   # waveform crossing against ngspice's own trig/targ measure
+TIMEOUT = 900               # seconds for one ngspice command, against a hung ngspice only
+BAD_LOG = re.compile(r"error|failed|can't find|singular|timestep too small|aborted", re.IGNORECASE)
+
+# Data values are named by the value D carries into the measured edge: rise is D rising
+# to 1 so Q captures 1, fall is D falling to 0 so Q captures 0. In a hold run D then
+# returns to the old value.
+VALUES = {"rise": 1, "fall": 0}
+MEASUREMENTS = ("clk_to_q", "setup", "hold")
+
+
+class TimingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    supply: float
+    temperature: float
+
+
+CORNERS = {
+    "tt_025C_1v80": Corner("tt", 1.80, 25),
+    "ss_100C_1v60": Corner("ss", 1.60, 100),
+    "ff_100C_1v95": Corner("ff", 1.95, 100),
+}
+
+
+@dataclass(frozen=True)
+class Copy:
+    name: str
+    kind: str               # setup or hold, by the shape of its D waveform
+    value: int              # the value D carries into the measured edge
+
+
+@dataclass(frozen=True)
+class Bench:
+    supply: float
+    slew: float = SLEW
+    load: float = LOAD
+
+    @property
+    def ramp(self):
+        return self.slew / SLEW_SPAN
+
+    @property
+    def edge_start(self):
+        return MEASURED_EDGE - self.ramp / 2
+
+    @property
+    def window_end(self):
+        return NEXT_EDGE - self.ramp / 2
+
+
+# NETLIST
+
+def subcircuit_ports(netlist, cell):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise TimingError(f"cannot read {netlist}: {error.strerror}") from None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+            if sorted(port.upper() for port in ports) != sorted(PORTS):
+                raise TimingError(f"{cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+            return ports
+    raise TimingError(f"{netlist} holds no subcircuit {cell}")
+
+
+# DECK
+
+def spice_time(seconds):
+    return f"{seconds * 1e12:.6g}p"
+
+
+def parameter(copy):
+    return f"offset_{copy.name}"
+
+
+def pwl(points):
+    lines = [f"+ {point}" for point in points]
+    return "\n".join(lines)
+
+
+def clock_points(bench):
+    half = bench.ramp / 2
+    supply = f"{bench.supply:g}"
+    points = ["0 0"]
+    for edge in (PRIMING_EDGE, MEASURED_EDGE):
+        points += [f"{spice_time(edge - half)} 0", f"{spice_time(edge + half)} {supply}",
+                   f"{spice_time(edge + PERIOD / 2 - half)} {supply}", f"{spice_time(edge + PERIOD / 2 + half)} 0"]
+    points += [f"{spice_time(NEXT_EDGE - half)} 0", f"{spice_time(NEXT_EDGE + half)} {supply}"]
+    return points
+
+
+def data_points(copy, bench):
+    half = bench.ramp / 2
+    old, new = f"{(1 - copy.value) * bench.supply:g}", f"{copy.value * bench.supply:g}"
+    edge = f"{MEASURED_EDGE * 1e12:.6g}p"
+    offset = parameter(copy)
+    if copy.kind == "setup":
+        return ["0 " + old,
+                f"{{{edge}-{offset}-{spice_time(half)}}} {old}",
+                f"{{{edge}-{offset}+{spice_time(half)}}} {new}"]
+    if copy.kind == "hold":
+        return ["0 " + old,
+                f"{spice_time(MEASURED_EDGE - HOLD_LEAD - half)} {old}",
+                f"{spice_time(MEASURED_EDGE - HOLD_LEAD + half)} {new}",
+                f"{{{edge}+{offset}-{spice_time(half)}}} {new}",
+                f"{{{edge}+{offset}+{spice_time(half)}}} {old}"]
+    raise TimingError(f"no D waveform for a {copy.kind} copy")
+
+
+def deck(netlist, cell, ports, corner_name, copies, offsets, bench, pdk_root):
+    corner = CORNERS[corner_name]
+    lines = [
+        f"* {cell} at {corner_name}, {bench.slew * 1e12:g} ps slew (20-80%), {bench.load * 1e15:g} fF on Q",
+        f".lib {Path(pdk_root, MODELS)} {corner.process}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temperature:g}",
+        "",
+        "* OFFSETS",
+        *(f".param {parameter(copy)}={spice_time(offsets[copy.name])}" for copy in copies),
+        "",
+        "* SUPPLIES AND CLOCK",
+        f"VPWR vpwr 0 {bench.supply:g}",
+        "VGND vgnd 0 0",
+        "VCLK clk 0 PWL(",
+        pwl(clock_points(bench)),
+        "+ )",
+    ]
+    for copy in copies:
+        nets = {"CLK": "clk", "D": f"d_{copy.name}", "Q": f"q_{copy.name}"} | SUPPLY_NETS
+        lines += [
+            "",
+            f"* COPY {copy.name.upper()}",
+            f"VD_{copy.name} d_{copy.name} 0 PWL(",
+            pwl(data_points(copy, bench)),
+            "+ )",
+            f"X{copy.name} {' '.join(nets[port.upper()] for port in ports)} {cell}",
+            f"CLOAD_{copy.name} q_{copy.name} 0 {bench.load * 1e15:g}f",
+        ]
+    return "\n".join(lines + ["", ".end"]) + "\n"
+
+
+def clock_to_q_measures(copies, bench):
+    half = f"{bench.supply / 2:g}"
+    start = spice_time(bench.edge_start)
+    return [f"meas tran cq_{copy.name} trig v(clk) val={half} rise=1 td={start} "
+            f"targ v(q_{copy.name}) val={half} {'rise' if copy.value else 'fall'}=1 td={start}"
+            for copy in copies]
+
+
+# NGSPICE OUTPUT
+
+MEASURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)")
+
+
+def number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TimingError(f"{name} is not a number: {text}") from None
+    if not math.isfinite(value):
+        raise TimingError(f"{name} is not a number: {text}")
+    return value
+
+
+def check_log(log):
+    bad = [line.strip() for line in log.splitlines() if BAD_LOG.search(line)]
+    if bad:
+        raise TimingError(f"ngspice reported: {bad[0]}")
+
+
+def parse_measures(log, expected):
+    check_log(log)
+    values = {}
+    for line in log.splitlines():
+        match = MEASURE_LINE.match(line.strip())
+        if match and match.group(1).lower() in expected:
+            values[match.group(1).lower()] = number(match.group(1), match.group(2))
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise TimingError(f"missing measurements {', '.join(missing)}")
+    return values
+
+
+def parse_waves(text, names, end):
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise TimingError("the waveform file is empty")
+    header = [word.lower() for word in lines[0]]
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise TimingError(f"the waveform file has no {name}")
+        columns[name] = header.index(name)
+
+    times, waves = [], {name: [] for name in names}
+    for row, words in enumerate(lines[1:], 2):
+        if len(words) != len(header):
+            raise TimingError(f"waveform line {row} has {len(words)} fields, expected {len(header)}")
+        moment = number(f"time on waveform line {row}", words[0])
+        if times and moment < times[-1]:
+            raise TimingError(f"time runs backwards on waveform line {row}")
+        times.append(moment)
+        for name, column in columns.items():
+            waves[name].append(number(f"{name} on waveform line {row}", words[column]))
+    if len(times) < 2 or times[-1] < end:
+        raise TimingError(f"the waveform stops at {times[-1] * 1e9:.3f} ns, before {end * 1e9:.3f} ns")
+    return times, waves
+
+
+# PASS RULE
+
+def level_at(times, levels, moment):
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            left, right = times[index - 1], times[index]
+            if right == left:
+                return levels[index]
+            return levels[index - 1] + (levels[index] - levels[index - 1]) * (moment - left) / (right - left)
+    raise TimingError(f"no sample at {moment * 1e9:.3f} ns")
+
+
+def on_rail(level, value, supply):
+    # 1 nV of slack so a level exactly at the margin is not lost to rounding
+    return abs(level - value * supply) <= RAIL_MARGIN * supply + 1e-9
+
+
+def captures(times, levels, value, bench):
+    """Q must reach the value after the measured edge starts and stay there until the next one."""
+    start = bench.edge_start
+    if not on_rail(level_at(times, levels, start), 1 - value, bench.supply):
+        raise TimingError(f"Q does not hold the priming value {1 - value} when the measured edge starts")
+
+    inside = [on_rail(level, value, bench.supply)
+              for moment, level in zip(times, levels) if start <= moment <= bench.window_end]
+    if True not in inside:
+        return False
+    return all(inside[inside.index(True):])
+
+
+def crossing(times, levels, threshold, rising, after):
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        low, high = levels[index - 1], levels[index]
+        if (rising and low < threshold <= high) or (not rising and low > threshold >= high):
+            left, right = times[index - 1], times[index]
+            return left + (threshold - low) * (right - left) / (high - low)
+    raise TimingError(f"no {'rising' if rising else 'falling'} crossing of {threshold:g} V "
+                      f"after {after * 1e9:.3f} ns")
+
+
+# BISECTION
+
+def bisect(evaluate, brackets, steps=STEPS):
+    """Least passing offset of every track, all tracks stepping in the same evaluations."""
+    def run(offsets):
+        passes = evaluate(offsets)
+        if set(passes) != set(offsets):
+            raise TimingError(f"evaluation returned {sorted(passes)} for {sorted(offsets)}")
+        return passes
+
+    passes = run({track: long for track, (_, long) in brackets.items()})
+    failing = [track for track, passed in passes.items() if not passed]
+    if failing:
+        raise TimingError(f"{', '.join(sorted(failing))}: fails at the long end of the bracket "
+                          f"({', '.join(f'{brackets[track][1] * 1e12:g} ps' for track in sorted(failing))})")
+    passes = run({track: short for track, (short, _) in brackets.items()})
+    passing = [track for track, passed in passes.items() if passed]
+    if passing:
+        raise TimingError(f"{', '.join(sorted(passing))}: passes at the short end of the bracket "
+                          f"({', '.join(f'{brackets[track][0] * 1e12:g} ps' for track in sorted(passing))})")
+
+    low = {track: short for track, (short, _) in brackets.items()}
+    high = {track: long for track, (_, long) in brackets.items()}
+    for _ in range(steps):
+        middle = {track: (low[track] + high[track]) / 2 for track in brackets}
+        for track, passed in run(middle).items():
+            if passed:
+                high[track] = middle[track]
+            else:
+                low[track] = middle[track]
+    return high
+
+
+def scan_boundary(results):
+    """Least passing offset of a scan, above the greatest failing one."""
+    offsets = sorted(results)
+    if not results[offsets[-1]]:
+        raise TimingError(f"the scan fails at its greatest offset {offsets[-1] * 1e12:g} ps")
+    if results[offsets[0]]:
+        raise TimingError(f"the scan passes at its least offset {offsets[0] * 1e12:g} ps")
+    boundary = offsets[-1]
+    for offset in reversed(offsets):
+        if not results[offset]:
+            break
+        boundary = offset
+    passing_below = [offset for offset in offsets if offset < boundary and results[offset]]
+    if passing_below:
+        raise TimingError(f"the scan passes at {passing_below[0] * 1e12:g} ps, below a failing offset")
+    return boundary
+
+
+# NGSPICE SESSION
+
+class Session:
+    """One ngspice process in pipe mode, so the models load once for many transients."""
+
+    def __init__(self, folder, deck_text, timeout=TIMEOUT):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(deck_text)
+        self.timeout = timeout
+        self.count = 0
+        self.transients = 0
+        self.log = open(self.folder / "ngspice.log", "w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            self.log.close()
+            raise TimingError("ngspice is not installed") from None
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.command(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, commands):
+        """Send commands and return what ngspice printed for them, after checking it."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise TimingError("ngspice stopped before its commands were sent") from None
+
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout)
+            except queue.Empty:
+                self.close()
+                raise TimingError(f"ngspice gave no answer in {self.timeout} s") from None
+            if line is None:
+                raise TimingError("ngspice stopped before finishing its commands")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        self.log.flush()
+        text = "".join(output)
+        check_log(text)
+        return text
+
+    def transient(self, offsets, names, measures=()):
+        """One transient at the given parameter values: ngspice's answer and the waveform file."""
+        self.transients += 1
+        wave_file = f"wave_{self.transients:02d}.txt"
+        commands = [f"alterparam {name}={value:.9g}" for name, value in offsets.items()]
+        commands += ["reset", f"tran {spice_time(TIME_STEP)} {spice_time(NEXT_EDGE)} 0 {spice_time(MAX_STEP)}",
+                     *measures, f"wrdata {wave_file} {' '.join(names)}"]
+        text = self.command(commands)
+        try:
+            waves = (self.folder / wave_file).read_text()
+        except OSError:
+            raise TimingError(f"ngspice wrote no {wave_file}") from None
+        return text, waves
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+
+# MEASUREMENTS
+
+def start(netlist, cell, corner_name, folder, copies, offsets, bench):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not Path(pdk_root, MODELS).is_file():
+        raise TimingError(f"no {MODELS} under PDK_ROOT ({pdk_root or 'not set'})")
+    ports = subcircuit_ports(netlist, cell)
+    return Session(folder, deck(netlist, cell, ports, corner_name, copies, offsets, bench, pdk_root))
+
+
+def wave_names(copies):
+    return ["v(clk)", *(f"v(q_{copy.name})" for copy in copies)]
+
+
+def evaluate(session, copies, offsets, bench):
+    """Pass or fail of every copy in one transient."""
+    _, text = session.transient({parameter(copy): offsets[copy.name] for copy in copies}, wave_names(copies))
+    times, waves = parse_waves(text, wave_names(copies), bench.window_end)
+    return {copy.name: captures(times, waves[f"v(q_{copy.name})"], copy.value, bench) for copy in copies}
+
+
+def clock_to_q(netlist, cell, corner_name, folder, bench):
+    copies = [Copy(track, "setup", value) for track, value in VALUES.items()]
+    offsets = {copy.name: CLOCK_TO_Q_LEAD for copy in copies}
+    with start(netlist, cell, corner_name, folder, copies, offsets, bench) as session:
+        log, text = session.transient({}, wave_names(copies), clock_to_q_measures(copies, bench))
+    measured = parse_measures(log, [f"cq_{copy.name}" for copy in copies])
+    times, waves = parse_waves(text, wave_names(copies), bench.window_end)
+
+    figures = {}
+    for copy in copies:
+        levels = waves[f"v(q_{copy.name})"]
+        if not captures(times, levels, copy.value, bench):
+            raise TimingError(f"Q does not capture {copy.value} in the clock-to-Q run")
+        clock = crossing(times, waves["v(clk)"], bench.supply / 2, True, bench.edge_start)
+        delay = crossing(times, levels, bench.supply / 2, bool(copy.value), bench.edge_start) - clock
+        direct = measured[f"cq_{copy.name}"]
+        if abs(delay - direct) > MEASURE_AGREEMENT:
+            raise TimingError(f"clock-to-Q {copy.name} is {delay * 1e12:.2f} ps from the waveform "
+                              f"but {direct * 1e12:.2f} ps from ngspice's measure")
+        figures[f"clk_to_q_{copy.name}"] = delay
+    return figures
+
+
+def constraint(kind, netlist, cell, corner_name, folder, bench, steps=STEPS):
+    bracket = SETUP_BRACKET if kind == "setup" else HOLD_BRACKET
+    copies = [Copy(track, kind, value) for track, value in VALUES.items()]
+    trace = []
+    with start(netlist, cell, corner_name, folder, copies, {copy.name: bracket[1] for copy in copies},
+               bench) as session:
+        def step(offsets):
+            passes = evaluate(session, copies, offsets, bench)
+            trace.append("  ".join(f"{name} {offsets[name] * 1e12:9.3f} ps {'pass' if passes[name] else 'fail'}"
+                                   for name in sorted(offsets)))
+            return passes
+
+        try:
+            least = bisect(step, {copy.name: bracket for copy in copies}, steps)
+        finally:
+            (Path(folder) / "steps.txt").write_text("\n".join(trace) + "\n")
+    return {f"{kind}_{name}": offset for name, offset in least.items()}
+
+
+def scan(netlist, cell, corner_name, kind, value, offsets, folder, bench):
+    """Pass or fail at every offset, one copy each, in a single transient."""
+    copies = [Copy(f"scan{index:02d}", kind, value) for index in range(len(offsets))]
+    by_copy = {copy.name: offset for copy, offset in zip(copies, offsets)}
+    with start(netlist, cell, corner_name, folder, copies, by_copy, bench) as session:
+        passes = evaluate(session, copies, by_copy, bench)
+    return {by_copy[name]: passed for name, passed in passes.items()}
+
+
+def measure(netlist, cell, corner_name, folder, measurements=MEASUREMENTS, slew=SLEW, load=LOAD, jobs=None):
+    """Figures in seconds, one ngspice process for each measurement."""
+    if corner_name not in CORNERS:
+        raise TimingError(f"no corner {corner_name}")
+    bench = Bench(CORNERS[corner_name].supply, slew, load)
+    if not 0 < bench.ramp <= LONGEST_RAMP:
+        raise TimingError(f"a slew of {slew * 1e12:g} ps is outside (0, {LONGEST_RAMP * SLEW_SPAN * 1e12:g}] ps")
+    if not load > 0:
+        raise TimingError(f"a load of {load * 1e15:g} fF is not positive")
+
+    runs = {
+        "clk_to_q": lambda: clock_to_q(netlist, cell, corner_name, Path(folder, "clk_to_q"), bench),
+        "setup": lambda: constraint("setup", netlist, cell, corner_name, Path(folder, "setup"), bench),
+        "hold": lambda: constraint("hold", netlist, cell, corner_name, Path(folder, "hold"), bench),
+    }
+    chosen = [name for name in MEASUREMENTS if name in measurements]
+    with ThreadPoolExecutor(max_workers=jobs or len(chosen)) as pool:
+        futures = {name: pool.submit(runs[name]) for name in chosen}
+    figures, failures = {}, []
+    for name, future in futures.items():
+        try:
+            figures |= future.result()
+        except TimingError as error:
+            failures.append(f"{name}: {error}")
+    if failures:
+        raise TimingError("\n".join(failures))
+    return figures
+
+
+# REPORT
+
+ORDER = ("clk_to_q_rise", "clk_to_q_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall")
+
+
+def report(figures, slew, load):
+    lines = [f"slew_ps = {slew * 1e12:g}", f"ramp_ps = {slew / SLEW_SPAN * 1e12:.6g}", f"load_ff = {load * 1e15:g}"]
+    if any(name.startswith(("setup", "hold")) for name in figures):
+        lines.append(f"bisection_step_ps = {(SETUP_BRACKET[1] - SETUP_BRACKET[0]) / 2 ** STEPS * 1e12:.4g}")
+    lines += [f"{name}_ps = {figures[name] * 1e12:.2f}" for name in ORDER if name in figures]
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m hewfet.flop_timing",
+        description="Clock-to-Q, setup and hold of a flip-flop, setup and hold by bisection.",
+        epilog="rise and fall name the value D carries into the measured edge (1 and 0). Setup is "
+               "CLK 50%% minus D 50%%, hold is the 50%% point of D's return minus CLK 50%%, so a negative "
+               "hold lets D return before the edge.")
+    parser.add_argument("netlist", metavar="NETLIST")
+    parser.add_argument("cell", metavar="CELL")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt_025C_1v80")
+    parser.add_argument("--out", required=True, metavar="FOLDER", help="run folder for decks, logs and waveforms")
+    parser.add_argument("--slew-ps", type=float, default=SLEW * 1e12, help="20-80%% time of CLK and D")
+    parser.add_argument("--load-ff", type=float, default=LOAD * 1e15, help="capacitance on Q")
+    parser.add_argument("--measure", nargs="+", choices=MEASUREMENTS, default=list(MEASUREMENTS))
+    options = parser.parse_args(arguments)
+
+    slew, load = options.slew_ps * 1e-12, options.load_ff * 1e-15
+    try:
+        figures = measure(options.netlist, options.cell, options.corner, options.out, options.measure, slew, load)
+    except TimingError as error:
+        sys.exit(f"{options.cell} at {options.corner}: {error}")
+    text = report(figures, slew, load)
+    Path(options.out, "figures.txt").write_text(text + "\n")
+    print(text)
+
+
+if __name__ == "__main__":
+    main()
