@@ -5,7 +5,7 @@ MP1 a D VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 MP2 x CLK a VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 MN1 x D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * x keeper, with a clocked foot of its own
-MN7 x y f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+MN7 x y f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
 MN8 f CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * STAGE 2, PRECHARGED WHILE CLK IS LOW
 MP3 y CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15

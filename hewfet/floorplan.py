@@ -165,6 +165,20 @@ PORTS = {
     },
 }
 
+# Clock pins: met2 on one vertical track from the upper inset at the bottom to that at the top,
+# so that the tiler can join the flip-flops of a column into one spine
+CLOCKS = {
+    "hewfet_tspc_dff_1": ("CLK", 9),
+}
+
+
+def met2_track(k: int) -> int:
+    """Centre of vertical met2 track k, counted from the left edge."""
+    if k < 0:
+        raise ValueError(f"met2 track {k} is left of the cell")
+    return MET2_OFFSET + MET2_PITCH * k
+
+
 # Slices of one bit from left to right
 BIT = (("tap", "hewfet_tap_1"), ("xor_p", "hewfet_xor_xnor_1"), ("xor_s", "hewfet_xor_xnor_1"),
        ("cgen", "hewfet_cgen_1"), ("dff_s", "hewfet_tspc_dff_1"), ("dff_co", "hewfet_tspc_dff_1"),

@@ -32,7 +32,7 @@ NEXT_EDGE = MEASURED_EDGE + PERIOD
 # Setup is the time from D's 50% point to CLK's 50% point, positive with D first. Hold is
 # the time from CLK's 50% point to the 50% point of D's return to the old value, positive
 # with D after CLK, so a negative hold lets D return before the edge. Either figure is the
-# least offset that passes. The long end of a bracket passes, the short end fails.
+# least offset that passes. The long end of a bracket must pass and the short end fail.
 SETUP_BRACKET = (-500e-12, 1000e-12)
 HOLD_BRACKET = (-1000e-12, 500e-12)
 HOLD_LEAD = 1.5e-9          # D takes the new value this long before the edge in a hold run
@@ -41,15 +41,16 @@ STEPS = 12
 
 TIME_STEP = 1e-12
 MAX_STEP = 5e-12
-MEASURE_AGREEMENT = 1e-12   # waveform crossing against ngspice's own trig/targ measure
+AGREEMENT = 1e-12           # waveform crossings against ngspice's measure and the intended offsets
 TIMEOUT = 900               # seconds for one ngspice command, against a hung ngspice only
 BAD_LOG = re.compile(r"error|failed|can't find|singular|timestep too small|aborted", re.IGNORECASE)
 
 # Data values are named by the value D carries into the measured edge: rise is D rising
-# to 1 so Q captures 1, fall is D falling to 0 so Q captures 0. In a hold run D then
-# returns to the old value.
+# to 1 so Q captures 1, fall is D falling to 0 so Q captures 0. In a hold run D returns
+# to the old value after the edge, so hold_rise times a falling D.
 VALUES = {"rise": 1, "fall": 0}
 MEASUREMENTS = ("clk_to_q", "setup", "hold")
+ORDER = ("clk_to_q_rise", "clk_to_q_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall")
 
 
 class TimingError(Exception):
@@ -82,6 +83,13 @@ class Bench:
     supply: float
     slew: float = SLEW
     load: float = LOAD
+
+    def __post_init__(self):
+        if not 0 < self.ramp <= LONGEST_RAMP:
+            raise TimingError(f"a slew of {self.slew * 1e12:g} ps is outside "
+                              f"(0, {LONGEST_RAMP * SLEW_SPAN * 1e12:g}] ps")
+        if not self.load > 0:
+            raise TimingError(f"a load of {self.load * 1e15:g} fF is not positive")
 
     @property
     def ramp(self):
@@ -123,38 +131,33 @@ def parameter(copy):
     return f"offset_{copy.name}"
 
 
-def pwl(points):
-    lines = [f"+ {point}" for point in points]
-    return "\n".join(lines)
-
-
 def clock_points(bench):
     half = bench.ramp / 2
-    supply = f"{bench.supply:g}"
+    high = f"{bench.supply:g}"
     points = ["0 0"]
     for edge in (PRIMING_EDGE, MEASURED_EDGE):
-        points += [f"{spice_time(edge - half)} 0", f"{spice_time(edge + half)} {supply}",
-                   f"{spice_time(edge + PERIOD / 2 - half)} {supply}", f"{spice_time(edge + PERIOD / 2 + half)} 0"]
-    points += [f"{spice_time(NEXT_EDGE - half)} 0", f"{spice_time(NEXT_EDGE + half)} {supply}"]
+        points += [f"{spice_time(edge - half)} 0", f"{spice_time(edge + half)} {high}",
+                   f"{spice_time(edge + PERIOD / 2 - half)} {high}", f"{spice_time(edge + PERIOD / 2 + half)} 0"]
+    points += [f"{spice_time(NEXT_EDGE - half)} 0", f"{spice_time(NEXT_EDGE + half)} {high}"]
     return points
 
 
 def data_points(copy, bench):
-    half = bench.ramp / 2
+    half = spice_time(bench.ramp / 2)
     old, new = f"{(1 - copy.value) * bench.supply:g}", f"{copy.value * bench.supply:g}"
-    edge = f"{MEASURED_EDGE * 1e12:.6g}p"
-    offset = parameter(copy)
+    edge, offset = spice_time(MEASURED_EDGE), parameter(copy)
     if copy.kind == "setup":
-        return ["0 " + old,
-                f"{{{edge}-{offset}-{spice_time(half)}}} {old}",
-                f"{{{edge}-{offset}+{spice_time(half)}}} {new}"]
+        return [f"0 {old}", f"{{{edge}-{offset}-{half}}} {old}", f"{{{edge}-{offset}+{half}}} {new}"]
     if copy.kind == "hold":
-        return ["0 " + old,
-                f"{spice_time(MEASURED_EDGE - HOLD_LEAD - half)} {old}",
-                f"{spice_time(MEASURED_EDGE - HOLD_LEAD + half)} {new}",
-                f"{{{edge}+{offset}-{spice_time(half)}}} {new}",
-                f"{{{edge}+{offset}+{spice_time(half)}}} {old}"]
+        lead = spice_time(MEASURED_EDGE - HOLD_LEAD)
+        return [f"0 {old}", f"{{{lead}-{half}}} {old}", f"{{{lead}+{half}}} {new}",
+                f"{{{edge}+{offset}-{half}}} {new}", f"{{{edge}+{offset}+{half}}} {old}"]
     raise TimingError(f"no D waveform for a {copy.kind} copy")
+
+
+def source(name, nets, points):
+    # One point a line, because a long PWL line has stopped a transient with 'timestep too small'
+    return "\n".join([f"{name} {nets} PWL(", *(f"+ {point}" for point in points), "+ )"])
 
 
 def deck(netlist, cell, ports, corner_name, copies, offsets, bench, pdk_root):
@@ -171,18 +174,14 @@ def deck(netlist, cell, ports, corner_name, copies, offsets, bench, pdk_root):
         "* SUPPLIES AND CLOCK",
         f"VPWR vpwr 0 {bench.supply:g}",
         "VGND vgnd 0 0",
-        "VCLK clk 0 PWL(",
-        pwl(clock_points(bench)),
-        "+ )",
+        source("VCLK", "clk 0", clock_points(bench)),
     ]
     for copy in copies:
         nets = {"CLK": "clk", "D": f"d_{copy.name}", "Q": f"q_{copy.name}"} | SUPPLY_NETS
         lines += [
             "",
             f"* COPY {copy.name.upper()}",
-            f"VD_{copy.name} d_{copy.name} 0 PWL(",
-            pwl(data_points(copy, bench)),
-            "+ )",
+            source(f"VD_{copy.name}", f"d_{copy.name} 0", data_points(copy, bench)),
             f"X{copy.name} {' '.join(nets[port.upper()] for port in ports)} {cell}",
             f"CLOAD_{copy.name} q_{copy.name} 0 {bench.load * 1e15:g}f",
         ]
@@ -195,6 +194,10 @@ def clock_to_q_measures(copies, bench):
     return [f"meas tran cq_{copy.name} trig v(clk) val={half} rise=1 td={start} "
             f"targ v(q_{copy.name}) val={half} {'rise' if copy.value else 'fall'}=1 td={start}"
             for copy in copies]
+
+
+def wave_names(copies):
+    return ["v(clk)", *(f"v({net}_{copy.name})" for copy in copies for net in ("d", "q"))]
 
 
 # NGSPICE OUTPUT
@@ -232,28 +235,28 @@ def parse_measures(log, expected):
 
 
 def parse_waves(text, names, end):
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
         raise TimingError("the waveform file is empty")
-    header = [word.lower() for word in lines[0]]
-    columns = {}
-    for name in names:
-        if name not in header:
-            raise TimingError(f"the waveform file has no {name}")
-        columns[name] = header.index(name)
+    header = [word.lower() for word in rows[0]]
+    if header[0] != "time":
+        raise TimingError(f"the waveform file starts with {rows[0][0]}, not time")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise TimingError(f"the waveform file has no {', '.join(missing)}")
 
     times, waves = [], {name: [] for name in names}
-    for row, words in enumerate(lines[1:], 2):
+    for row, words in enumerate(rows[1:], 2):
         if len(words) != len(header):
             raise TimingError(f"waveform line {row} has {len(words)} fields, expected {len(header)}")
         moment = number(f"time on waveform line {row}", words[0])
         if times and moment < times[-1]:
             raise TimingError(f"time runs backwards on waveform line {row}")
         times.append(moment)
-        for name, column in columns.items():
-            waves[name].append(number(f"{name} on waveform line {row}", words[column]))
+        for name in names:
+            waves[name].append(number(f"{name} on waveform line {row}", words[header.index(name)]))
     if len(times) < 2 or times[-1] < end:
-        raise TimingError(f"the waveform stops at {times[-1] * 1e9:.3f} ns, before {end * 1e9:.3f} ns")
+        raise TimingError(f"the waveform stops before {end * 1e9:.3f} ns")
     return times, waves
 
 
@@ -261,7 +264,7 @@ def parse_waves(text, names, end):
 
 def level_at(times, levels, moment):
     for index in range(1, len(times)):
-        if times[index] >= moment:
+        if times[index] >= moment >= times[index - 1]:
             left, right = times[index - 1], times[index]
             if right == left:
                 return levels[index]
@@ -275,13 +278,12 @@ def on_rail(level, value, supply):
 
 
 def captures(times, levels, value, bench):
-    """Q must reach the value after the measured edge starts and stay there until the next one."""
-    start = bench.edge_start
-    if not on_rail(level_at(times, levels, start), 1 - value, bench.supply):
+    """Q reaches the value after the measured edge starts and keeps it until the next edge starts."""
+    if not on_rail(level_at(times, levels, bench.edge_start), 1 - value, bench.supply):
         raise TimingError(f"Q does not hold the priming value {1 - value} when the measured edge starts")
 
     inside = [on_rail(level, value, bench.supply)
-              for moment, level in zip(times, levels) if start <= moment <= bench.window_end]
+              for moment, level in zip(times, levels) if bench.edge_start <= moment <= bench.window_end]
     if True not in inside:
         return False
     return all(inside[inside.index(True):])
@@ -291,12 +293,54 @@ def crossing(times, levels, threshold, rising, after):
     for index in range(1, len(times)):
         if times[index] <= after:
             continue
-        low, high = levels[index - 1], levels[index]
-        if (rising and low < threshold <= high) or (not rising and low > threshold >= high):
+        before, now = levels[index - 1], levels[index]
+        if (rising and before < threshold <= now) or (not rising and before > threshold >= now):
             left, right = times[index - 1], times[index]
-            return left + (threshold - low) * (right - left) / (high - low)
+            return left + (threshold - before) * (right - left) / (now - before)
     raise TimingError(f"no {'rising' if rising else 'falling'} crossing of {threshold:g} V "
                       f"after {after * 1e9:.3f} ns")
+
+
+def offset_on_wave(times, waves, copy, bench):
+    """Setup or hold offset of a copy, read from the 50% points of its CLK and D waveforms."""
+    half = bench.supply / 2
+    clock = crossing(times, waves["v(clk)"], half, True, bench.edge_start)
+    data = waves[f"v(d_{copy.name})"]
+    if copy.kind == "setup":
+        return clock - crossing(times, data, half, bool(copy.value), PRIMING_EDGE + PERIOD / 2)
+    arrival = crossing(times, data, half, bool(copy.value), PRIMING_EDGE + PERIOD / 2)
+    return crossing(times, data, half, not copy.value, arrival) - clock
+
+
+def judge(text, copies, offsets, bench):
+    """Pass or fail of every copy in one waveform file, after checking each offset on the wave."""
+    times, waves = parse_waves(text, wave_names(copies), bench.window_end)
+    passes = {}
+    for copy in copies:
+        seen = offset_on_wave(times, waves, copy, bench)
+        if abs(seen - offsets[copy.name]) > AGREEMENT:
+            raise TimingError(f"{copy.name}: D sits {seen * 1e12:.2f} ps from CLK on the waveform, "
+                              f"not {offsets[copy.name] * 1e12:.2f} ps")
+        passes[copy.name] = captures(times, waves[f"v(q_{copy.name})"], copy.value, bench)
+    return passes
+
+
+def clock_to_q_figures(text, measured, copies, bench):
+    times, waves = parse_waves(text, wave_names(copies), bench.window_end)
+    half = bench.supply / 2
+    clock = crossing(times, waves["v(clk)"], half, True, bench.edge_start)
+    figures = {}
+    for copy in copies:
+        levels = waves[f"v(q_{copy.name})"]
+        if not captures(times, levels, copy.value, bench):
+            raise TimingError(f"Q does not capture {copy.value} in the clock-to-Q run")
+        delay = crossing(times, levels, half, bool(copy.value), bench.edge_start) - clock
+        direct = measured[f"cq_{copy.name}"]
+        if abs(delay - direct) > AGREEMENT:
+            raise TimingError(f"clock-to-Q {copy.name} is {delay * 1e12:.2f} ps on the waveform "
+                              f"but {direct * 1e12:.2f} ps by ngspice's measure")
+        figures[f"clk_to_q_{copy.name}"] = delay
+    return figures
 
 
 # BISECTION
@@ -306,19 +350,20 @@ def bisect(evaluate, brackets, steps=STEPS):
     def run(offsets):
         passes = evaluate(offsets)
         if set(passes) != set(offsets):
-            raise TimingError(f"evaluation returned {sorted(passes)} for {sorted(offsets)}")
+            raise TimingError(f"evaluation answered for {sorted(passes)}, asked for {sorted(offsets)}")
         return passes
+
+    def listing(tracks, end):
+        return ", ".join(f"{track} at {brackets[track][end] * 1e12:g} ps" for track in sorted(tracks))
 
     passes = run({track: long for track, (_, long) in brackets.items()})
     failing = [track for track, passed in passes.items() if not passed]
     if failing:
-        raise TimingError(f"{', '.join(sorted(failing))}: fails at the long end of the bracket "
-                          f"({', '.join(f'{brackets[track][1] * 1e12:g} ps' for track in sorted(failing))})")
+        raise TimingError(f"the long end of the bracket fails: {listing(failing, 1)}")
     passes = run({track: short for track, (short, _) in brackets.items()})
     passing = [track for track, passed in passes.items() if passed]
     if passing:
-        raise TimingError(f"{', '.join(sorted(passing))}: passes at the short end of the bracket "
-                          f"({', '.join(f'{brackets[track][0] * 1e12:g} ps' for track in sorted(passing))})")
+        raise TimingError(f"the short end of the bracket passes: {listing(passing, 0)}")
 
     low = {track: short for track, (short, _) in brackets.items()}
     high = {track: long for track, (_, long) in brackets.items()}
@@ -333,20 +378,20 @@ def bisect(evaluate, brackets, steps=STEPS):
 
 
 def scan_boundary(results):
-    """Least passing offset of a scan, above the greatest failing one."""
+    """Least passing offset of a scan, every greater offset passing and every smaller one failing."""
     offsets = sorted(results)
     if not results[offsets[-1]]:
-        raise TimingError(f"the scan fails at its greatest offset {offsets[-1] * 1e12:g} ps")
+        raise TimingError(f"the scan fails at its greatest offset, {offsets[-1] * 1e12:g} ps")
     if results[offsets[0]]:
-        raise TimingError(f"the scan passes at its least offset {offsets[0] * 1e12:g} ps")
+        raise TimingError(f"the scan passes at its least offset, {offsets[0] * 1e12:g} ps")
     boundary = offsets[-1]
     for offset in reversed(offsets):
         if not results[offset]:
             break
         boundary = offset
-    passing_below = [offset for offset in offsets if offset < boundary and results[offset]]
-    if passing_below:
-        raise TimingError(f"the scan passes at {passing_below[0] * 1e12:g} ps, below a failing offset")
+    stray = [offset for offset in offsets if offset < boundary and results[offset]]
+    if stray:
+        raise TimingError(f"the scan passes at {stray[0] * 1e12:g} ps, below a failing offset")
     return boundary
 
 
@@ -355,12 +400,12 @@ def scan_boundary(results):
 class Session:
     """One ngspice process in pipe mode, so the models load once for many transients."""
 
-    def __init__(self, folder, deck_text, timeout=TIMEOUT):
+    def __init__(self, folder, deck_text, timeout=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck_text)
-        self.timeout = timeout
-        self.count = 0
+        self.timeout = timeout or TIMEOUT
+        self.commands = 0
         self.transients = 0
         self.log = open(self.folder / "ngspice.log", "w")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -373,7 +418,11 @@ class Session:
             raise TimingError("ngspice is not installed") from None
         self.lines = queue.Queue()
         threading.Thread(target=self._read, daemon=True).start()
-        self.command(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+        try:
+            self.command(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+        except TimingError:
+            self.close()
+            raise
 
     def _read(self):
         for line in self.process.stdout:
@@ -382,12 +431,12 @@ class Session:
 
     def command(self, commands):
         """Send commands and return what ngspice printed for them, after checking it."""
-        self.count += 1
-        marker = f"@@done{self.count}"
+        self.commands += 1
+        marker = f"@@done{self.commands}"
         try:
             self.process.stdin.write("\n".join([*commands, f"echo {marker}", ""]))
             self.process.stdin.flush()
-        except BrokenPipeError:
+        except (BrokenPipeError, OSError):
             raise TimingError("ngspice stopped before its commands were sent") from None
 
         output = []
@@ -395,11 +444,11 @@ class Session:
             try:
                 line = self.lines.get(timeout=self.timeout)
             except queue.Empty:
-                self.close()
                 raise TimingError(f"ngspice gave no answer in {self.timeout} s") from None
             if line is None:
                 raise TimingError("ngspice stopped before finishing its commands")
             self.log.write(line)
+            # ngspice echoes each command after its prompt, so only the bare marker ends the answer
             if line.strip() == marker:
                 break
             output.append(line)
@@ -415,12 +464,12 @@ class Session:
         commands = [f"alterparam {name}={value:.9g}" for name, value in offsets.items()]
         commands += ["reset", f"tran {spice_time(TIME_STEP)} {spice_time(NEXT_EDGE)} 0 {spice_time(MAX_STEP)}",
                      *measures, f"wrdata {wave_file} {' '.join(names)}"]
-        text = self.command(commands)
+        answer = self.command(commands)
         try:
-            waves = (self.folder / wave_file).read_text()
+            text = (self.folder / wave_file).read_text()
         except OSError:
             raise TimingError(f"ngspice wrote no {wave_file}") from None
-        return text, waves
+        return answer, text
 
     def close(self):
         if self.process.poll() is None:
@@ -428,7 +477,7 @@ class Session:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
                 self.process.wait(timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
         self.log.close()
@@ -450,38 +499,19 @@ def start(netlist, cell, corner_name, folder, copies, offsets, bench):
     return Session(folder, deck(netlist, cell, ports, corner_name, copies, offsets, bench, pdk_root))
 
 
-def wave_names(copies):
-    return ["v(clk)", *(f"v(q_{copy.name})" for copy in copies)]
-
-
 def evaluate(session, copies, offsets, bench):
-    """Pass or fail of every copy in one transient."""
     _, text = session.transient({parameter(copy): offsets[copy.name] for copy in copies}, wave_names(copies))
-    times, waves = parse_waves(text, wave_names(copies), bench.window_end)
-    return {copy.name: captures(times, waves[f"v(q_{copy.name})"], copy.value, bench) for copy in copies}
+    return judge(text, copies, offsets, bench)
 
 
 def clock_to_q(netlist, cell, corner_name, folder, bench):
     copies = [Copy(track, "setup", value) for track, value in VALUES.items()]
     offsets = {copy.name: CLOCK_TO_Q_LEAD for copy in copies}
     with start(netlist, cell, corner_name, folder, copies, offsets, bench) as session:
-        log, text = session.transient({}, wave_names(copies), clock_to_q_measures(copies, bench))
-    measured = parse_measures(log, [f"cq_{copy.name}" for copy in copies])
-    times, waves = parse_waves(text, wave_names(copies), bench.window_end)
-
-    figures = {}
-    for copy in copies:
-        levels = waves[f"v(q_{copy.name})"]
-        if not captures(times, levels, copy.value, bench):
-            raise TimingError(f"Q does not capture {copy.value} in the clock-to-Q run")
-        clock = crossing(times, waves["v(clk)"], bench.supply / 2, True, bench.edge_start)
-        delay = crossing(times, levels, bench.supply / 2, bool(copy.value), bench.edge_start) - clock
-        direct = measured[f"cq_{copy.name}"]
-        if abs(delay - direct) > MEASURE_AGREEMENT:
-            raise TimingError(f"clock-to-Q {copy.name} is {delay * 1e12:.2f} ps from the waveform "
-                              f"but {direct * 1e12:.2f} ps from ngspice's measure")
-        figures[f"clk_to_q_{copy.name}"] = delay
-    return figures
+        answer, text = session.transient({}, wave_names(copies), clock_to_q_measures(copies, bench))
+    measured = parse_measures(answer, [f"cq_{copy.name}" for copy in copies])
+    judge(text, copies, offsets, bench)
+    return clock_to_q_figures(text, measured, copies, bench)
 
 
 def constraint(kind, netlist, cell, corner_name, folder, bench, steps=STEPS):
@@ -499,7 +529,7 @@ def constraint(kind, netlist, cell, corner_name, folder, bench, steps=STEPS):
         try:
             least = bisect(step, {copy.name: bracket for copy in copies}, steps)
         finally:
-            (Path(folder) / "steps.txt").write_text("\n".join(trace) + "\n")
+            (Path(folder) / "steps.txt").write_text("".join(line + "\n" for line in trace))
     return {f"{kind}_{name}": offset for name, offset in least.items()}
 
 
@@ -512,15 +542,14 @@ def scan(netlist, cell, corner_name, kind, value, offsets, folder, bench):
     return {by_copy[name]: passed for name, passed in passes.items()}
 
 
-def measure(netlist, cell, corner_name, folder, measurements=MEASUREMENTS, slew=SLEW, load=LOAD, jobs=None):
-    """Figures in seconds, one ngspice process for each measurement."""
+def measure(netlist, cell, corner_name, folder, measurements=MEASUREMENTS, slew=SLEW, load=LOAD):
+    """Figures in seconds, each measurement in an ngspice process of its own."""
     if corner_name not in CORNERS:
         raise TimingError(f"no corner {corner_name}")
+    unknown = [name for name in measurements if name not in MEASUREMENTS]
+    if unknown or not measurements:
+        raise TimingError(f"measurements must be among {', '.join(MEASUREMENTS)}, got {', '.join(unknown) or 'none'}")
     bench = Bench(CORNERS[corner_name].supply, slew, load)
-    if not 0 < bench.ramp <= LONGEST_RAMP:
-        raise TimingError(f"a slew of {slew * 1e12:g} ps is outside (0, {LONGEST_RAMP * SLEW_SPAN * 1e12:g}] ps")
-    if not load > 0:
-        raise TimingError(f"a load of {load * 1e15:g} fF is not positive")
 
     runs = {
         "clk_to_q": lambda: clock_to_q(netlist, cell, corner_name, Path(folder, "clk_to_q"), bench),
@@ -528,7 +557,7 @@ def measure(netlist, cell, corner_name, folder, measurements=MEASUREMENTS, slew=
         "hold": lambda: constraint("hold", netlist, cell, corner_name, Path(folder, "hold"), bench),
     }
     chosen = [name for name in MEASUREMENTS if name in measurements]
-    with ThreadPoolExecutor(max_workers=jobs or len(chosen)) as pool:
+    with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
         futures = {name: pool.submit(runs[name]) for name in chosen}
     figures, failures = {}, []
     for name, future in futures.items():
@@ -543,13 +572,11 @@ def measure(netlist, cell, corner_name, folder, measurements=MEASUREMENTS, slew=
 
 # REPORT
 
-ORDER = ("clk_to_q_rise", "clk_to_q_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall")
-
-
 def report(figures, slew, load):
     lines = [f"slew_ps = {slew * 1e12:g}", f"ramp_ps = {slew / SLEW_SPAN * 1e12:.6g}", f"load_ff = {load * 1e15:g}"]
     if any(name.startswith(("setup", "hold")) for name in figures):
-        lines.append(f"bisection_step_ps = {(SETUP_BRACKET[1] - SETUP_BRACKET[0]) / 2 ** STEPS * 1e12:.4g}")
+        widest = max(high - low for low, high in (SETUP_BRACKET, HOLD_BRACKET))
+        lines.append(f"bisection_step_ps = {widest / 2 ** STEPS * 1e12:.4g}")
     lines += [f"{name}_ps = {figures[name] * 1e12:.2f}" for name in ORDER if name in figures]
     return "\n".join(lines)
 
@@ -558,9 +585,9 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m hewfet.flop_timing",
         description="Clock-to-Q, setup and hold of a flip-flop, setup and hold by bisection.",
-        epilog="rise and fall name the value D carries into the measured edge (1 and 0). Setup is "
-               "CLK 50%% minus D 50%%, hold is the 50%% point of D's return minus CLK 50%%, so a negative "
-               "hold lets D return before the edge.")
+        epilog="rise and fall name the value D carries into the measured edge (1 and 0). Setup is CLK 50%% "
+               "minus D 50%%. Hold is the 50%% point of D's return to the old value minus CLK 50%%, so a "
+               "negative hold lets D return before the edge.")
     parser.add_argument("netlist", metavar="NETLIST")
     parser.add_argument("cell", metavar="CELL")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt_025C_1v80")

@@ -151,10 +151,31 @@ def upper_problems(cell: Cell) -> list[str]:
     return found
 
 
+def clock_pin_problems(cell: Cell, pin) -> list[str]:
+    name, k = floorplan.CLOCKS[cell.name]
+    rect = pin.rect
+    found = []
+    if pin.name != name:
+        found.append(f"{cell.name}: pin {pin.name} is not the clock pin {name} of the port plan")
+    if rect.layer != "met2":
+        found.append(f"{cell.name}: clock pin {pin.name} is on {rect.layer}, not met2")
+    if rect.x0 + rect.x1 != 2 * floorplan.met2_track(k):
+        found.append(f"{cell.name}: clock pin {pin.name} centre x {(rect.x0 + rect.x1) / 2} nm is off met2 track {k}")
+    if (rect.y0, rect.y1) != (UPPER_INSET, HEIGHT - UPPER_INSET):
+        found.append(f"{cell.name}: clock pin {pin.name} spans y {rect.y0} to {rect.y1} nm, "
+                     f"not {UPPER_INSET} to {HEIGHT - UPPER_INSET}")
+    return found
+
+
 def signal_pin_problems(cell: Cell) -> list[str]:
     width = width_of(cell)
     found = []
+    clock = floorplan.CLOCKS.get(cell.name, ("", 0))[0]
     for pin in signal_pins(cell):
+        if pin.name == clock or pin.rect.layer == "met2":
+            found += clock_pin_problems(cell, pin) if cell.name in floorplan.CLOCKS else [
+                f"{cell.name}: pin {pin.name} is on met2, and the port plan gives the slice no clock"]
+            continue
         rect = pin.rect
         if rect.layer != "li1":
             found.append(f"{cell.name}: pin {pin.name} is on {rect.layer}, not li1")
@@ -501,6 +522,66 @@ def test_signal_pins_catch_met1_pin(base):
     pin = left_pin(cell)
     swap_pin(cell, pin.name, pin.rect.on("met1"))
     assert_caught(signal_pin_problems(cell), "is on met1")
+
+
+# CLOCK PINS
+@pytest.fixture(scope="module")
+def flop():
+    name = next(iter(floorplan.CLOCKS))
+    return cells.build(name)
+
+
+def clock_pin(cell: Cell):
+    name = floorplan.CLOCKS[cell.name][0]
+    return next(pin for pin in cell.pins if pin.name == name)
+
+
+def test_clock_pin_passes_on_its_track(flop):
+    assert signal_pin_problems(flop) == []
+
+
+@pytest.mark.parametrize("step", [-5, 5])
+def test_clock_pin_caught_off_track(flop, step):
+    cell = broken(flop)
+    pin = clock_pin(cell)
+    swap_pin(cell, pin.name, pin.rect.moved(step, 0))
+    assert_caught(signal_pin_problems(cell), "off met2 track")
+
+
+def test_clock_pin_caught_on_met1(flop):
+    cell = broken(flop)
+    pin = clock_pin(cell)
+    swap_pin(cell, pin.name, pin.rect.on("met1"))
+    assert_caught(signal_pin_problems(cell), "is on met1, not met2")
+
+
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_clock_pin_caught_past_upper_inset(flop, side):
+    cell = broken(flop)
+    rect = clock_pin(cell).rect
+    longer = replace(rect, y0=rect.y0 - 5) if side == "bottom" else replace(rect, y1=rect.y1 + 5)
+    swap_pin(cell, clock_pin(cell).name, longer)
+    assert_caught(signal_pin_problems(cell), "spans y")
+
+
+def test_clock_pin_caught_short_of_the_edges(flop):
+    cell = broken(flop)
+    rect = clock_pin(cell).rect
+    swap_pin(cell, clock_pin(cell).name, replace(rect, y0=rect.y0 + 5))
+    assert_caught(signal_pin_problems(cell), "spans y")
+
+
+def test_met2_pin_caught_on_slice_without_clock(base):
+    cell = broken(base)
+    pin = left_pin(cell)
+    swap_pin(cell, pin.name, pin.rect.on("met2"))
+    assert_caught(signal_pin_problems(cell), "gives the slice no clock")
+
+
+def test_met2_tracks_start_from_the_left_edge():
+    assert [floorplan.met2_track(k) for k in range(3)] == [230, 690, 1150]
+    with pytest.raises(ValueError):
+        floorplan.met2_track(-1)
 
 
 def test_inset_catches_li1_at_edge(base):

@@ -4,7 +4,7 @@ from dataclasses import replace
 import pytest
 
 from hewfet import cells, lef
-from hewfet.floorplan import (BIT, BIT_NETS, EDGE_LANE, HEIGHT, LANDING_CLEAR, MET2_OFFSET, MET2_PITCH,
+from hewfet.floorplan import (BIT, BIT_NETS, CLOCKS, EDGE_LANE, HEIGHT, LANDING_CLEAR, MET2_OFFSET, MET2_PITCH,
                               PORTS, RESERVED_TRACKS, VIA1_PAD, Port)
 from hewfet.geometry import Cell, Rect
 
@@ -42,7 +42,9 @@ def built(name: str) -> Cell:
 
 # GEOMETRY
 def signal_pins(cell: Cell):
-    return [pin for pin in cell.pins if pin.name not in SUPPLIES]
+    """Edge pins on li1; a flip-flop's met2 clock pin has its own test in test_floorplan.py."""
+    clock = CLOCKS.get(cell.name, ("",))[0]
+    return [pin for pin in cell.pins if pin.name not in SUPPLIES and pin.name != clock]
 
 
 def pin_li1(cell: Cell, pin) -> list[Rect]:

@@ -95,7 +95,7 @@ def waveforms(text):
     sources, name = {}, None
     for line in text.splitlines():
         if "PWL(" in line:
-            name = line.split()[1]
+            name = line.split()[0]
             sources[name] = []
         elif name and line.startswith("+ ") and line != "+ )":
             moment, level = line[2:].split()
@@ -149,7 +149,7 @@ def test_stimulus_of_each_case(tmp_path, name):
     assert [level_at(clock, moment * 1e-9) for moment in (0.5, 1.5, 2.5, 5.9, 6.1)] == [0, SUPPLY, 0, 0, SUPPLY]
     assert level_at(data, 1.5e-9) == other
     assert level_at(data, 5.9e-9) == level_at(data, 6.25e-9) == value
-    assert level_at(data, 6.3e-9) == pytest.approx(SUPPLY / 2)
+    assert level_at(data, 6.3e-9) == pytest.approx(SUPPLY / 2 if each.data == "changed" else value)
 
     # Clock stopped high at the edge, or low 1 ns later
     stopped = SUPPLY if each.clock == "high" else 0.0
@@ -291,7 +291,9 @@ def fake_ngspice(folder, monkeypatch, log="", status=0, pause=0):
     bin_folder.mkdir()
     (bin_folder / "canned.log").write_text(log)
     script = bin_folder / "ngspice"
-    script.write_text(f"#!/bin/sh\nsleep {pause}\ncat '{bin_folder / 'canned.log'}'\nexit {status}\n")
+    # exec, so a time-out kills the sleep itself and leaves nothing running
+    body = f"exec sleep {pause}" if pause else f"cat '{bin_folder / 'canned.log'}'\nexit {status}"
+    script.write_text(f"#!/bin/sh\n{body}\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
 

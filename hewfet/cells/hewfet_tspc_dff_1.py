@@ -1,17 +1,17 @@
 """Q = D at the rising edge of CLK: a true single-phase clock flip-flop with weak keepers."""
 
-from ..floorplan import (GATE_CUTS, HEIGHT, MET2_OFFSET, MET2_PITCH, N_TOP, P_BOTTOM, PORTS, UPPER_INSET, frame,
-                         pad_span, well_pins)
+from ..floorplan import (CLOCKS, GATE_CUTS, MET2_OFFSET, HEIGHT, N_TOP, P_BOTTOM, PORTS, UPPER_INSET, frame, met2_track, pad_span,
+                         well_pins)
 from ..geometry import Cell, Rect, Transform
 from ..pcells.fet import Gate, Node, chain
 from ..rules import relaxed
 from .draw import (CUT, HALF, NMOS, PMOS, centre, drop, edge_pin, gate_column, gate_contact, mcon_pair, npc_band,
                    strap_column, to_rail)
 
-SITES = 17
+SITES = 18
 LEFT = 200
 WN, WP_INPUT, WP = 420, 1000, 650
-KEEPER_X_L, KEEPER_Y_L, KEEPER_Q_L = 500, 500, 350
+KEEPER_X_L, KEEPER_Y_L, KEEPER_Q_L = 1000, 500, 350
 GROUP_GAP = 300                 # difftap.3 between the two n chains
 
 # Gate columns, left to right: D, y (x keeper), CLK, CLK, x, qb (y keeper) in the first
@@ -31,6 +31,7 @@ LOW_LANE = (GATE_CUTS["low"][0], GATE_CUTS["low"][0] + CUT)        # li1 lanes i
 HIGH_LANE = (GATE_CUTS["high"][0] + 85, GATE_CUTS["high"][0] + 255)
 Y_LINE = GATE_CUTS["low"][0] + 30                                  # y met1 bottom, low zone
 P_MCONS = P_BOTTOM + 60
+DROP_PITCH = CUT + 190          # ct.2 pitch of the second mcon of a drop
 CLK_TRACK = 9                   # met2 track of the CLK pin
 
 
@@ -154,13 +155,15 @@ def build() -> Cell:
     # Three clock pads drop to a met2 bus in the high zone, and the pin is a met2 column
     # on its own track across the whole bit.
     clocks = [drop(cell, centre(pads[name]), high_cut) for name in ("clk_1", "clk_2", "clk_3")]
-    bus = cell.rect("met2", clocks[0].x0, clocks[0].y0, clocks[-1].x1, clocks[0].y0 + 170)
-    track = MET2_OFFSET + MET2_PITCH * CLK_TRACK
+    cell.rect("met2", clocks[0].x0, clocks[0].y0, clocks[-1].x1, clocks[0].y0 + 170)
+    name, k = CLOCKS["hewfet_tspc_dff_1"]
+    track = met2_track(k)
     half = relaxed("m2.1") // 2 + 15
-    cell.pin("CLK", Rect("met2", track - half, UPPER_INSET, track + half, HEIGHT - UPPER_INSET))
+    cell.pin(name, Rect("met2", track - half, UPPER_INSET, track + half, HEIGHT - UPPER_INSET))
 
     # PINS
-    edge_pin(cell, "D", "left", PINS["D"][1], pads["D"].x1)
+    # D is where a crossing net drops, so its lane also holds the second mcon beside the landing
+    edge_pin(cell, "D", "left", PINS["D"][1], max(pads["D"].x1, MET2_OFFSET + DROP_PITCH + HALF))
     edge_pin(cell, "Q", "right", PINS["Q"][1], q_column.x0, "OUTPUT")
 
     well_pins(cell)
