@@ -124,7 +124,7 @@ def subcircuit_ports(netlist, cell):
 # DECK
 
 def spice_time(seconds):
-    return f"{seconds * 1e12:.6g}p"
+    return f"{seconds * 1e12:.9g}p"
 
 
 def parameter(copy):
@@ -407,6 +407,7 @@ class Session:
         self.timeout = timeout or TIMEOUT
         self.commands = 0
         self.transients = 0
+        self.hung = False
         self.log = open(self.folder / "ngspice.log", "w")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
@@ -444,6 +445,7 @@ class Session:
             try:
                 line = self.lines.get(timeout=self.timeout)
             except queue.Empty:
+                self.hung = True
                 raise TimingError(f"ngspice gave no answer in {self.timeout} s") from None
             if line is None:
                 raise TimingError("ngspice stopped before finishing its commands")
@@ -472,6 +474,8 @@ class Session:
         return answer, text
 
     def close(self):
+        if self.hung:
+            self.process.kill()
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
@@ -518,6 +522,7 @@ def constraint(kind, netlist, cell, corner_name, folder, bench, steps=STEPS):
     bracket = SETUP_BRACKET if kind == "setup" else HOLD_BRACKET
     copies = [Copy(track, kind, value) for track, value in VALUES.items()]
     trace = []
+    Path(folder).mkdir(parents=True, exist_ok=True)
     with start(netlist, cell, corner_name, folder, copies, {copy.name: bracket[1] for copy in copies},
                bench) as session:
         def step(offsets):

@@ -131,7 +131,9 @@ def measurements(supply: float = SUPPLY) -> list[str]:
             f"meas tran stored_{node} find v({node}) at={spice_time(CHECK)}",
             f"meas tran low_{node} min v({node}) {window}",
             f"meas tran high_{node} max v({node}) {window}",
-            # A copy that never captured has no crossing to find, and fails on its stored level instead.
+            # A when measure that finds no crossing is an ngspice error, so it is asked only where Q
+            # left its band after being inside it at the check. A copy that never captured fails on
+            # its stored level instead.
             f"if $&low_{node} lt {lower:g} and $&stored_{node} ge {lower:g}",
             f"  meas tran below_{node} when v({node})={lower:g} fall=1 td={spice_time(CHECK)}",
             "end",

@@ -400,7 +400,7 @@ def test_bisection_on_waveforms_rejects_a_lost_capture():
             elif offset >= limit - 20 * PS:
                 shapes[copy.name] = q_points(copy.value, ARRIVAL, loss=timing.MEASURED_EDGE + 1e-9)
             else:
-                shapes[copy.name] = q_points(1 - copy.value, ARRIVAL)[:1]
+                shapes[copy.name] = q_points(copy.value, ARRIVAL)[:1]
         return timing.judge(wave_text(copies, offsets, shapes), copies, offsets, BENCH)
 
     least = timing.bisect(evaluate, {copy.name: timing.SETUP_BRACKET for copy in copies})
@@ -462,20 +462,20 @@ if mode == "exit":
     sys.exit(1)
 for line in sys.stdin:
     command = line.strip()
+    if command == "quit":
+        break
     if mode == "silent":
         continue
     if command.startswith("echo "):
         print(command[5:], flush=True)
     elif command.startswith("wrdata ") and mode != "nowave":
-        name = command.split()[1]
-        text = "time v(clk)\\n0 0\\n" if mode == "garbled" else "time v(clk) v(d_rise)\\n0 0 0\\n1e-9 abc 0\\n"
-        open(name, "w").write(text)
+        name, *vectors = command.split()[1:]
+        fields = " ".join("abc" if mode == "garbled" else "0" for _ in vectors)
+        open(name, "w").write(f"time {' '.join(vectors)}\\n0 {fields}\\n1e-9 {fields}\\n")
     elif command.startswith("tran ") and mode == "error":
         print("doAnalyses: TRAN:  Timestep too small; time = 5e-09", flush=True)
     elif command.startswith("meas ") and mode == "nomeas":
         print(command, flush=True)
-    elif command == "quit":
-        break
 """
 
 
@@ -497,7 +497,7 @@ def fake_ngspice(tmp_path, monkeypatch):
 @pytest.mark.parametrize("mode, message", [
     ("exit", "stopped before"),
     ("nowave", "wrote no"),
-    ("garbled", "waveform"),
+    ("garbled", "not a number"),
     ("error", "ngspice reported"),
 ])
 def test_broken_ngspice_fails_a_step(fake_ngspice, tmp_path, monkeypatch, mode, message):
@@ -516,13 +516,17 @@ def test_silent_ngspice_times_out(fake_ngspice, tmp_path, monkeypatch):
         timing.start(fake_ngspice, "flop", "tt_025C_1v80", tmp_path / "run", [], {}, BENCH)
 
 
-@pytest.mark.parametrize("mode", ["nomeas", "garbled"])
-def test_command_exits_non_zero_on_broken_output(fake_ngspice, tmp_path, monkeypatch, capsys, mode):
+@pytest.mark.parametrize("mode, measurement, message", [
+    ("nomeas", "clk_to_q", "missing measurements cq_rise, cq_fall"),
+    ("garbled", "setup", "not a number"),
+])
+def test_command_exits_non_zero_on_broken_output(fake_ngspice, tmp_path, monkeypatch, capsys, mode, measurement,
+                                                 message):
     monkeypatch.setenv("FAKE_NGSPICE", mode)
     with pytest.raises(SystemExit) as stop:
-        timing.main([str(fake_ngspice), "flop", "--out", str(tmp_path / "run"), "--measure", "clk_to_q"])
-    assert stop.value.code != 0
-    assert "clk_to_q_rise_ps" not in capsys.readouterr().out
+        timing.main([str(fake_ngspice), "flop", "--out", str(tmp_path / "run"), "--measure", measurement])
+    assert stop.value.code != 0 and message in stop.value.code
+    assert "_ps" not in capsys.readouterr().out
 
 
 def test_command_without_ngspice_exits_non_zero(fake_ngspice, tmp_path, monkeypatch):

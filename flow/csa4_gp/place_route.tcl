@@ -22,10 +22,10 @@ link_design csa4_gp
 finished read
 
 # FLOORPLAN
-# Six rows of unithddbl, 80 sites wide, with room around the core for the pins and the grid
+# Eight rows of unithddbl, 90 sites wide, with room around the core for the pins and the grid
 initialize_floorplan -site unithddbl \
-    -die_area {0 0 47.84 43.52} \
-    -core_area {5.52 5.44 42.32 38.08}
+    -die_area {0 0 52.44 54.40} \
+    -core_area {5.52 5.44 46.92 48.96}
 make_tracks
 place_pins -hor_layers met3 -ver_layers met2
 finished floorplan

@@ -9,6 +9,7 @@ A joint is one piece of a conductor joined to one piece of the layer above throu
 | hewfet_xor_xnor_1 | 51 | 6 |
 | hewfet_cgen_1 | 24 | 6 |
 | hewfet_aoi21_1 | 16 | 0 |
+| hewfet_tspc_dff_1 | 42 | 11 |
 | hewfet_tap_1 | 4 | 0 |
 | hewfet_fill_1 | 2 | 2 |
 | hewfet_fill_2 | 2 | 0 |
@@ -39,6 +40,22 @@ A joint is one piece of a conductor joined to one piece of the layer above throu
 ## hewfet_aoi21_1
 
 Every joint has two or more cuts.
+
+## hewfet_tspc_dff_1
+
+| Layer | Node | Place (um) | Why |
+|---|---|---|---|
+| ndiff | VGND | 0.345, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 0.805, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | VGND | 2.565, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 3.235, 1.370 | diffusion under li1 leaves 0.245 um high for cuts; two need 0.53 um (licon.2) |
+| ndiff | internal | 3.880, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 4.695, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 5.285, 1.370 | diffusion 0.48 um wide holds one cut; two need 0.65 um (licon.2, licon.11, licon.5a) |
+| ndiff | internal | 5.925, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 6.765, 1.370 | diffusion under li1 leaves 0.245 um high for cuts; two need 0.53 um (licon.2) |
+| ndiff | VGND | 7.405, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | Q | 7.865, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
 
 ## hewfet_tap_1
 
