@@ -10,7 +10,7 @@ benches beside the kit's cells and a place-and-route trial), and FR-1 to FR-5 ca
 the review of floorplan v2. RB-1 and RB-2 are what a place-and-route trial of 40 slices
 found, and RR-1 to RR-4 came from the review of the plan that put the routed block
 first. CG-1 to CG-3 came from drawing and measuring CGEN, and CT-1 and CT-2 from the
-first contact report. Where the part is not built yet, the rule is written into its row of
+first contact report. TS-1 and TS-2 came from drawing the flip-flop. Where the part is not built yet, the rule is written into its row of
 signoff/pending and the case waits for it.
 
 .. list-table::
@@ -90,9 +90,10 @@ signoff/pending and the case waits for it.
      - high
      - Retention and hold checked at ss miss the worst leakage, which is at ff, 1.95 V,
        100 C.
-     - Retention and hold at ff_100C_1v95 in their own configuration. The flip-flop is
-       not built yet.
-     - Retention bench (pending, step 5).
+     - Retention and hold at ff_100C_1v95, in benches that set their own corner, so the
+       Liberty corners stay tt and ss.
+     - Row tspc_retention (bench ``python3 -m hewfet.retention``, at least 1 us); hold
+       at ff_100C_1v95 from ``python3 -m hewfet.flop_timing`` in doc/notes/tspc.md.
    * - DR-11
      - medium
      - Calling the mux data inputs non-unate makes ``liberty`` and ``arcs`` fail on S.
@@ -124,9 +125,14 @@ signoff/pending and the case waits for it.
      - A retention bench that holds D steady misses the case where D changes after the
        hold time and a floating node charges through one off pFET.
      - Retention for both stored values and both clock levels, with D held and with D
-       changed after the hold time; the shortest time is published and decides the
-       keeper. The flip-flop is not built yet.
-     - Rows brief:cell:hewfet_tspc_dff_1 and brief:bench:retention of signoff/pending.
+       changed 300 ps after the capturing edge, eight copies in one transient at
+       ff_100C_1v95. Without its five keepers the schematic lost the stored 1 after
+       11.6 ns (clock high, D changed), 91 ns (clock low) and the stored 0 after 127 ns
+       (clock high, D changed). With them every case of the extracted cell held Q
+       within 10% of its rail for the whole 5 us window.
+     - Row tspc_retention of signoff/hewfet.toml (at least 1 us); tests/test_retention.py
+       (the keeperless schematic loses exactly those four cases, and a leaking ideal
+       cell against C dV / I).
    * - XR-4
      - high
      - Energy taken from VPWR alone leaves out what the XOR-XNOR draws from its inputs.
@@ -348,3 +354,20 @@ signoff/pending and the case waits for it.
      - None. A one-site rail (0.46 um) holds one mcon at the 0.46 um rail pitch, and
        the report says so.
      - reports/contacts.md.
+   * - TS-1
+     - high
+     - With the x keeper 0.5 um long, the extracted flip-flop stored 1 where D was 0 at
+       tt (``logic``, after CLK=0 D=1, CLK=0 D=0, CLK=1 D=0). At the rising edge the
+       keeper, still gated by the precharged y, pulled x down before y had discharged
+       through MN2, so y stopped at 0.89 V. The 0.5 um keeper had been chosen on the
+       schematic with estimated wiring, where y carries less capacitance.
+     - The x keeper MN7 is 1.0 um long. On the same deck x then stays at 1.35 V while
+       y falls. The cell grew from 17 to 18 sites.
+     - ``logic`` at tt and ss on the extracted netlist; setup of D falling in
+       doc/notes/tspc.md, which is where the keeper's fight shows.
+   * - TS-2
+     - medium
+     - D is a pin where a crossing net of the column drops, and its lane ended at the
+       gate pad, 15 nm short of a second mcon beside the landing.
+     - The lane runs on to 0.675 um so that a drop holds two mcons.
+     - tests/test_port_plan.py (drop pins hold two mcons).

@@ -9,6 +9,7 @@ hewfet is a library of SKY130 standard cells for datapath slices. Every cell is 
 | hewfet_xor_xnor_1 | X = A xor B, XN = not X |
 | hewfet_cgen_1 | X = majority(A, B, C), the carry of a carry-save bit |
 | hewfet_aoi21_1 | Y = !((A1 & A2) \| B1) |
+| hewfet_tspc_dff_1 | Q = D at the rising edge of CLK, a true single-phase clock flip-flop with weak keepers |
 | hewfet_tap_1 | well and substrate tie, also the end cell of a row |
 | hewfet_fill_1, hewfet_fill_2, hewfet_fill_4 | fill of 1, 2 and 4 sites: rails, n-well and implants with no devices |
 
@@ -29,6 +30,8 @@ On a fresh machine, with the tools above installed:
     make test     # unit tests, a clean rebuild, the routed block, then sign-off
 
 The first `make` creates a venv in .venv and installs from PyPI the exact versions that pyproject.toml pins: gdstk, klayout (imported as klayout.db), pytest and the packages they depend on. Every target runs Python from this venv. A change to pyproject.toml makes the next `make` create the venv again, and `make clean` removes build/ but leaves .venv alone.
+
+Sign-off also runs the flip-flop's retention bench (`python3 -m hewfet.retention`), which sets its own corner, ff_100C_1v95, where leakage is worst. `python3 -m hewfet.flop_timing` measures the flip-flop's clock-to-Q, setup and hold at a given corner on an extracted netlist.
 
 `make` also writes the contact report build/reports/contacts.md, which lists every node of every cell that is joined to the layer above by a single cut, with the reason a second cut does not fit.
 

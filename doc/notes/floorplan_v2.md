@@ -38,8 +38,9 @@ Every signal pin is an li1 box at the left or right edge, centred on a port row.
 | hewfet_cgen_1 | A, B, C | left | 2.89, 2.21, 1.53 |
 | hewfet_cgen_1 | X | right | 2.89 |
 | hewfet_tspc_dff_1 | D, Q | left, right | 2.89 |
+| hewfet_tspc_dff_1 | CLK | met2 track 9 (x = 4.37 um) | whole height |
 
-The CGEN and flip-flop rows are planned and not drawn yet. A supply node may sit at an edge whose pins all lie in the gap, because its strap runs only from its row to the rail. Within 0.53 um of an edge, supply li1 keeps 0.275 um in y from every pin row of that edge (li.3 and half a pin), so a supply node at an edge takes away the port rows over its own device row.
+The flip-flop's clock is a met2 pin on vertical track 9 (floorplan.CLOCKS), from 0.38 um above the bottom edge to 0.38 um below the top, so that the tiler can join the clock pins of a column into one spine across the rails. A supply node may sit at an edge whose pins all lie in the gap, because its strap runs only from its row to the rail. Within 0.53 um of an edge, supply li1 keeps 0.275 um in y from every pin row of that edge (li.3 and half a pin), so a supply node at an edge takes away the port rows over its own device row.
 
 ## Nets of a bit
 
@@ -53,7 +54,7 @@ A bit is, from left to right, a tap, the XOR-XNOR that forms P, the XOR-XNOR tha
 | P | li1 bridge | X of the first XOR-XNOR to A of the second, both on row 2.89 um |
 | S | crossing, track 4.59 um | rises at X of the second XOR-XNOR, crosses CGEN, drops at D of the first flip-flop |
 | CO | crossing, track 0.51 um | rises at X of CGEN, crosses the first flip-flop, drops at D of the second |
-| CLK | met2 | a fixed vertical track in each flip-flop |
+| CLK | met2 | track 9 of each flip-flop, joined across the rails by the tiler |
 
 A drop is a via1 and met2 on the landing's met2 track, then two mcons onto the pin. Where B ends and S starts on the same track, their pads at the joint between the second XOR-XNOR and CGEN are 0.46 um apart, which leaves 0.14 um between two via1 pads.
 
