@@ -19,6 +19,7 @@ SLEW_SPAN = 0.6             # a straight ramp spends 60% of its length between 2
 LONGEST_RAMP = 400e-12      # 0-100%, so the hold pulse at the short end keeps its shape
 LOAD = 5e-15
 RAIL_MARGIN = 0.1
+PUSH_OUT = 1.1              # a pass arrives within 10% of the clock-to-Q at the long end of the bracket
 
 # CLOCK
 # The first rising edge loads the old value, the second is measured, and Q must hold
@@ -312,8 +313,11 @@ def offset_on_wave(times, waves, copy, bench):
     return crossing(times, data, half, not copy.value, arrival) - clock
 
 
-def judge(text, copies, offsets, bench):
-    """Pass or fail of every copy in one waveform file, after checking each offset on the wave."""
+def judge(text, copies, offsets, bench, limits=None):
+    """Pass or fail of every copy in one waveform file, after checking each offset on the wave.
+
+    With limits, a copy that captures passes only if its Q arrives no later than its limit.
+    """
     times, waves = parse_waves(text, wave_names(copies), bench.window_end)
     passes = {}
     for copy in copies:
@@ -321,8 +325,27 @@ def judge(text, copies, offsets, bench):
         if abs(seen - offsets[copy.name]) > AGREEMENT:
             raise TimingError(f"{copy.name}: D sits {seen * 1e12:.2f} ps from CLK on the waveform, "
                               f"not {offsets[copy.name] * 1e12:.2f} ps")
-        passes[copy.name] = captures(times, waves[f"v(q_{copy.name})"], copy.value, bench)
+        passed = captures(times, waves[f"v(q_{copy.name})"], copy.value, bench)
+        if passed and limits is not None:
+            passed = delay(times, waves, copy, bench) <= limits[copy.name]
+        passes[copy.name] = passed
     return passes
+
+
+def delay(times, waves, copy, bench):
+    half = bench.supply / 2
+    clock = crossing(times, waves["v(clk)"], half, True, bench.edge_start)
+    return crossing(times, waves[f"v(q_{copy.name})"], half, bool(copy.value), bench.edge_start) - clock
+
+
+def push_out_limits(text, copies, offsets, bench):
+    """Latest passing arrival of each copy, from a run at relaxed offsets that must capture."""
+    passes = judge(text, copies, offsets, bench)
+    failing = sorted(name for name, passed in passes.items() if not passed)
+    if failing:
+        raise TimingError(f"the long end of the bracket fails: {', '.join(failing)}")
+    times, waves = parse_waves(text, wave_names(copies), bench.window_end)
+    return {copy.name: PUSH_OUT * delay(times, waves, copy, bench) for copy in copies}
 
 
 def clock_to_q_figures(text, measured, copies, bench):
@@ -409,7 +432,8 @@ class Session:
         self.transients = 0
         self.hung = False
         self.log = open(self.folder / "ngspice.log", "w")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        # ngspice keeps the history of a pipe session in HOME, so HOME is the run folder
+        environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder.resolve()))
         try:
             self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=environment,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -503,9 +527,15 @@ def start(netlist, cell, corner_name, folder, copies, offsets, bench):
     return Session(folder, deck(netlist, cell, ports, corner_name, copies, offsets, bench, pdk_root))
 
 
-def evaluate(session, copies, offsets, bench):
+def evaluate(session, copies, offsets, bench, limits=None):
     _, text = session.transient({parameter(copy): offsets[copy.name] for copy in copies}, wave_names(copies))
-    return judge(text, copies, offsets, bench)
+    return judge(text, copies, offsets, bench, limits)
+
+
+def reference(session, copies, offsets, bench):
+    """Push-out limits from one transient at the relaxed offsets."""
+    _, text = session.transient({parameter(copy): offsets[copy.name] for copy in copies}, wave_names(copies))
+    return push_out_limits(text, copies, offsets, bench)
 
 
 def clock_to_q(netlist, cell, corner_name, folder, bench):
@@ -525,8 +555,10 @@ def constraint(kind, netlist, cell, corner_name, folder, bench, steps=STEPS):
     Path(folder).mkdir(parents=True, exist_ok=True)
     with start(netlist, cell, corner_name, folder, copies, {copy.name: bracket[1] for copy in copies},
                bench) as session:
+        limits = reference(session, copies, {copy.name: bracket[1] for copy in copies}, bench)
+
         def step(offsets):
-            passes = evaluate(session, copies, offsets, bench)
+            passes = evaluate(session, copies, offsets, bench, limits)
             trace.append("  ".join(f"{name} {offsets[name] * 1e12:9.3f} ps {'pass' if passes[name] else 'fail'}"
                                    for name in sorted(offsets)))
             return passes
@@ -542,8 +574,10 @@ def scan(netlist, cell, corner_name, kind, value, offsets, folder, bench):
     """Pass or fail at every offset, one copy each, in a single transient."""
     copies = [Copy(f"scan{index:02d}", kind, value) for index in range(len(offsets))]
     by_copy = {copy.name: offset for copy, offset in zip(copies, offsets)}
+    long_end = (SETUP_BRACKET if kind == "setup" else HOLD_BRACKET)[1]
     with start(netlist, cell, corner_name, folder, copies, by_copy, bench) as session:
-        passes = evaluate(session, copies, by_copy, bench)
+        limits = reference(session, copies, {copy.name: long_end for copy in copies}, bench)
+        passes = evaluate(session, copies, by_copy, bench, limits)
     return {by_copy[name]: passed for name, passed in passes.items()}
 
 
@@ -590,8 +624,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m hewfet.flop_timing",
         description="Clock-to-Q, setup and hold of a flip-flop, setup and hold by bisection.",
-        epilog="rise and fall name the value D carries into the measured edge (1 and 0). Setup is CLK 50%% "
-               "minus D 50%%. Hold is the 50%% point of D's return to the old value minus CLK 50%%, so a "
+        epilog="rise and fall name the value D carries into the measured edge (1 and 0). Setup is CLK 50% "
+               "minus D 50%. Hold is the 50% point of D's return to the old value minus CLK 50%, so a "
                "negative hold lets D return before the edge.")
     parser.add_argument("netlist", metavar="NETLIST")
     parser.add_argument("cell", metavar="CELL")

@@ -2,7 +2,6 @@ import os
 import re
 import stat
 import sys
-import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -292,6 +291,62 @@ def test_judge_reads_every_copy_from_one_file():
     assert timing.judge(text, copies, offsets, BENCH) == {"rise": True, "fall": False}
 
 
+# PUSH-OUT
+CLOCK_MIDDLE = timing.MEASURED_EDGE        # the 50% point of the measured CLK edge
+
+
+@pytest.mark.parametrize("value, name", [(1, "rise"), (0, "fall")])
+@pytest.mark.parametrize("late, passes", [(-1 * PS, True), (1 * PS, False)])
+def test_arrival_at_and_past_the_push_out_limit(value, name, late, passes):
+    # Q's 50% point is 10 ps before the end of its 20 ps edge in q_points
+    copies, offsets = setup_copies(), {"rise": 100 * PS, "fall": 150 * PS}
+    limit = 300 * PS
+    shapes = {copy.name: q_points(copy.value, ARRIVAL) for copy in copies}
+    shapes[name] = q_points(value, CLOCK_MIDDLE + limit + 10 * PS + late)
+    text = wave_text(copies, offsets, shapes)
+    limits = {"rise": 1.0, "fall": 1.0} | {name: limit}
+    assert timing.judge(text, copies, offsets, BENCH, limits)[name] == passes
+
+
+def test_push_out_limits_are_ten_percent_over_each_relaxed_arrival():
+    copies, offsets = setup_copies(), {"rise": 1000 * PS, "fall": 1000 * PS}
+    shapes = {"rise": q_points(1, CLOCK_MIDDLE + 210 * PS), "fall": q_points(0, CLOCK_MIDDLE + 310 * PS)}
+    limits = timing.push_out_limits(wave_text(copies, offsets, shapes), copies, offsets, BENCH)
+    assert limits["rise"] == pytest.approx(1.1 * 200 * PS, abs=0.5 * PS)
+    assert limits["fall"] == pytest.approx(1.1 * 300 * PS, abs=0.5 * PS)
+
+
+def test_push_out_limits_need_a_capture_at_the_long_end():
+    copies, offsets = setup_copies(), {"rise": 1000 * PS, "fall": 1000 * PS}
+    shapes = {"rise": q_points(1, ARRIVAL), "fall": q_points(0, ARRIVAL, loss=8e-9)}
+    with pytest.raises(timing.TimingError, match="long end of the bracket fails: fall"):
+        timing.push_out_limits(wave_text(copies, offsets, shapes), copies, offsets, BENCH)
+
+
+def test_bisection_on_waveforms_rejects_a_late_capture():
+    # Between the limit and 30 ps short of it, Q captures and holds but arrives 20% late
+    copies = setup_copies()
+    boundaries = {"rise": 48.2 * PS, "fall": 131.7 * PS}
+    on_time = CLOCK_MIDDLE + 250 * PS
+    limits = {name: 1.1 * 240 * PS for name in boundaries}
+
+    def evaluate(offsets):
+        shapes = {}
+        for copy in copies:
+            offset, boundary = offsets[copy.name], boundaries[copy.name]
+            if offset >= boundary:
+                shapes[copy.name] = q_points(copy.value, on_time)
+            elif offset >= boundary - 30 * PS:
+                shapes[copy.name] = q_points(copy.value, on_time + 48 * PS)
+            else:
+                shapes[copy.name] = q_points(copy.value, ARRIVAL)[:1]
+        return timing.judge(wave_text(copies, offsets, shapes), copies, offsets, BENCH, limits)
+
+    least = timing.bisect(evaluate, {copy.name: timing.SETUP_BRACKET for copy in copies})
+    for name, boundary in boundaries.items():
+        assert boundary <= least[name] <= boundary + STEP
+
+
 def test_judge_checks_the_offset_on_the_wave():
     copies, offsets = setup_copies(), {"rise": 100 * PS, "fall": 150 * PS}
     text = wave_text(copies, offsets, {"rise": q_points(1, ARRIVAL), "fall": q_points(0, ARRIVAL)})
@@ -444,9 +499,16 @@ class FakeSession:
 
 @pytest.mark.parametrize("limit, message", [(2e-9, "long end"), (-2e-9, "short end")])
 def test_bracket_error_exits_non_zero(tmp_path, monkeypatch, capsys, limit, message):
+    def fake_reference(session, copies, offsets, bench):
+        failing = [name for name, offset in offsets.items() if offset < limit]
+        if failing:
+            raise timing.TimingError(f"the long end of the bracket fails: {', '.join(failing)}")
+        return {name: 1.0 for name in offsets}
+
     monkeypatch.setattr(timing, "start", lambda *arguments: FakeSession())
-    monkeypatch.setattr(timing, "evaluate",
-                        lambda session, copies, offsets, bench: {name: offset >= limit for name, offset in offsets.items()})
+    monkeypatch.setattr(timing, "reference", fake_reference)
+    monkeypatch.setattr(timing, "evaluate", lambda session, copies, offsets, bench, limits=None:
+                        {name: offset >= limit for name, offset in offsets.items()})
     with pytest.raises(SystemExit) as stop:
         timing.main(["flop.spice", "flop", "--out", str(tmp_path), "--measure", "setup"])
     assert stop.value.code != 0 and message in str(stop.value.code)
@@ -568,3 +630,19 @@ def test_setup_bisection_against_a_scan(tmp_path):
     assert 100 * PS < figures["clk_to_q_rise"] < 600 * PS and 100 * PS < figures["clk_to_q_fall"] < 600 * PS
     steps = (tmp_path / "bisect" / "setup" / "steps.txt").read_text().splitlines()
     assert len(steps) == timing.STEPS + 2
+
+
+HOLD_SCAN = [offset * PS for offset in range(-160, 50, 10)]
+
+
+def test_hold_bisection_against_a_scan(tmp_path):
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    kit = Path(pdk_root, KIT_NETLIST)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        bisection = pool.submit(timing.measure, kit, KIT_FLOP, "tt_025C_1v80", tmp_path / "bisect", ("hold",))
+        scan = pool.submit(timing.scan, kit, KIT_FLOP, "tt_025C_1v80", "hold", 0, HOLD_SCAN, tmp_path / "scan",
+                           BENCH)
+    figures, boundary = bisection.result(), timing.scan_boundary(scan.result())
+
+    assert boundary - SCAN_STEP < figures["hold_fall"] <= boundary + STEP
