@@ -10,7 +10,7 @@ benches beside the kit's cells and a place-and-route trial), and FR-1 to FR-5 ca
 the review of floorplan v2. RB-1 and RB-2 are what a place-and-route trial of 40 slices
 found, and RR-1 to RR-4 came from the review of the plan that put the routed block
 first. CG-1 to CG-3 came from drawing and measuring CGEN, and CT-1 and CT-2 from the
-first contact report. TS-1 and TS-2 came from drawing the flip-flop. Where the part is not built yet, the rule is written into its row of
+first contact report. TS-1 to TS-3 came from drawing and measuring the flip-flop. Where the part is not built yet, the rule is written into its row of
 signoff/pending and the case waits for it.
 
 .. list-table::
@@ -117,9 +117,15 @@ signoff/pending and the case waits for it.
      - A hold bisection that only checks clock-to-Q accepts a flip-flop that captures
        the value and loses it before the next edge.
      - A pass must also keep Q at the captured value until just before the next rising
-       edge, with D left at its changed value, for both data values. The bisection is
-       not built yet.
-     - Row brief:bench:hold of signoff/pending.
+       edge, with D left at its changed value, for both data values, and reach it within
+       1.1 times the clock-to-Q of a relaxed run. ``python3 -m hewfet.flop_timing``
+       bisects setup and hold that way on the extracted cell. Without the arrival limit,
+       a D = 0 at the setup limit of our cell reached Q only about 2 ns after the edge,
+       when CLK fell, and the bisection accepted it.
+     - tests/test_flop_timing.py (a Q that captures and flips back before the next edge,
+       and one that arrives 1 ps past its limit, must fail; bisections against scans on
+       dfxtp_1); figures in doc/notes/tspc.md; the Liberty tables are row
+       brief:bench:hold of signoff/pending.
    * - XR-3
      - high
      - A retention bench that holds D steady misses the case where D changes after the
@@ -371,3 +377,13 @@ signoff/pending and the case waits for it.
        gate pad, 15 nm short of a second mcon beside the landing.
      - The lane runs on to 0.675 um so that a drop holds two mcons.
      - tests/test_port_plan.py (drop pins hold two mcons).
+   * - TS-3
+     - high
+     - The extracted flip-flop needs 302.7 ps of setup for D = 0 at tt (dfxtp_1
+       122.6 ps) and a hold of +240.4 ps for D = 0 at ss (dfxtp_1 -75.3 ps). Storing a
+       0 waits for y to fall through MN2 and MN3 while the x keeper pulls x down.
+     - None yet. Wider devices in either n chain or the second p chain, tried on copies
+       of the extracted netlist, did not lower the setup. The column's inputs change
+       while CLK is high after the hold time, and the sum-path study takes the setup
+       into the registered bit's period.
+     - Row brief:figure:tspc-timing of signoff/pending; doc/notes/tspc.md.
