@@ -10,7 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+from . import ngspice
+from .ngspice import CORNERS, MODELS, NgspiceError, check_log, number
+
 PORTS = ("CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR")
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
@@ -44,7 +46,6 @@ TIME_STEP = 1e-12
 MAX_STEP = 5e-12
 AGREEMENT = 1e-12           # waveform crossings against ngspice's measure and the intended offsets
 TIMEOUT = 900               # seconds for one ngspice command, against a hung ngspice only
-BAD_LOG = re.compile(r"error|failed|can't find|singular|timestep too small|aborted", re.IGNORECASE)
 
 # Data values are named by the value D carries into the measured edge: rise is D rising
 # to 1 so Q captures 1, fall is D falling to 0 so Q captures 0. In a hold run D returns
@@ -54,22 +55,7 @@ MEASUREMENTS = ("clk_to_q", "setup", "hold")
 ORDER = ("clk_to_q_rise", "clk_to_q_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall")
 
 
-class TimingError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    supply: float
-    temperature: float
-
-
-CORNERS = {
-    "tt_025C_1v80": Corner("tt", 1.80, 25),
-    "ss_100C_1v60": Corner("ss", 1.60, 100),
-    "ff_100C_1v95": Corner("ff", 1.95, 100),
-}
+TimingError = NgspiceError
 
 
 @dataclass(frozen=True)
@@ -108,18 +94,7 @@ class Bench:
 # NETLIST
 
 def subcircuit_ports(netlist, cell):
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise TimingError(f"cannot read {netlist}: {error.strerror}") from None
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = [word for word in words[2:] if "=" not in word]
-            if sorted(port.upper() for port in ports) != sorted(PORTS):
-                raise TimingError(f"{cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
-            return ports
-    raise TimingError(f"{netlist} holds no subcircuit {cell}")
+    return ngspice.subcircuit_ports(netlist, cell, PORTS)
 
 
 # DECK
@@ -204,22 +179,6 @@ def wave_names(copies):
 # NGSPICE OUTPUT
 
 MEASURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)")
-
-
-def number(name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TimingError(f"{name} is not a number: {text}") from None
-    if not math.isfinite(value):
-        raise TimingError(f"{name} is not a number: {text}")
-    return value
-
-
-def check_log(log):
-    bad = [line.strip() for line in log.splitlines() if BAD_LOG.search(line)]
-    if bad:
-        raise TimingError(f"ngspice reported: {bad[0]}")
 
 
 def parse_measures(log, expected):
@@ -521,8 +480,7 @@ class Session:
 
 def start(netlist, cell, corner_name, folder, copies, offsets, bench):
     pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not Path(pdk_root, MODELS).is_file():
-        raise TimingError(f"no {MODELS} under PDK_ROOT ({pdk_root or 'not set'})")
+    ngspice.models(pdk_root)
     ports = subcircuit_ports(netlist, cell)
     return Session(folder, deck(netlist, cell, ports, corner_name, copies, offsets, bench, pdk_root))
 

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -7,12 +6,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import ngspice
+from .ngspice import MODELS, NgspiceError, check_log, number
+
 # CORNER
 CORNER = "ff_100C_1v95"
 PROCESS = "ff"
 SUPPLY = 1.95
 TEMPERATURE = 100
-MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 PORTS = ("CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR")
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
@@ -38,8 +39,7 @@ TIMEOUT = 1800               # seconds, against a hung ngspice only
 MICRO = 1e6
 
 
-class RetentionError(Exception):
-    pass
+RetentionError = NgspiceError
 
 
 @dataclass(frozen=True)
@@ -67,24 +67,7 @@ CASES = tuple(Case(stored, clock, data) for stored in (0, 1) for clock in ("high
 
 # NETLIST
 def subcircuit_ports(netlist: Path | str, cell: str) -> tuple[str, ...]:
-    try:
-        text = Path(netlist).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RetentionError(f"{netlist}: cannot read the netlist: {error}") from None
-
-    found = None
-    for line in re.sub(r"\n[ \t]*\+", " ", text).splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            if found is not None:
-                raise RetentionError(f"{netlist}: a second .subckt {cell}")
-            found = tuple(word for word in words[2:] if "=" not in word)
-    if found is None:
-        raise RetentionError(f"{netlist}: no .subckt {cell}")
-
-    if sorted(port.upper() for port in found) != sorted(PORTS):
-        raise RetentionError(f"{cell} has ports {' '.join(found)}, expected {' '.join(PORTS)}")
-    return found
+    return ngspice.subcircuit_ports(netlist, cell, PORTS)
 
 
 # DECK
@@ -188,24 +171,8 @@ def deck(cell: str, ports: tuple[str, ...], netlist: Path, pdk_root: Path | str)
 # LOG
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(.*)$")
 FIELD = re.compile(r"(\w+)=\s*(\S+)")
-BAD_LOG = re.compile(r"error|failed|can't|cannot|unable|singular|timestep too small|aborted|"
-                     r"no such command|not a valid|undefined|too (?:few|many) parameters", re.IGNORECASE)
-
-
-def number(name: str, text: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise RetentionError(f"{name} is not a number: {text}") from None
-    if not math.isfinite(value):
-        raise RetentionError(f"{name} is not a number: {text}")
-    return value
-
-
 def parse_log(log: str, required, optional=()) -> dict[str, float]:
-    bad = [line.strip() for line in log.splitlines() if BAD_LOG.search(line)]
-    if bad:
-        raise RetentionError(f"ngspice reported: {bad[0]}")
+    check_log(log)
 
     known = set(required) | set(optional)
     values: dict[str, float] = {}
@@ -270,8 +237,7 @@ def shortest(times: dict[Case, float]) -> tuple[Case, float]:
 # RUN
 def run(netlist: Path | str, cell: str, folder: Path | str) -> dict[Case, float]:
     pdk_root = os.environ.get("PDK_ROOT", "")
-    if not pdk_root or not Path(pdk_root, MODELS).is_file():
-        raise RetentionError(f"no {MODELS} under PDK_ROOT ({pdk_root or 'not set'})")
+    ngspice.models(pdk_root)
     netlist = Path(netlist).resolve()
     ports = subcircuit_ports(netlist, cell)
 

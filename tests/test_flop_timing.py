@@ -90,11 +90,11 @@ def netlist(tmp_path, order, cell="flop", continued=False):
 
 @pytest.mark.parametrize("order", [KIT_ORDER, OUR_ORDER])
 def test_port_order_is_read_from_the_subckt_line(tmp_path, order):
-    assert timing.subcircuit_ports(netlist(tmp_path, order), "flop") == order.split()
+    assert timing.subcircuit_ports(netlist(tmp_path, order), "flop") == tuple(order.split())
 
 
 def test_continued_subckt_line_is_read(tmp_path):
-    assert timing.subcircuit_ports(netlist(tmp_path, OUR_ORDER, continued=True), "flop") == OUR_ORDER.split()
+    assert timing.subcircuit_ports(netlist(tmp_path, OUR_ORDER, continued=True), "flop") == tuple(OUR_ORDER.split())
 
 
 @pytest.mark.parametrize("order", ["CLK D VGND VNB VPB VPWR", "CLK D Q QN VGND VNB VPB VPWR"])
@@ -104,7 +104,7 @@ def test_wrong_ports_fail(tmp_path, order):
 
 
 def test_missing_cell_and_missing_file_fail(tmp_path):
-    with pytest.raises(timing.TimingError, match="holds no subcircuit"):
+    with pytest.raises(timing.TimingError, match="no .subckt nokit_flop"):
         timing.subcircuit_ports(netlist(tmp_path, OUR_ORDER), "nokit_flop")
     with pytest.raises(timing.TimingError, match="cannot read"):
         timing.subcircuit_ports(tmp_path / "absent.spice", "flop")

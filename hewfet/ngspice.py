@@ -1,0 +1,70 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+BAD_LOG = re.compile(r"error|failed|can't|cannot|unable|singular|timestep too small|aborted|"
+                     r"no such command|not a valid|undefined|too (?:few|many) parameters", re.IGNORECASE)
+
+
+class NgspiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    supply: float
+    temperature: float
+
+
+CORNERS = {
+    "tt_025C_1v80": Corner("tt", 1.80, 25),
+    "ss_100C_1v60": Corner("ss", 1.60, 100),
+    "ff_100C_1v95": Corner("ff", 1.95, 100),
+}
+
+
+def models(pdk_root: str | None) -> Path:
+    """The combined model library under PDK_ROOT."""
+    if not pdk_root or not Path(pdk_root, MODELS).is_file():
+        raise NgspiceError(f"no {MODELS} under PDK_ROOT ({pdk_root or 'not set'})")
+    return Path(pdk_root, MODELS)
+
+
+def subcircuit_ports(netlist: Path | str, cell: str, expected) -> tuple[str, ...]:
+    """Port names of the one .subckt of cell, which must be the expected ports in any order."""
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NgspiceError(f"{netlist}: cannot read the netlist: {error}") from None
+
+    found = None
+    for line in re.sub(r"\n[ \t]*\+", " ", text).splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            if found is not None:
+                raise NgspiceError(f"{netlist}: a second .subckt {cell}")
+            found = tuple(word for word in words[2:] if "=" not in word)
+    if found is None:
+        raise NgspiceError(f"{netlist}: no .subckt {cell}")
+    if sorted(port.upper() for port in found) != sorted(expected):
+        raise NgspiceError(f"{cell} has ports {' '.join(found)}, expected {' '.join(expected)}")
+    return found
+
+
+def number(name: str, text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise NgspiceError(f"{name} is not a number: {text}") from None
+    if not math.isfinite(value):
+        raise NgspiceError(f"{name} is not a number: {text}")
+    return value
+
+
+def check_log(log: str) -> None:
+    bad = [line.strip() for line in log.splitlines() if BAD_LOG.search(line)]
+    if bad:
+        raise NgspiceError(f"ngspice reported: {bad[0]}")
