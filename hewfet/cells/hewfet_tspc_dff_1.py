@@ -1,7 +1,7 @@
 """Q = D at the rising edge of CLK: a true single-phase clock flip-flop with weak keepers."""
 
-from ..floorplan import (CLOCKS, GATE_CUTS, MET2_OFFSET, HEIGHT, N_TOP, P_BOTTOM, PORTS, UPPER_INSET, frame, met2_track, pad_span,
-                         well_pins)
+from ..floorplan import (CLOCKS, GATE_CUTS, HEIGHT, MET2_OFFSET, N_TOP, P_BOTTOM, PORTS, UPPER_INSET, frame,
+                         met2_track, pad_span, well_pins)
 from ..geometry import Cell, Rect, Transform
 from ..pcells.fet import Gate, Node, chain
 from ..rules import relaxed
@@ -38,7 +38,6 @@ CLK_TRACK = 9                   # met2 track of the CLK pin
 def build() -> Cell:
     cell = Cell("hewfet_tspc_dff_1")
     frame(cell, SITES)
-    width = cell.boundary.x1
     low_cut, high_cut = GATE_CUTS["low"][0], GATE_CUTS["high"][0]
 
     # DEVICES
@@ -46,6 +45,7 @@ def build() -> Cell:
         Node("VGND"), Gate("D"), Node("x"), Gate("y", KEEPER_X_L), Node("f", contacts=False), Gate("CLK"),
         Node("VGND", width=CLOCK_PAIR), Gate("CLK"), Node("b", width=RISER), Gate("x"), Node("y", width=Y_STRIP),
         Gate("qb", KEEPER_Y_L), Node("b")], implants=False)
+    # a spans the n chain's x strap, x keeper and f, so MP2 shares the first CLK column
     p_first = chain("p1", PMOS, WP_INPUT, [
         Node("VPWR"), Gate("D"), Node("a", contacts=False, width=310 + KEEPER_X_L + 270), Gate("CLK"), Node("x")],
         implants=False)
@@ -117,9 +117,9 @@ def build() -> Cell:
     cell.rect("li1", riser.x0, HIGH_LANE[0], pads["x"].x1, HIGH_LANE[1])
 
     # QB
-    # The second-group n strap rises into the low zone and runs right to a riser down from
-    # the p strap; the y keeper's pad comes down to the same lane, and a high lane carries
-    # qb on to the output inverter.
+    # The n strap of the second chain rises into the low zone and runs right to a riser down
+    # from the p strap. The y keeper's pad comes down to the same lane, and a high lane
+    # carries qb on to the output inverter.
     qb_n = n2["qb"][0]
     qb_p = p2["qb"][0]
     keep_y = pads["keep_y"]
@@ -135,15 +135,13 @@ def build() -> Cell:
     y_n = n1["y"][0]
     y_p = p2["y"][0]
     cell.rect("li1", y_n.x0, y_n.y0, y_n.x1, LOW_LANE[1])
-    ends = []
     keep_x = mcon_pair(cell, centre(pads["keep_x"]), high_cut)
     cell.rect("met1", keep_x.x0, Y_LINE - 60, keep_x.x1, keep_x.y1)
-    strap_pad = mcon_pair(cell, centre(y_n), LOW_LANE[1] - 2 * CUT - relaxed("ct.2"))
+    mcon_pair(cell, centre(y_n), LOW_LANE[1] - 2 * CUT - relaxed("ct.2"))
     p_pad = mcon_pair(cell, centre(y_p), P_MCONS)
     y_pad = mcon_pair(cell, centre(pads["y"]), low_cut)
     cell.rect("met1", p_pad.x0, Y_LINE - 60, p_pad.x1, p_pad.y1)
     cell.rect("met1", keep_x.x0, Y_LINE - 60, y_pad.x1, Y_LINE + 170)
-    ends += [strap_pad, p_pad, y_pad]
 
     # Q
     q_column = strap_column(cell, n2["Q"][0], p2["Q"][0], pads["qb"], "right")
