@@ -383,7 +383,8 @@ signoff/pending and the case waits for it.
        122.6 ps) and a hold of +240.4 ps for D = 0 at ss (dfxtp_1 -75.3 ps). Storing a
        0 waits for y to fall through MN2 and MN3 while the x keeper pulls x down.
      - None yet. Wider devices in either n chain or the second p chain, tried on copies
-       of the extracted netlist, did not lower the setup. The column's inputs change
+       of the extracted netlist, did not lower the setup, and a weaker x keeper (L 1.5
+       or 2.0 um) raised it to 363 and 471 ps. The column's inputs change
        while CLK is high after the hold time, and the sum-path study takes the setup
        into the registered bit's period.
      - Row brief:figure:tspc-timing of signoff/pending; doc/notes/tspc.md.

@@ -55,7 +55,7 @@ The keepers hold a static level, so the limit of 1 us is met with the window to 
 
 With `--slew-ps 53.13 --load-ff 3.43` the same command gives dfxtp_1 a clock-to-Q of 312.0 / 319.0 ps at tt, against 307 / 297 ps in the kit's Liberty. tests/test_flop_timing.py checks the setup and hold bisections against scans in 10 ps steps on the kit's dfxtp_1.
 
-Our flip-flop is faster than dfxtp_1 to a rising Q and about as fast to a falling Q, but it needs 2.5 times the setup for D = 0 at tt, and a positive hold of 240 ps for D = 0 at ss. Both come from stage 2. To store a 0, y must fall through MN2 and MN3 after the edge while the x keeper, still gated by the precharged y, pulls x down, and MN1 pulls x down as soon as D rises again. A transient at tt put 97 ps from CLK to y, 148 ps from y to qb and 104 ps from qb to Q. Probes on copies of the extracted netlist with device widths edited (0.65 um n devices in either chain, 1.0 um p devices in the second chain, a one-off run whose script is not kept) moved the falling clock-to-Q by at most 38 ps and did not lower the setup for D = 0. The flip-flop's setup and hold stay open in signoff/pending, and the sum-path study will take them into the registered bit's period.
+Our flip-flop is faster than dfxtp_1 to a rising Q and about as fast to a falling Q, but it needs 2.5 times the setup for D = 0 at tt, and a positive hold of 240 ps for D = 0 at ss. Both come from stage 2. To store a 0, y must fall through MN2 and MN3 after the edge while the x keeper, still gated by the precharged y, pulls x down, and MN1 pulls x down as soon as D rises again. A transient at tt put 97 ps from CLK to y, 148 ps from y to qb and 104 ps from qb to Q. Probes on copies of the extracted netlist with device widths edited (0.65 um n devices in either chain, 1.0 um p devices in the second chain, a one-off run whose script is not kept) moved the falling clock-to-Q by at most 38 ps and did not lower the setup for D = 0. The same kind of probe with the x keeper 1.5 and 2.0 um long gave 363 and 471 ps of setup for D = 0, so a weaker keeper is no cure either. The flip-flop's setup and hold stay open in signoff/pending, and the sum-path study will take them into the registered bit's period.
 
 ## Wiring
 
