@@ -615,34 +615,37 @@ SCAN_STEP = 10 * PS
 SETUP_GAP = 20 * PS
 
 
-def test_setup_bisection_against_a_scan(tmp_path):
+HOLD_SCAN = [offset * PS for offset in range(-160, 50, 10)]
+
+
+@pytest.fixture(scope="module")
+def kit_runs(tmp_path_factory):
+    """Bisections and scans of dfxtp_1 at tt, all started together to save wall time."""
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
     kit = Path(pdk_root, KIT_NETLIST)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        bisection = pool.submit(timing.measure, kit, KIT_FLOP, "tt_025C_1v80", tmp_path / "bisect",
-                                ("clk_to_q", "setup"))
-        scan = pool.submit(timing.scan, kit, KIT_FLOP, "tt_025C_1v80", "setup", 0, SCAN, tmp_path / "scan", BENCH)
-    figures, boundary = bisection.result(), timing.scan_boundary(scan.result())
+    folder = tmp_path_factory.mktemp("kit")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        bisection = pool.submit(timing.measure, kit, KIT_FLOP, "tt_025C_1v80", folder / "bisect",
+                                ("clk_to_q", "setup", "hold"))
+        setup = pool.submit(timing.scan, kit, KIT_FLOP, "tt_025C_1v80", "setup", 0, SCAN, folder / "setup", BENCH)
+        hold = pool.submit(timing.scan, kit, KIT_FLOP, "tt_025C_1v80", "hold", 0, HOLD_SCAN, folder / "hold", BENCH)
+    return folder, bisection.result(), setup.result(), hold.result()
+
+
+def test_setup_bisection_against_a_scan(kit_runs):
+    folder, figures, setup, _ = kit_runs
+    boundary = timing.scan_boundary(setup)
 
     assert boundary - SCAN_STEP < figures["setup_fall"] <= boundary + STEP
     assert figures["setup_fall"] - figures["setup_rise"] > SETUP_GAP
     assert 100 * PS < figures["clk_to_q_rise"] < 600 * PS and 100 * PS < figures["clk_to_q_fall"] < 600 * PS
-    steps = (tmp_path / "bisect" / "setup" / "steps.txt").read_text().splitlines()
+    steps = (folder / "bisect" / "setup" / "steps.txt").read_text().splitlines()
     assert len(steps) == timing.STEPS + 2
 
 
-HOLD_SCAN = [offset * PS for offset in range(-160, 50, 10)]
-
-
-def test_hold_bisection_against_a_scan(tmp_path):
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    kit = Path(pdk_root, KIT_NETLIST)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        bisection = pool.submit(timing.measure, kit, KIT_FLOP, "tt_025C_1v80", tmp_path / "bisect", ("hold",))
-        scan = pool.submit(timing.scan, kit, KIT_FLOP, "tt_025C_1v80", "hold", 0, HOLD_SCAN, tmp_path / "scan",
-                           BENCH)
-    figures, boundary = bisection.result(), timing.scan_boundary(scan.result())
+def test_hold_bisection_against_a_scan(kit_runs):
+    _, figures, _, hold = kit_runs
+    boundary = timing.scan_boundary(hold)
 
     assert boundary - SCAN_STEP < figures["hold_fall"] <= boundary + STEP

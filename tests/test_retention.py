@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -394,11 +395,29 @@ def kit():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
 
 
-def test_hand_check_of_leaving_time(tmp_path, kit):
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The hand-check cell and the schematic with and without keepers, run together to save wall time."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    folder = tmp_path_factory.mktemp("runs")
+    (folder / "with").mkdir()
+    (folder / "without").mkdir()
+    jobs = {
+        "known": (KNOWN, "flop"),
+        "with": (schematic_netlist(folder / "with"), CELL),
+        "without": (schematic_netlist(folder / "without", KEEPERS), CELL),
+    }
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(retention.run, netlist, cell, folder / name / "run")
+                   for name, (netlist, cell) in jobs.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
+def test_hand_check_of_leaving_time(runs):
     # Q floats from the clock's fall, 1 ns after the capturing edge, and moves at I / C
     capacitance, current = 50e-15 + retention.LOAD, 5e-9
     expected = (retention.CLOCK_STOP_LOW - retention.CAPTURE) + capacitance * LIMIT / current
-    times = retention.run(KNOWN, "flop", tmp_path)
+    times = runs["known"]
     for each in CASES:
         if each.clock == "low":
             assert times[each] == pytest.approx(expected, rel=0.01)
@@ -411,12 +430,11 @@ def test_latch_fails_as_never_captured(tmp_path, kit, capsys):
     assert "q0_clk_high_d_changed: Q is 1.950 V" in capsys.readouterr().err
 
 
-def test_schematic_holds_every_case(tmp_path, kit):
-    times = retention.run(schematic_netlist(tmp_path), CELL, tmp_path / "run")
-    assert times == {each: retention.WINDOW for each in CASES}
+def test_schematic_holds_every_case(runs):
+    assert runs["with"] == {each: retention.WINDOW for each in CASES}
 
 
-def test_schematic_without_keepers_loses_its_value(tmp_path, kit):
-    times = retention.run(schematic_netlist(tmp_path, KEEPERS), CELL, tmp_path / "run")
+def test_schematic_without_keepers_loses_its_value(runs):
+    times = runs["without"]
     lost = {each.name for each, time in times.items() if time < 1e-6}
     assert lost == {"q0_clk_high_d_changed", "q1_clk_high_d_changed", "q1_clk_low_d_held", "q1_clk_low_d_changed"}
