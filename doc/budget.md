@@ -93,6 +93,18 @@ At commit b0620a4 the library has hewfet_cgen_1, `make` also writes the contact 
 
 Both runs ended with `SIGNOFF OPEN hewfet-gds (not signed off): 11 passed; open: liberty, arcs, spec; not applicable: goals`, the same line for hewfet-mag, and exit status 0.
 
+## The flip-flop
+
+At commit caa4774 the library has hewfet_tspc_dff_1, the block holds eight of them, sign-off runs the retention bench at ff_100C_1v95, and the unit tests run the retention and timing benches on real ngspice (1424 tests). We ran .ci/run once in each of two fresh clones with an empty HOME on 2026-12-20 between 02:46 and 02:54 UTC, one after the other, the second under `taskset -c 0,1`. Each whole run was timed with `/usr/bin/time -f %e`, and the other figures are read from the CI log. The one-minute load before the runs was 1.96 and 3.14, with other work on the machine.
+
+| Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
+|---|---|---|---|---|
+| Unit tests (pytest's own figure, 1424 tests) | 2 min | 4 min | 89.11 s | 118.24 s |
+| Routed block, detailed routing | | | 6.31 s | 5.52 s |
+| Total (.ci/run in a fresh clone) | 32 min | 56 min | 200.44 s | 259.53 s |
+
+Both runs ended with `SIGNOFF OPEN hewfet-gds (not signed off): 11 passed; open: liberty, arcs, spec; not applicable: goals`, the same line for hewfet-mag, and exit status 0. Earlier runs, where the real ngspice runs of each bench ran one after another, took 135.73 s for the unit tests on all cores (at 2047af5) and 132.93 s on 2 cores (at bed6721), over the 2 min budget on 8 cores. The tests now start the runs of each bench together.
+
 ## Commands
 
 The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder, whose parent folder holds a copy of shared/ so that `signoff lock` has the lock to compare with.
