@@ -171,6 +171,8 @@ def deck(cell: str, ports: tuple[str, ...], netlist: Path, pdk_root: Path | str)
 # LOG
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(.*)$")
 FIELD = re.compile(r"(\w+)=\s*(\S+)")
+
+
 def parse_log(log: str, required, optional=()) -> dict[str, float]:
     check_log(log)
 
