@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import queue
 import re
@@ -11,10 +10,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
-from .ngspice import CORNERS, MODELS, NgspiceError, check_log, number
+from .ngspice import CORNERS, MODELS, NgspiceError, SUPPLY_NETS, check_log, number
 
 PORTS = ("CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR")
-SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 SLEW = 100e-12              # 20-80% of a ramp
 SLEW_SPAN = 0.6             # a straight ramp spends 60% of its length between 20% and 80%
@@ -309,19 +307,16 @@ def push_out_limits(text, copies, offsets, bench):
 
 def clock_to_q_figures(text, measured, copies, bench):
     times, waves = parse_waves(text, wave_names(copies), bench.window_end)
-    half = bench.supply / 2
-    clock = crossing(times, waves["v(clk)"], half, True, bench.edge_start)
     figures = {}
     for copy in copies:
-        levels = waves[f"v(q_{copy.name})"]
-        if not captures(times, levels, copy.value, bench):
+        if not captures(times, waves[f"v(q_{copy.name})"], copy.value, bench):
             raise TimingError(f"Q does not capture {copy.value} in the clock-to-Q run")
-        delay = crossing(times, levels, half, bool(copy.value), bench.edge_start) - clock
+        seen = delay(times, waves, copy, bench)
         direct = measured[f"cq_{copy.name}"]
-        if abs(delay - direct) > AGREEMENT:
-            raise TimingError(f"clock-to-Q {copy.name} is {delay * 1e12:.2f} ps on the waveform "
+        if abs(seen - direct) > AGREEMENT:
+            raise TimingError(f"clock-to-Q {copy.name} is {seen * 1e12:.2f} ps on the waveform "
                               f"but {direct * 1e12:.2f} ps by ngspice's measure")
-        figures[f"clk_to_q_{copy.name}"] = delay
+        figures[f"clk_to_q_{copy.name}"] = seen
     return figures
 
 
@@ -513,10 +508,15 @@ def constraint(kind, netlist, cell, corner_name, folder, bench, steps=STEPS):
     Path(folder).mkdir(parents=True, exist_ok=True)
     with start(netlist, cell, corner_name, folder, copies, {copy.name: bracket[1] for copy in copies},
                bench) as session:
-        limits = reference(session, copies, {copy.name: bracket[1] for copy in copies}, bench)
+        relaxed = {copy.name: bracket[1] for copy in copies}
+        limits = reference(session, copies, relaxed, bench)
 
         def step(offsets):
-            passes = evaluate(session, copies, offsets, bench, limits)
+            # The reference run is the long end, and push_out_limits has already required it to pass
+            if offsets == relaxed:
+                passes = {name: True for name in offsets}
+            else:
+                passes = evaluate(session, copies, offsets, bench, limits)
             trace.append("  ".join(f"{name} {offsets[name] * 1e12:9.3f} ps {'pass' if passes[name] else 'fail'}"
                                    for name in sorted(offsets)))
             return passes

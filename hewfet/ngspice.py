@@ -6,6 +6,7 @@ from pathlib import Path
 MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 BAD_LOG = re.compile(r"error|failed|can't|cannot|unable|singular|timestep too small|aborted|"
                      r"no such command|not a valid|undefined|too (?:few|many) parameters", re.IGNORECASE)
+SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 
 class NgspiceError(Exception):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
-from .ngspice import MODELS, NgspiceError, check_log, number
+from .ngspice import MODELS, NgspiceError, SUPPLY_NETS, check_log, number
 
 # CORNER
 CORNER = "ff_100C_1v95"
@@ -15,7 +15,6 @@ PROCESS = "ff"
 SUPPLY = 1.95
 TEMPERATURE = 100
 PORTS = ("CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR")
-SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 # STIMULUS
 # Every edge time is the 50 % point of a ramp centred on it.
