@@ -5,26 +5,57 @@ INSTALLED := $(VENV)/installed
 # The pins in pyproject.toml were resolved on 3.11, so no other version is taken
 BASE_PYTHON = $(firstword $(foreach name,python3.11 python3,$(shell $(name) -c 'import sys; sys.version_info[:2] == (3, 11) and print(sys.executable)' 2>/dev/null)))
 
-.PHONY: all block test unit signoff update clean
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LOGIC := hewfet_xor_xnor_1 hewfet_cgen_1 hewfet_aoi21_1 hewfet_tspc_dff_1
+CELLS := $(LOGIC) hewfet_tap_1 hewfet_fill_1 hewfet_fill_2 hewfet_fill_4
+TYPICAL_LIB := build/lib/hewfet__tt_025C_1v80.lib
 
-all: $(INSTALLED)
+.PHONY: all views lib libraries one block routed test unit signoff update clean
+
+all: views lib
+
+views: $(INSTALLED)
 	$(PYTHON) -m hewfet.build --out build
 	$(PYTHON) -m hewfet.checks.contacts --gds build/gds --out build/reports/contacts.md
 
+# LIBERTY AND VERILOG MODELS
+# Characterisation reads the netlists of signoff extract, which are what its arcs check simulates
+lib: views
+	signoff extract signoff/hewfet.toml $(LOGIC)
+	$(PYTHON) -m hewfet.characterise --build build $(CELLS)
+	$(MAKE) libraries
+
+libraries: $(INSTALLED)
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m hewfet.liberty --corner $$corner --records build/char --out build/lib/hewfet__$$corner.lib $(CELLS) || exit 1; \
+	done
+	$(PYTHON) -m hewfet.specify --lib $(TYPICAL_LIB) --cells cells --out build/verilog --check $(CELLS)
+
+# One cell at one corner, written into that corner's Liberty beside the records already built
+one: $(INSTALLED)
+	$(if $(CELL),,$(error give CELL=name and CORNER=corner))
+	$(if $(filter $(CORNER),$(CORNERS)),,$(error CORNER must be one of $(CORNERS)))
+	$(PYTHON) -m hewfet.characterise --build build --corner $(CORNER) $(CELL)
+	$(PYTHON) -m hewfet.liberty --corner $(CORNER) --records build/char --out build/lib/hewfet__$(CORNER).lib $(CELLS)
+
 # The routed block: OpenROAD places and routes flow/csa4_gp, KLayout streams it with the slices
-block: all
+block: views
+	$(MAKE) routed
+
+routed:
 	mkdir -p build/csa4_gp
 	openroad -exit -no_init -no_splash flow/csa4_gp/place_route.tcl >build/csa4_gp/place_route.log 2>&1 \
 		|| { tail -n 30 build/csa4_gp/place_route.log; exit 1; }
 	grep -e '^step ' -e 'Number of violations' build/csa4_gp/place_route.log | tail -n 9
 	$(PYTHON) flow/csa4_gp/stream.py
 
-# block builds the views first, so test needs no separate make all
+# The .mag run repeats only the drawn checks, because the rest reads netlists and files
+# that do not depend on the view
 test: unit
 	$(MAKE) clean
-	$(MAKE) block
-	signoff run signoff/hewfet.toml
-	signoff run signoff/hewfet.toml -D view=mag
+	$(MAKE) all
+	$(MAKE) routed
+	$(MAKE) signoff
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q
@@ -33,11 +64,12 @@ unit: $(INSTALLED)
 # this venv along and so need not install their own.
 signoff: $(INSTALLED)
 	signoff run signoff/hewfet.toml
-	signoff run signoff/hewfet.toml -D view=mag
+	signoff run signoff/hewfet.toml -D view=mag --only drawn
 
 update: all
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	mkdir -p lib && cp build/lib/*.lib lib/
 	mkdir -p reports && cp build/reports/contacts.md reports/
 
 clean:

@@ -1,0 +1,422 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hewfet import cells
+from hewfet import characterise as char
+from hewfet.characterise import CharacteriseError, Copy, Event, Logic
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SUPPLY = 1.8
+NANO = 1e-9
+INVERTER = Logic({"Y": "!A"}, (0.001, 0.05))
+
+
+# SYNTHETIC WAVEFORMS
+
+def piecewise(points, moment):
+    if moment <= points[0][0]:
+        return points[0][1]
+    for (left, low), (right, high) in zip(points, points[1:]):
+        if left <= moment <= right:
+            return low if right == left else low + (high - low) * (moment - left) / (right - left)
+    return points[-1][1]
+
+
+def wave_text(columns, end, step=1e-12):
+    """A wrdata file with one time column and the given piecewise-linear columns."""
+    names = list(columns)
+    lines = [" ".join(["time", *names])]
+    count = int(round(end / step))
+    for index in range(count + 1):
+        moment = index * step
+        lines.append(" ".join([f"{moment:.12e}", *(f"{piecewise(columns[name], moment):.9e}" for name in names)]))
+    return "\n".join(lines) + "\n"
+
+
+def inverter_waves(slew, group, copy, fall_at, rise_at, out_span, pulses=(), rest_level=0.0):
+    """Input up at FIRST_EDGE and down one window later; Y falls and rises as given (ns)."""
+    ramp = char.ramp(slew) * NANO
+    first = char.FIRST_EDGE * NANO
+    second = char.second_edge(slew, group) * NANO
+    end = char.stop(slew, group) * NANO
+    span = out_span * NANO
+    out = [(0, SUPPLY), (fall_at * NANO - span / 2, SUPPLY), (fall_at * NANO + span / 2, rest_level),
+           (rise_at * NANO - span / 2, rest_level), (rise_at * NANO + span / 2, SUPPLY), (end, SUPPLY)]
+    current = [(0, 0.0)]
+    for start, length, amps in pulses:
+        current += [(start * NANO, 0.0), (start * NANO + 1e-15, -amps), (start * NANO + length * NANO, -amps),
+                    (start * NANO + length * NANO + 1e-15, 0.0)]
+    current.append((end, 0.0))
+    columns = {
+        f"v(a_{copy.name})": [(0, 0), (first, 0), (first + ramp, SUPPLY), (second, SUPPLY), (second + ramp, 0),
+                              (end, 0)],
+        f"v(y_{copy.name})": out,
+        f"i(vpwr_{copy.name})": current,
+        f"i(va_{copy.name})": [(0, 0.0), (end, 0.0)],
+    }
+    return wave_text(columns, end)
+
+
+def measure_inverter(text, slew=0.05, group=char.NEAR, copy=None, leakage=None):
+    copy = copy or Copy("y0", group, (("Y", 0.001),))
+    return char.measure(text, Event("A", ()), slew, group, INVERTER, ["A"], [copy], SUPPLY,
+                        leakage or {"!A": 0.0, "A": 0.0})
+
+
+# EDGES AND ENERGY
+
+def test_delay_and_transition_of_a_known_edge():
+    slew = 0.05
+    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
+    input_middle = char.FIRST_EDGE + char.ramp(slew) / 2
+    fall_middle = input_middle + 0.040
+    second_middle = char.second_edge(slew, char.NEAR) + char.ramp(slew) / 2
+    text = inverter_waves(slew, char.NEAR, copy, fall_middle, second_middle + 0.060, out_span=0.050)
+    figures = measure_inverter(text, slew, copy=copy)
+    assert figures["rise"]["moved"] == {"Y": 0} and figures["fall"]["moved"] == {"Y": 1}
+    assert figures["rise"]["delay"][("Y", 0.001)] == pytest.approx(40e-12, abs=0.01e-12)
+    assert figures["fall"]["delay"][("Y", 0.001)] == pytest.approx(60e-12, abs=0.01e-12)
+    # a straight edge spends 60% of its length between 20% and 80%
+    assert figures["rise"]["transition"][("Y", 0.001)] == pytest.approx(30e-12, abs=0.01e-12)
+
+
+def test_energy_subtracts_the_load_only_where_the_output_rises():
+    slew = 0.05
+    load = 0.001
+    copy = Copy("y0", char.NEAR, (("Y", load),))
+    second = char.second_edge(slew, char.NEAR)
+    # 10 uA for 0.5 ns on each edge: 9 fJ from VPWR
+    pulses = [(char.FIRST_EDGE + 0.1, 0.5, 10e-6), (second + 0.1, 0.5, 10e-6)]
+    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, second + 0.1, 0.05, pulses)
+    figures = measure_inverter(text, slew, copy=copy)
+    delivered = SUPPLY * 10e-6 * 0.5e-9
+    assert figures["rise"]["energy"]["y0"] == pytest.approx(delivered, rel=1e-3)
+    assert figures["fall"]["energy"]["y0"] == pytest.approx(delivered - load * 1e-12 * SUPPLY ** 2, rel=1e-3)
+
+
+def test_energy_subtracts_leakage_over_the_window():
+    slew = 0.05
+    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
+    second = char.second_edge(slew, char.NEAR)
+    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, second + 0.1, 0.05)
+    leak = 1e-6
+    figures = measure_inverter(text, slew, copy=copy, leakage={"!A": leak, "A": 3 * leak})
+    window = char.window(slew, char.NEAR) * NANO
+    assert figures["rise"]["energy"]["y0"] == pytest.approx(-2 * leak * window, rel=1e-3)
+
+
+@pytest.mark.parametrize("level, settles", [(0.019, True), (0.021, False)])
+def test_an_output_just_past_the_settling_band_fails(level, settles):
+    slew = 0.05
+    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
+    second = char.second_edge(slew, char.NEAR)
+    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, second + 0.1, 0.05,
+                          rest_level=level * SUPPLY)
+    if settles:
+        measure_inverter(text, slew, copy=copy)
+    else:
+        with pytest.raises(CharacteriseError, match="has not settled"):
+            measure_inverter(text, slew, copy=copy)
+
+
+def test_a_missing_wave_column_fails():
+    slew = 0.05
+    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
+    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, char.second_edge(slew, char.NEAR) + 0.1, 0.05)
+    header, rest = text.split("\n", 1)
+    with pytest.raises(CharacteriseError, match="no i\\(vpwr_y0\\)"):
+        measure_inverter(header.replace("i(vpwr_y0)", "i(vother)") + "\n" + rest, slew, copy=copy)
+
+
+def test_a_short_or_garbled_wave_file_fails():
+    slew = 0.05
+    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
+    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, char.second_edge(slew, char.NEAR) + 0.1, 0.05)
+    lines = text.splitlines()
+    with pytest.raises(CharacteriseError, match="stops before"):
+        measure_inverter("\n".join(lines[:len(lines) // 2]) + "\n", slew, copy=copy)
+    lines[10] = lines[10].replace(lines[10].split()[2], "nan")
+    with pytest.raises(CharacteriseError, match="not a number"):
+        measure_inverter("\n".join(lines) + "\n", slew, copy=copy)
+
+
+# CHOICES
+
+def test_slowest_takes_the_greater_delay_in_both_orders():
+    quick, slow = {"delay": 1.0, "name": "quick"}, {"delay": 2.0, "name": "slow"}
+    assert char.slowest([quick, slow])["name"] == "slow"
+    assert char.slowest([slow, quick])["name"] == "slow"
+    assert char.slowest([dict(quick, name="first"), dict(quick, name="second")])["name"] == "first"
+    with pytest.raises(CharacteriseError):
+        char.slowest([])
+
+
+def synthetic_measured(logic, events, delays):
+    """Figures for each (event, slew, group) with delay = delays[event](row, column), both edges."""
+    measured = {}
+    for event in events:
+        for row, slew in enumerate(char.SLEWS):
+            for group in ("near", "far"):
+                figures = {}
+                for direction, value in (("rise", 1), ("fall", 0)):
+                    after = event.state(value)
+                    before = event.state(1 - value)
+                    moved = {output: char.evaluate(function, after) for output, function in logic.functions.items()
+                             if char.evaluate(function, before) != char.evaluate(function, after)}
+                    entry = {"delay": {}, "transition": {}, "energy": {}, "moved": moved, "charge": {}}
+                    for column, load in enumerate(logic.loads):
+                        if char.group_of(column) != group:
+                            continue
+                        for output in moved:
+                            entry["delay"][(output, load)] = delays[event](row, column)
+                            entry["transition"][(output, load)] = 2 * delays[event](row, column)
+                            entry["energy"][f"{output.lower()}{column}"] = 3 * delays[event](row, column)
+                    entry["energy"]["bare"] = 1.0
+                    figures[direction] = entry
+                measured[(event, slew, group)] = figures
+    return measured
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_default_arc_takes_the_slowest_side_state_at_each_point(order):
+    logic = char.CELLS["hewfet_cgen_1"]
+    first, second = Event("A", (("B", 0), ("C", 1))), Event("A", (("B", 1), ("C", 0)))
+    # first is slower at row 0 and second everywhere else
+    delays = {first: lambda row, column: 5.0 if row == 0 else 1.0,
+              second: lambda row, column: 2.0}
+    events = [first, second] if order == 0 else [second, first]
+    measured = synthetic_measured(logic, events, delays)
+    entries = [(event, direction) for event in events for direction in ("rise", "fall")]
+    tables = char.arc_tables(logic, "X", measured, entries)
+    assert tables["cell_rise"][0][0] == pytest.approx(5.0 * 1e9)
+    assert tables["cell_rise"][1][0] == pytest.approx(2.0 * 1e9)
+    assert tables["rise_transition"][0][3] == pytest.approx(10.0 * 1e9)
+    assert tables["fall_power"][2][6] == pytest.approx(6.0 * 1e12)
+
+
+def test_energy_of_two_moving_outputs_shares_the_bare_copy():
+    logic = char.CELLS["hewfet_xor_xnor_1"]
+    event = Event("A", (("B", 0),))
+    measured = synthetic_measured(logic, [event], {event: lambda row, column: 1.0})
+    share = char.energy_share(measured, event, char.SLEWS[0], "rise", "X", 0, list(logic.functions))
+    assert share == pytest.approx(3.0 - 0.5)
+    single = char.CELLS["hewfet_aoi21_1"]
+    event = Event("B1", (("A1", 0), ("A2", 0)))
+    measured = synthetic_measured(single, [event], {event: lambda row, column: 1.0})
+    assert char.energy_share(measured, event, char.SLEWS[0], "rise", "Y", 0, ["Y"]) == pytest.approx(3.0)
+
+
+def test_events_split_into_switching_and_quiet():
+    logic = char.CELLS["hewfet_aoi21_1"]
+    switching, quiet = char.events(logic, char.inputs_of(logic))
+    assert len(switching) == 5 and len(quiet) == 7
+    assert Event("A1", (("A2", 1), ("B1", 0))) in switching
+    switching, quiet = char.events(char.CELLS["hewfet_xor_xnor_1"], ["A", "B"])
+    assert len(switching) == 4 and quiet == []
+
+
+def test_arcs_of_a_non_unate_pin_carry_a_when_for_each_side_state():
+    logic = char.CELLS["hewfet_xor_xnor_1"]
+    inputs = ["A", "B"]
+    switching, _ = char.events(logic, inputs)
+    measured = synthetic_measured(logic, switching, {event: (lambda row, column: 1.0) for event in switching})
+    for event in switching:
+        for (key_event, slew, group), figures in list(measured.items()):
+            if key_event == event:
+                for direction in figures:
+                    figures[direction]["charge"] = {"x0": 1e-15}
+    parts = [{"pins": [pin], "leakage": {"!A&!B": 1e-9, "!A&B": 1e-9, "A&!B": 1e-9, "A&B": 1e-9},
+              "measured": {key: value for key, value in measured.items() if key[0].pin == pin}} for pin in inputs]
+    record = char.assemble(logic, parts, SUPPLY)
+    arcs = {(arc["pin"], arc["related_pin"], arc["when"]): arc["timing_sense"] for arc in record["arcs"]}
+    assert arcs[("X", "A", "!B")] == "positive_unate" and arcs[("X", "A", "B")] == "negative_unate"
+    assert arcs[("X", "A", None)] == "non_unate" and arcs[("XN", "B", "!A")] == "negative_unate"
+    assert len(arcs) == 12
+
+
+def test_assembly_without_a_pin_fails():
+    logic = char.CELLS["hewfet_xor_xnor_1"]
+    with pytest.raises(CharacteriseError, match="expected A, B"):
+        char.assemble(logic, [{"pins": ["A"], "leakage": {}, "measured": {}}], SUPPLY)
+
+
+# OPERATING POINTS
+
+def op_log(currents):
+    lines = []
+    for name, values in currents.items():
+        lines += [f"@@op {name}", *(f"{vector} = {value}" for vector, value in values.items())]
+    return "\n".join(lines) + "\n"
+
+
+def test_leakage_of_every_state():
+    states = char.states_of(["A"])
+    log = op_log({"state0": {"i(vpwr_y0)": "-1e-9", "i(va_y0)": "0"},
+                  "state1": {"i(vpwr_y0)": "-2e-9", "i(va_y0)": "-1e-12"}})
+    leakage = char.parse_leakage(log, states, "y0", ["A"], SUPPLY)
+    assert leakage["!A"] == pytest.approx(1.8e-9)
+    assert leakage["A"] == pytest.approx(3.6e-9 + 1.8e-12)
+
+
+@pytest.mark.parametrize("currents, message", [
+    ({"state0": {"i(vpwr_y0)": "-1e-9", "i(va_y0)": "0"}}, "no operating point"),
+    ({"state0": {"i(vpwr_y0)": "-1e-9"}, "state1": {"i(vpwr_y0)": "-1e-9", "i(va_y0)": "0"}}, "has no i\\(va_y0\\)"),
+    ({"state0": {"i(vpwr_y0)": "garbled", "i(va_y0)": "0"}, "state1": {"i(vpwr_y0)": "0", "i(va_y0)": "0"}},
+     "not a number"),
+    ({"state7": {"i(vpwr_y0)": "0", "i(va_y0)": "0"}}, "not asked for"),
+])
+def test_missing_or_garbled_operating_points_fail(currents, message):
+    with pytest.raises(CharacteriseError, match=message):
+        char.parse_leakage(op_log(currents), char.states_of(["A"]), "y0", ["A"], SUPPLY)
+
+
+# APPLIED EDGES
+
+def edge_run(folder, ramp_factor, slew=0.05):
+    folder.mkdir(parents=True)
+    end = 4e-9
+    first = char.FIRST_EDGE * NANO
+    ramp = slew * ramp_factor * NANO
+    text = wave_text({"v(a_y0)": [(0, 0), (first, 0), (first + ramp, SUPPLY), (2e-9, SUPPLY), (2e-9 + ramp, 0),
+                                  (end, 0)]}, end)
+    (folder / "wave_000.txt").write_text(text)
+    plan = {"supply": SUPPLY, "inputs": ["A"], "outputs": ["Y"],
+            "runs": [{"wave": "wave_000.txt", "pin": "A", "group": "near", "copies": {"y0": slew}}]}
+    (folder / "runs.json").write_text(json.dumps(plan))
+
+
+@pytest.mark.parametrize("factor, passes", [(1 / 0.6, True), (1.0, False), (1.009 / 0.6, True), (1.011 / 0.6, False)])
+def test_applied_edges_must_have_the_table_slew(tmp_path, factor, passes):
+    edge_run(tmp_path / "A", factor)
+    if passes:
+        assert char.check_edges(tmp_path) == 2
+    else:
+        with pytest.raises(CharacteriseError, match="20-80% time"):
+            char.check_edges(tmp_path)
+
+
+def test_edge_check_without_runs_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no runs.json"):
+        char.check_edges(tmp_path)
+    (tmp_path / "A").mkdir()
+    (tmp_path / "A" / "runs.json").write_text("{garbled")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        char.check_edges(tmp_path)
+
+
+def test_edge_check_command_exits_non_zero(tmp_path):
+    edge_run(tmp_path / "A", 1.0)
+    done = subprocess.run([sys.executable, "-m", "hewfet.characterise", "--check-edges", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "applied edge" in done.stderr
+
+
+# LIBRARY JOBS
+
+def test_area_from_the_lef(tmp_path):
+    lef = tmp_path / "cell.lef"
+    lef.write_text("MACRO cell\n  SIZE 2.300 BY 5.440 ;\nEND cell\n")
+    assert char.area(lef) == pytest.approx(12.512)
+    lef.write_text("MACRO cell\nEND cell\n")
+    with pytest.raises(CharacteriseError, match="no SIZE"):
+        char.area(lef)
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        char.area(tmp_path / "missing.lef")
+
+
+def test_every_library_cell_has_a_characterisation():
+    assert sorted(cells.NAMES) == sorted([*char.CELLS, *char.FLOPS, *char.NO_LOGIC])
+
+
+def test_an_unknown_cell_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no characterisation"):
+        char.jobs("nokit_inv_1", "tt_025C_1v80", tmp_path)
+    done = subprocess.run([sys.executable, "-m", "hewfet.characterise", "--build", str(tmp_path), "nokit_inv_1"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "nokit_inv_1" in done.stderr
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharacteriseError, match="not installed"):
+        char.run_ngspice(tmp_path / "run", "* empty\n.end\n")
+
+
+# SIMULATIONS
+# A short grid keeps the real runs to seconds: one slew, a small near load and a large far one.
+
+@pytest.fixture(scope="module")
+def short_grid():
+    saved = (char.SLEWS, char.CAPACITANCE_SLEW, char.NEAR_LOADS)
+    char.SLEWS, char.CAPACITANCE_SLEW, char.NEAR_LOADS = (0.0531329,), 0, 1
+    yield
+    char.SLEWS, char.CAPACITANCE_SLEW, char.NEAR_LOADS = saved
+
+
+def schematic(folder, name):
+    """A hand-written CDL for ngspice, whose kit devices are subcircuits."""
+    lines = ["X" + line if line.startswith("M") else line
+             for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines()]
+    path = folder / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def simulated(short_grid, tmp_path_factory):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    folder = tmp_path_factory.mktemp("char")
+    load = 0.05
+    char.CELLS["char_inverter"] = Logic({"Y": "!A"}, (0.0005, load))
+    char.CELLS["hewfet_xor_xnor_1_schematic"] = Logic(char.CELLS["hewfet_xor_xnor_1"].functions, (0.0005, load))
+    xor = schematic(folder, "hewfet_xor_xnor_1")
+    xor.write_text(xor.read_text().replace(".SUBCKT hewfet_xor_xnor_1 ", ".SUBCKT hewfet_xor_xnor_1_schematic "))
+    try:
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            inverter = pool.submit(char.cell_runs, CASES / "char_inverter.spice", "char_inverter", "tt_025C_1v80",
+                                   folder / "inverter")
+            exclusive = pool.submit(char.cell_runs, xor, "hewfet_xor_xnor_1_schematic", "tt_025C_1v80",
+                                    folder / "xor", ["A"])
+            yield {"inverter": inverter.result(), "xor": exclusive.result(), "load": load, "folder": folder}
+    finally:
+        del char.CELLS["char_inverter"], char.CELLS["hewfet_xor_xnor_1_schematic"]
+
+
+def test_inverter_energy_against_c_v_squared(simulated):
+    """The supplies deliver C V^2 of a large load on the rising output, and the tables keep only the rest."""
+    load, slew = simulated["load"], char.SLEWS[0]
+    figures = simulated["inverter"]["measured"][(Event("A", ()), slew, "far")]
+    swing = load * 1e-12 * SUPPLY ** 2
+    # the input falls, so Y rises and the load's C V^2 was taken off
+    internal_rise = figures["fall"]["energy"]["y1"]
+    internal_fall = figures["rise"]["energy"]["y1"]
+    assert abs(internal_rise) < 0.1 * swing and abs(internal_fall) < 0.1 * swing
+    assert internal_rise + swing == pytest.approx(swing, rel=0.1)
+
+
+def test_xor_energy_counts_its_input_sources(simulated):
+    """A drives X's side through the pass devices, so the energy from A is part of the event."""
+    load, slew = simulated["load"], char.SLEWS[0]
+    event = Event("A", (("B", 0),))
+    near = simulated["xor"]["measured"][(event, slew, "near")]["rise"]["energy"]
+    far = simulated["xor"]["measured"][(event, slew, "far")]["rise"]["energy"]
+    swing = (load - 0.0005) * 1e-12 * SUPPLY ** 2
+    # X rises with A: after C V^2 comes off, the large and small loads leave nearly the same energy
+    assert abs(far["x1"] - near["x0"]) < 0.1 * swing
+    run = json.loads((simulated["folder"] / "xor" / "runs.json").read_text())["runs"]
+    wave = next(item["wave"] for item in run if item["group"] == "near" and item["pin"] == "A")
+    times, waves = char.parse_waves((simulated["folder"] / "xor" / wave).read_text(), ["v(a_x0)", "i(va_x0)"], 0)
+    power = [-voltage * current for voltage, current in zip(waves["v(a_x0)"], waves["i(va_x0)"])]
+    from_a = char.integral(times, power, char.FIRST_EDGE * NANO, char.second_edge(slew, char.NEAR) * NANO)
+    assert from_a > 5e-15
+
+
+def test_applied_edges_of_a_real_run(simulated):
+    assert char.check_edges(simulated["folder"]) > 0
