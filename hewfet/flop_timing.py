@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -385,6 +386,7 @@ class Session:
         self.commands = 0
         self.transients = 0
         self.hung = False
+        self.cpu_seconds = None     # ngspice's own, once it has quit
         self.log = open(self.folder / "ngspice.log", "w")
         # ngspice keeps the history of a pipe session in HOME, so HOME is the run folder
         environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder.resolve()))
@@ -439,11 +441,15 @@ class Session:
 
     def transient(self, offsets, names, measures=()):
         """One transient at the given parameter values: ngspice's answer and the waveform file."""
+        commands = [f"alterparam {name}={value:.9g}" for name, value in offsets.items()]
+        return self.run([*commands, "reset"], names, NEXT_EDGE, MAX_STEP, measures)
+
+    def run(self, commands, names, stop, max_step, measures=()):
+        """Commands, then one transient to stop: ngspice's answer and the waveform file."""
         self.transients += 1
         wave_file = f"wave_{self.transients:02d}.txt"
-        commands = [f"alterparam {name}={value:.9g}" for name, value in offsets.items()]
-        commands += ["reset", f"tran {spice_time(TIME_STEP)} {spice_time(NEXT_EDGE)} 0 {spice_time(MAX_STEP)}",
-                     *measures, f"wrdata {wave_file} {' '.join(names)}"]
+        commands = [*commands, f"tran {spice_time(TIME_STEP)} {spice_time(stop)} 0 {spice_time(max_step)}",
+                    *measures, f"wrdata {wave_file} {' '.join(names)}"]
         answer = self.command(commands)
         try:
             text = (self.folder / wave_file).read_text()
@@ -458,11 +464,28 @@ class Session:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
-                self.process.wait(timeout=60)
+                self._reap(60)
             except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
         self.log.close()
+
+    def _reap(self, timeout):
+        # ngspice is reaped here rather than by Popen.wait, which drops the child's CPU time
+        deadline = time.monotonic() + timeout
+        while True:
+            try:
+                pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+            except ChildProcessError:
+                self.process.wait()
+                return
+            if pid:
+                self.process.returncode = os.waitstatus_to_exitcode(status)
+                self.cpu_seconds = usage.ru_utime + usage.ru_stime
+                return
+            if time.monotonic() > deadline:
+                raise subprocess.TimeoutExpired(self.process.args, timeout)
+            time.sleep(0.02)
 
     def __enter__(self):
         return self

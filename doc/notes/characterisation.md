@@ -1,0 +1,62 @@
+# Characterisation
+
+`make` characterises every drawn cell at tt_025C_1v80 and ss_100C_1v60 and writes build/lib/hewfet__tt_025C_1v80.lib and build/lib/hewfet__ss_100C_1v60.lib. `make update` copies them to lib/, and sign-off compares the committed files with the rebuilt ones within 1% or 0.5 ps. The flow is:
+
+1. `signoff extract signoff/hewfet.toml CELL` writes build/extracted/CELL.spice for the four cells with logic. This is the netlist that the `arcs` check of sign-off simulates again, so we characterise it and no other.
+2. `python3 -m hewfet.characterise --build build` writes build/char/CELL/CORNER/record.json for every cell, with tables, capacitances, leakage and energies in Liberty units.
+3. `python3 -m hewfet.liberty` turns the records of one corner into a whole library, and `python3 -m hewfet.specify` writes the Verilog models of build/verilog/ with specify blocks taken from the tt library.
+
+The models are libs.tech/combined/sky130.lib.spice of the kit. Thresholds follow the kit's hd Liberty: 50% for delay and 20% to 80% for slew, with slew_derate_from_library 1.0. Every input is a straight ramp, so a table slew s is applied as a 0% to 100% ramp of s / 0.6.
+
+## Grid
+
+The grid is one fixed set of points on every machine, because the committed Liberty must equal the rebuilt one.
+
+| Axis | Points |
+|---|---|
+| Input slew (ns) | 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 |
+| Load of XOR-XNOR, CGEN and AOI21 (pF) | 0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143 |
+
+The slews are the hd library's own index. The load axis is that of the kit's xor2_1, which spans the hd range from 0.5 fF to the load where a _1 drive reaches about 1.5 ns of output slew. We use it for all three combinational cells, including CGEN, where maj3_1 runs to 156 fF. At 156 fF the CGEN output needed more than the 4 ns settling window that we first gave it, and the larger window would have raised characterisation time by a third. max_capacitance of each output is the last point, 76.9 fF. The flip-flop's axes are in doc/notes/tspc.md.
+
+## Benches
+
+One ngspice process serves one combinational cell at one corner. It loads the models once and runs every transient from its `.control` block. The deck holds one copy of the cell for each output and load, each with its own VPWR source, its own input sources and its own load capacitor. A cell with two outputs (the XOR-XNOR) loads one output at a time and has one more copy with no load. Seven further copies, one for each slew, measure input edges that move no output.
+
+The copies are run in three groups, and every transient drives one group while the others sit at 0 V:
+
+| Group | Copies | Settling after the ramp | Largest time step |
+|---|---|---|---|
+| near | the first four loads, up to 6.2 fF, and the unloaded copy | 1.5 ns | 5 ps below 0.1 ns of slew, 10 ps above |
+| far | the last three loads | 5.0 ns | 10 ps below 0.1 ns of slew, 20 ps above |
+| quiet | one copy for each slew, 0.5 fF | 2.1 ns | 5 ps |
+
+Each transient drives one input up and, one window later, down again, with the other inputs held at a side state. A window must end with every output of every copy within 2% of its rail, or the run fails. The input sources are set with `alter @V[pwl]` before each transient. Changing parameters with `alterparam` needs a `reset`, and a reset cost as much as the 3.5 ns transient that followed it (0.7 s each for 14 copies of CGEN).
+
+We chose the time steps by comparing the tables of hewfet_aoi21_1 at tt, three slews, against a run with 5 ps steps everywhere. With 20 ps steps the fall slew at 0.5 fF moved by up to 3 ps, beyond the 2 ps floor of `arcs`, and 100 ps steps moved slews by up to 50%. With the steps above no delay or slew moved by more than half the `arcs` tolerance. A far run at 20 ps steps stopped with 'timestep too small' where a 17 ps ramp started after 5 ns of flat waveforms, so fast ramps take 10 ps steps in the far group too. A run that stops is never read, because every ngspice message with 'error', 'too small' or 'aborted' fails the process.
+
+## What the records hold
+
+- **Delay and slew.** For each output and input pin, every side state that moves the output is run at every slew and load. A pin whose function is non-unate (A and B of the XOR-XNOR) gets one timing group for each side state, with its `when` and the sense that the function has under it, and a default group. A default group takes, at each grid point, the delay, slew and energy of the slowest side state, so its table is the slowest state point by point. Unate pins with several sensitising states (CGEN, B1 of AOI21) get the default group only.
+- **timing_sense** comes from the Liberty function by evaluating it over every input state (`hewfet.liberty.sense`). A unit test checks the senses of every cell against its hand-written Verilog in cells/.
+- **Pin capacitance** is the charge that the input source delivers through one edge at 0.0531 ns, over the supply, rise and fall apart, the greatest over every side state measured.
+- **Leakage** is an operating point for every input state, and it counts the power of every source, VPWR and the inputs.
+- **Internal energy** of an arc is the energy that VPWR and every input source deliver from the start of the edge to the end of its window, less the mean leakage of the states before and after over the window, less C V^2 of the load only where the output rises. The input sources matter in the XOR-XNOR, whose inputs drive its pass devices (design review XR-4). Where two outputs move together, each output's table holds the energy with only that output loaded, less half the energy of the unloaded copy, so the two tables add up to the energy of the edge at both loads.
+- **Input power** of a pin is the energy of an edge that moves no output, at each slew, the greatest over such side states. The XOR-XNOR has none, because every edge of A or B moves both outputs.
+
+The Verilog models in verilog/ hold the hand-written function and a specify block. Each path delay is the entry of the tt library's default timing group nearest 0.05 ns and 5 fF (0.0531329 ns and 0.00620138 pF on our axes). The flip-flop's setup, hold and pulse widths are the entries nearest 0.05 ns on both axes.
+
+## Checks of our own
+
+The tests of tests/test_characterise.py run on waveforms written by the test, where every figure is known:
+
+- a delay, a slew and an energy of a known edge, leakage taken off over the window, and C V^2 taken off the rising output only
+- an output 1.9% from its rail at the end of a window passes and 2.1% fails
+- the slowest side state in both orders at two grid points
+- operating points that are missing, garbled or not asked for, a missing wave column, a garbled or short wave file, a missing ngspice and an unknown cell, all of which must fail
+
+Two tests run ngspice on one slew and two loads. A hand-written inverter with 50 fF must show the supply delivering C V^2 on the rising output within 10%, with both tables left within 10% of C V^2. The XOR-XNOR schematic must leave the same energy at 0.5 fF and 50 fF once C V^2 is taken off, within 10% of C V^2, and its A source must deliver more than 5 fJ through the rising edge. The area in the Liberty is checked against the LEF's width times height by `liberty`, and by a unit test of `hewfet.characterise.area`.
+
+## The ramp fault
+
+tests/faults/ramp_of_s.patch makes hewfet_aoi21_1 at tt_025C_1v80 use a 0-100% ramp of s in place of s / 0.6. Its build, `make one CELL=hewfet_aoi21_1 CORNER=tt_025C_1v80`, characterises that cell at that corner alone and writes the tt library again from the records already built. `python3 -m hewfet.characterise --check-edges build/char/CELL/CORNER` reads every applied input edge of a run and fails unless its 20% to 80% time is the table slew within 1%.
