@@ -10,7 +10,8 @@ benches beside the kit's cells and a place-and-route trial), and FR-1 to FR-5 ca
 the review of floorplan v2. RB-1 and RB-2 are what a place-and-route trial of 40 slices
 found, and RR-1 to RR-4 came from the review of the plan that put the routed block
 first. CG-1 to CG-3 came from drawing and measuring CGEN, and CT-1 and CT-2 from the
-first contact report. TS-1 to TS-3 came from drawing and measuring the flip-flop. Where the part is not built yet, the rule is written into its row of
+first contact report. TS-1 to TS-3 came from drawing and measuring the flip-flop, and CH-1 to CH-6 from
+characterising the library. Where the part is not built yet, the rule is written into its row of
 signoff/pending and the case waits for it.
 
 .. list-table::
@@ -42,10 +43,11 @@ signoff/pending and the case waits for it.
    * - DR-3
      - high
      - Characterisation sized for 8 cores takes CI past its time limit on 2 cores.
-     - One fixed grid, one model load per cell and corner, budgets for 2 cores.
-       Characterisation is not built yet.
-     - doc/budget.md, timed on all cores and under ``taskset -c 0,1``; characterisation
-       steps are listed in signoff/pending.
+     - One fixed grid, one model load per combinational cell and corner (five processes
+       for the flip-flop), several loads per transient, sources set with ``alter`` so
+       no transient needs a ``reset``. The ramp fault characterises one cell at one
+       corner.
+     - doc/budget.md, timed on all cores and under ``taskset -c 0,1``.
    * - DR-4
      - high
      - A rule-table test against the manufacturing deck finds the SRAM-core difftap.2
@@ -63,8 +65,12 @@ signoff/pending and the case waits for it.
      - medium
      - The ramp fault moves delay by about 1.3 ps, under the 2 ps floor of ``arcs``.
      - Read which point ``arcs`` compared; our test of the applied edge stands in if it
-       misses. Characterisation is not built yet.
-     - The [[fault]] entry, with characterisation (pending, step 6).
+       misses. ``arcs`` compares one point of each table, chosen across the grid, and
+       caught the fault planted in hewfet_aoi21_1 at tt: A1 to Y fall at 122.5 ps and
+       0.5 fF read 54.52 ps from the faulty table against 67.51 ps in ngspice.
+     - The [[fault]] tests/faults/ramp_of_s.patch, built with ``make one``;
+       ``python3 -m hewfet.characterise --check-edges`` and its tests in
+       tests/test_characterise.py (a ramp of s fails, 1.1% off fails, 0.9% passes).
    * - DR-7
      - medium
      - Met1 tracks at 0.34 k put a wire 0.03 um from the VGND rail and off the router's
@@ -75,9 +81,11 @@ signoff/pending and the case waits for it.
    * - DR-8
      - medium
      - Subtracting C V^2 on both output edges makes internal energy negative.
-     - Subtract it only where the output rises, and see XR-4. Characterisation is not
-       built yet.
-     - Hand check of an inverter and of the XOR-XNOR against C V^2 (pending, step 6).
+     - Subtract it only where the output rises, and see XR-4.
+     - tests/test_characterise.py: an inverter with 50 fF keeps both tables within 10%
+       of C V^2 and its supply gives C V^2 on the rising output; the XOR-XNOR schematic
+       leaves the same energy at 0.5 and 50 fF. tests/test_flop_tables.py: Q of the
+       flip-flop at 162 fF against 0.5 fF. ``arcs`` energy at both corners.
    * - DR-9
      - high
      - An n-well that stops at the slice edge leaves p+ diffusion and n+ taps short of
@@ -98,8 +106,10 @@ signoff/pending and the case waits for it.
      - medium
      - Calling the mux data inputs non-unate makes ``liberty`` and ``arcs`` fail on S.
      - S is non-unate with two ``when`` states; A0 and A1 are negative unate. MUX2I is
-       not built yet.
-     - Unit test of timing_sense against the function (pending, MUX2I in step 8).
+       not built yet. The characteriser takes every sense from the Liberty function,
+       and a non-unate pin gets a ``when`` for each side state.
+     - tests/test_liberty.py checks each pin's sense against the cell's Verilog for
+       every cell with a case record; MUX2I joins it with its cell (pending, step 7).
    * - XR-1
      - high
      - In the ten-transistor XOR-XNOR the pass pFET lets A charge the load on X, so the
@@ -146,9 +156,10 @@ signoff/pending and the case waits for it.
        -1.7 fJ. With the output inverters the load energy comes from VPWR, but A still
        delivers 27.1 fJ per rising edge. The characteriser must integrate the energy
        of VPWR and of every input source, and subtract C V^2 for each loaded output
-       that rises. It is not built yet.
-     - doc/notes/xor_input_load.md; rows brief:bench:characterise and
-       brief:bench:hand-check-energy of signoff/pending.
+       that rises. ``hewfet.characterise`` does so.
+     - doc/notes/xor_input_load.md; tests/test_characterise.py (the A source of the
+       XOR-XNOR schematic delivers more than 5 fJ through a rising edge, and the
+       energy counts it); ``arcs`` energy items.
    * - XR-5
      - medium
      - Nets that cross a slice in the column find no free met1 track, and the cells must
@@ -388,3 +399,51 @@ signoff/pending and the case waits for it.
        while CLK is high after the hold time, and the sum-path study takes the setup
        into the registered bit's period.
      - Row brief:figure:tspc-timing of signoff/pending; doc/notes/tspc.md.
+   * - CH-1
+     - medium
+     - ``reset`` after ``alterparam`` cost 0.7 s for 14 copies of CGEN, as much as the
+       3.5 ns transient after it, and a characterisation built that way ran past the
+       20 core-minutes of its budget.
+     - Sources are set with ``alter @V[pwl]`` before each transient, and the copies
+       outside the running group sit at 0 V.
+     - doc/budget.md; doc/notes/characterisation.md.
+   * - CH-2
+     - high
+     - Time steps of 20 ps moved fall slews at 0.5 fF by up to 3 ps against 5 ps steps
+       (the floor of ``arcs`` is 2 ps), and steps of 100 ps moved slews by up to 50%.
+       A far run at 20 ps stopped with 'timestep too small' where a 17 ps ramp followed
+       5 ns of flat waveforms.
+     - Steps follow the slew and the load group (5 or 10 ps below 0.1 ns of slew, 10 or
+       20 ps above). A stopped transient fails the run.
+     - ``arcs`` on every cell at both corners; tests/test_characterise.py.
+   * - CH-3
+     - medium
+     - At maj3_1's largest load (156 fF) the CGEN output had not settled 4 ns after
+       the ramp, and a longer window for every run would have cost a third more time.
+     - The three combinational cells share xor2_1's load axis up to 76.9 fF, which is
+       their max_capacitance. A window that ends before every output is within 2% of
+       its rail fails the run.
+     - tests/test_characterise.py (2.1% from the rail fails, 1.9% passes).
+   * - CH-4
+     - high
+     - The TSPC flip-flop loses a stored 1 with a CLK slew of 0.65 ns at both corners,
+       and its clock-to-Q doubles from 0.32 ns of slew at tt.
+     - CLK's max_transition is 0.282311 ns, and its tables stop there.
+     - The slew study in doc/notes/tspc.md; ``arcs`` on the clock-to-Q tables.
+   * - CH-5
+     - high
+     - The least CLK high pulse of the flip-flop grows with the load on Q: 0.17 to
+       0.42 ns with 5 fF at tt, 1.10 to 1.37 ns with 162 fF (1.82 to 2.23 ns at ss).
+       Liberty's min_pulse_width has no load axis, and it is measured with 5 fF.
+     - None yet. The cause is not probed; the qb keeper, gated by Q, is the first
+       suspect.
+     - Row brief:figure:tspc-pulse-load of signoff/pending; doc/notes/tspc.md.
+   * - CH-6
+     - medium
+     - At 0.05 ns and 5 fF the worst arc of hewfet_xor_xnor_1 (XN rising as A rises with
+       B = 0) is 279.7 ps, 1.56 times the worst of xnor2_1, and A and B each present
+       14.6 fF at tt.
+     - None in this step. The versus-kit bench of step 10 measures the ratios that the
+       specification bounds.
+     - benches/study/worst_arc.py on lib/hewfet__tt_025C_1v80.lib; rows
+       brief:bench:versus_kit and brief:figure:xor-xnor-arcs of signoff/pending.

@@ -1,6 +1,6 @@
 # hewfet
 
-hewfet is a library of SKY130 standard cells for datapath slices. Every cell is placed on a 5.44 um double-height bit, the site unithddbl, so that a slice of a datapath fills two standard rows of the kit. The circuits come from the thesis "A High Performance Modulo 2^n+1 Squarer Design Based on Carbon Nanotube Technology". We write the CDL of each cell by hand, and Python draws the layout and writes the GDS, LEF and Verilog views from it.
+hewfet is a library of SKY130 standard cells for datapath slices. Every cell is placed on a 5.44 um double-height bit, the site unithddbl, so that a slice of a datapath fills two standard rows of the kit. The circuits come from the thesis "A High Performance Modulo 2^n+1 Squarer Design Based on Carbon Nanotube Technology". We write the CDL of each cell by hand, and Python draws the layout and writes the GDS and LEF views from it. The Liberty files at tt_025C_1v80 and ss_100C_1v60 come from our own ngspice runs on the extracted cells, and the Verilog models carry delays taken from the tt Liberty.
 
 ## Cells
 
@@ -16,7 +16,7 @@ hewfet is a library of SKY130 standard cells for datapath slices. Every cell is 
 ## Tools
 
 - Python 3.11 as python3.11 or python3, and no other version, because the pins in pyproject.toml were resolved on it
-- ngspice, Magic, Netgen, KLayout and OpenROAD, as installed on the machine
+- ngspice, Magic, Netgen, KLayout, OpenROAD with OpenSTA (sta), Yosys and Icarus Verilog, as installed on the machine
 - `signoff`, the project's sign-off command
 - make
 
@@ -26,18 +26,20 @@ A run of `signoff` is signed off only when its last line is SIGNOFF PASS. SIGNOF
 
 On a fresh machine, with the tools above installed:
 
-    make          # builds every view under build/
+    make          # builds every view under build/, Liberty included
     make test     # unit tests, a clean rebuild, the routed block, then sign-off
 
-The first `make` creates a venv in .venv and installs from PyPI the exact versions that pyproject.toml pins: gdstk, klayout (imported as klayout.db), pytest and the packages they depend on. Every target runs Python from this venv. A change to pyproject.toml makes the next `make` create the venv again, and `make clean` removes build/ but leaves .venv alone.
+The first `make` creates a venv in .venv and installs from PyPI the exact versions that pyproject.toml pins: gdstk, klayout (imported as klayout.db), liberty-parser, pytest and the packages they depend on. Every target runs Python from this venv. A change to pyproject.toml makes the next `make` create the venv again, and `make clean` removes build/ but leaves .venv alone.
 
 Sign-off also runs the flip-flop's retention bench (`python3 -m hewfet.retention`), which sets its own corner, ff_100C_1v95, where leakage is worst. `python3 -m hewfet.flop_timing` measures the flip-flop's clock-to-Q, setup and hold at a given corner on an extracted netlist.
 
-`make` also writes the contact report build/reports/contacts.md, which lists every node of every cell that is joined to the layer above by a single cut, with the reason a second cut does not fit.
+`make` runs `make views` (GDS, .mag, LEF and the contact report) and then `make lib`, which extracts the cells with `signoff extract`, characterises them (`python3 -m hewfet.characterise`, doc/notes/characterisation.md), writes build/lib/hewfet__tt_025C_1v80.lib and build/lib/hewfet__ss_100C_1v60.lib and the Verilog models of build/verilog/. `make one CELL=name CORNER=corner` characterises one cell at one corner and writes that corner's Liberty again from the records already built.
 
-The committed LEF and Verilog views and the contact report must equal the ones just built, and sign-off checks this. After a change to a cell, run `make update` to copy build/lef/*.lef into lef/, build/verilog/*.v into verilog/ and the contact report into reports/, then commit the three folders. GDS files are never committed.
+`make views` also writes the contact report build/reports/contacts.md, which lists every node of every cell that is joined to the layer above by a single cut, with the reason a second cut does not fit.
 
-`make` writes each cell as GDS and as a Magic .mag from the same geometry. Sign-off runs twice, once on the GDS (`signoff run signoff/hewfet.toml`) and once on the .mag views (`signoff run signoff/hewfet.toml -D view=mag`), and both must pass. `make block` places and routes the block flow/csa4_gp with OpenROAD and streams it to build/csa4_gp/final.gds, which the check `routed` reads.
+The committed LEF, Liberty and Verilog views and the contact report must equal the ones just built, and sign-off checks this (Liberty figures within 1% or 0.5 ps). After a change to a cell, run `make update` to copy build/lef/*.lef into lef/, build/lib/*.lib into lib/, build/verilog/*.v into verilog/ and the contact report into reports/, then commit the four folders. GDS files are never committed.
+
+`make` writes each cell as GDS and as a Magic .mag from the same geometry. Sign-off runs whole on the GDS (`signoff run signoff/hewfet.toml`), and a second run repeats the drawn checks on the .mag views (`signoff run signoff/hewfet.toml -D view=mag --only drawn`), which ends SIGNOFF PARTIAL by design. Only the whole run can sign off. `make block` places and routes the block flow/csa4_gp with OpenROAD and streams it to build/csa4_gp/final.gds, which the check `routed` reads.
 
 `make unit` runs the unit tests alone and `make signoff` runs both sign-off runs alone on the current build. CI runs .ci/run, which installs make with apt-get, checks that the tools are on PATH and runs `make test`.
 
@@ -49,7 +51,8 @@ The committed LEF and Verilog views and the contact report must equal the ones j
 | rules/ | the design rule table, with kit and relaxed values |
 | cells/ | hand-written CDL and Verilog model of every cell |
 | lef/ | committed LEF views |
-| verilog/ | committed Verilog models |
+| lib/ | committed Liberty at tt_025C_1v80 and ss_100C_1v60 |
+| verilog/ | committed Verilog models with specify blocks |
 | reports/ | the committed contact report |
 | flow/ | the routed block: netlist, OpenROAD and KLayout scripts |
 | signoff/ | sign-off configuration, limits and the pending list |

@@ -44,7 +44,7 @@ We chose the time steps by comparing the tables of hewfet_aoi21_1 at tt, three s
 - **Internal energy** of an arc is the energy that VPWR and every input source deliver from the start of the edge to the end of its window, less the mean leakage of the states before and after over the window, less C V^2 of the load only where the output rises. The input sources matter in the XOR-XNOR, whose inputs drive its pass devices (design review XR-4). Where two outputs move together, each output's table holds the energy with only that output loaded, less half the energy of the unloaded copy, so the two tables add up to the energy of the edge at both loads.
 - **Input power** of a pin is the energy of an edge that moves no output, at each slew, the greatest over such side states. The XOR-XNOR has none, because every edge of A or B moves both outputs.
 
-The Verilog models in verilog/ hold the hand-written function and a specify block. Each path delay is the entry of the tt library's default timing group nearest 0.05 ns and 5 fF (0.0531329 ns and 0.00620138 pF on our axes). The flip-flop's setup, hold and pulse widths are the entries nearest 0.05 ns on both axes.
+The Verilog models in verilog/ hold the hand-written function and a specify block. Each path delay is the entry of the tt library's default timing group nearest 0.05 ns and 5 fF (0.0531329 ns, and 0.00620138 pF on the combinational axis or 0.00343455 pF on the flip-flop's). The flip-flop's setup, hold and pulse widths are the entries nearest 0.05 ns on both axes.
 
 ## Checks of our own
 
@@ -59,4 +59,4 @@ Two tests run ngspice on one slew and two loads. A hand-written inverter with 50
 
 ## The ramp fault
 
-tests/faults/ramp_of_s.patch makes hewfet_aoi21_1 at tt_025C_1v80 use a 0-100% ramp of s in place of s / 0.6. Its build, `make one CELL=hewfet_aoi21_1 CORNER=tt_025C_1v80`, characterises that cell at that corner alone and writes the tt library again from the records already built. `python3 -m hewfet.characterise --check-edges build/char/CELL/CORNER` reads every applied input edge of a run and fails unless its 20% to 80% time is the table slew within 1%.
+tests/faults/ramp_of_s.patch makes hewfet_aoi21_1 at tt_025C_1v80 use a 0-100% ramp of s in place of s / 0.6. Its build, `make one CELL=hewfet_aoi21_1 CORNER=tt_025C_1v80`, characterises that cell at that corner alone and writes the tt library again from the records already built. In a whole sign-off run of commit 99053ce, `arcs` caught it: the faulty table gave 54.52 ps for A1 to Y falling at 122.5 ps and 0.5 fF, where ngspice gave 67.51 ps. Our own check of the applied edges, `python3 -m hewfet.characterise --check-edges build/char/CELL/CORNER`, reads every applied input edge of a run and fails unless its 20% to 80% time is the table slew within 1%. It is tested in tests/test_characterise.py and is not a [[fault]] command, because `arcs` catches the fault.
