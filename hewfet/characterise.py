@@ -1,14 +1,13 @@
 import argparse
 import itertools
 import json
-import math
 import os
 import re
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, liberty, ngspice
@@ -25,7 +24,7 @@ LIBERTY_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)     # ns
 SLEW_SPAN = 0.6
 CAPACITANCE_SLEW = 2        # index of the slew at which pin capacitance is read
-# The load axis of the kit's xor2_1, which drives about as much as our _1 slices
+# The load axis of the kit's xor2_1, for every combinational cell
 LOADS = (0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143)     # pF
 
 # STIMULUS
@@ -41,7 +40,8 @@ SETTLED = 0.02              # of the supply, at the end of a window
 END_SLACK = 1e-12           # s, for rounding of the last time point
 TIMEOUT = 1800              # seconds for one ngspice run, against a hung ngspice only
 
-PICO = 1e12                 # J to pJ, C to pC ... the Liberty units below are ns, pF, pJ, nW
+# Records hold Liberty units: ns, pF, pJ and nW
+PICO = 1e12
 NANO = 1e9
 
 
@@ -323,7 +323,7 @@ def measure(text, event, slew, group, logic, inputs, copies, supply, leakage):
                 wave = waves[f"v({output.lower()}_{copy.name})"]
                 final = evaluate(function, after)
                 if not settled(level_before(times, wave, finish), final, supply):
-                    raise CharacteriseError(f"{output} of copy {copy.name} has not settled {window(own, group):g} ns "
+                    raise CharacteriseError(f"{output} of copy {copy.name} has not settled {window(slew, group):g} ns "
                                             f"after {event.pin} {direction}s ({event.name}, {own:g} ns)")
             for output, load in copy.loads:
                 if output in moved and copy.slew is None:
