@@ -712,7 +712,9 @@ def main(arguments=None):
     parser.add_argument("--build", default="build", help="build folder holding extracted/ and lef/")
     parser.add_argument("--corner", action="append", choices=LIBERTY_CORNERS,
                         help="corner to characterise (default: every Liberty corner)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at a time")
+    # The cores this process may run on, so a run under taskset starts no more processes than it has cores
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice processes at a time (default: the usable cores)")
     parser.add_argument("--check-edges", metavar="FOLDER",
                         help="only check the applied input edges of the runs under FOLDER (build/char/CELL/CORNER)")
     parser.add_argument("cells", nargs="*", help="cells (default: the library)")

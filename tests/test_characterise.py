@@ -9,6 +9,7 @@ import pytest
 from hewfet import cells
 from hewfet import characterise as char
 from hewfet.characterise import CharacteriseError, Copy, Event, Logic
+from tests.waves import interpolate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -19,15 +20,6 @@ INVERTER = Logic({"Y": "!A"}, (0.001, 0.05))
 
 # SYNTHETIC WAVEFORMS
 
-def piecewise(points, moment):
-    if moment <= points[0][0]:
-        return points[0][1]
-    for (left, low), (right, high) in zip(points, points[1:]):
-        if left <= moment <= right:
-            return low if right == left else low + (high - low) * (moment - left) / (right - left)
-    return points[-1][1]
-
-
 def wave_text(columns, end, step=1e-12):
     """A wrdata file with one time column and the given piecewise-linear columns."""
     names = list(columns)
@@ -35,7 +27,7 @@ def wave_text(columns, end, step=1e-12):
     count = int(round(end / step))
     for index in range(count + 1):
         moment = index * step
-        lines.append(" ".join([f"{moment:.12e}", *(f"{piecewise(columns[name], moment):.9e}" for name in names)]))
+        lines.append(" ".join([f"{moment:.12e}", *(f"{interpolate(columns[name], moment):.9e}" for name in names)]))
     return "\n".join(lines) + "\n"
 
 

@@ -1,13 +1,12 @@
 import os
 import pickle
-import stat
-import sys
 from pathlib import Path
 
 import pytest
 
 from hewfet import flop_tables as tables
 from hewfet import flop_timing as timing
+from tests.waves import install_fake_ngspice, interpolate
 
 PS, FF = 1e-12, 1e-15
 SUPPLY = 1.8
@@ -21,21 +20,12 @@ OUR_ORDER = "CLK D Q VGND VNB VPB VPWR"
 
 # WAVEFORM TEXT
 
-def level_at(points, moment):
-    if moment <= points[0][0]:
-        return points[0][1]
-    for (left, low), (right, high) in zip(points, points[1:]):
-        if left <= moment <= right:
-            return low if right == left else low + (high - low) * (moment - left) / (right - left)
-    return points[-1][1]
-
-
 def wave_text(signals, end, grid=20 * PS):
     """A waveform file as wrdata writes it, from (time, value) points of each vector."""
     corners = {moment for points in signals.values() for moment, _ in points if 0 <= moment <= end}
     times = sorted(corners | {index * grid for index in range(int(end / grid) + 1)} | {end})
     lines = ["time " + " ".join(signals)]
-    lines += [f"{moment:.15e} " + " ".join(f"{level_at(points, moment):.12e}" for points in signals.values())
+    lines += [f"{moment:.15e} " + " ".join(f"{interpolate(points, moment):.12e}" for points in signals.values())
               for moment in times]
     return "\n".join(lines) + "\n"
 
@@ -593,40 +583,9 @@ def test_search_sets_fill_every_copy():
     assert sorted(name for names in tables.SEARCHES for name in names) == sorted(tables.SETS)
 
 
-# FAKE NGSPICE
-
-FAKE = """\
-import os, sys
-mode = os.environ["FAKE_NGSPICE"]
-if mode == "exit":
-    sys.exit(1)
-for line in sys.stdin:
-    command = line.strip()
-    if command == "quit":
-        break
-    if command.startswith("echo "):
-        print(command[5:], flush=True)
-    elif command.startswith("wrdata ") and mode != "nowave":
-        name, *vectors = command.split()[1:]
-        fields = " ".join("abc" if mode == "garbled" else "0" for _ in vectors)
-        open(name, "w").write(f"time {' '.join(vectors)}\\n0 {fields}\\n1e-9 {fields}\\n")
-    elif command.startswith("tran ") and mode == "error":
-        print("doAnalyses: TRAN:  Timestep too small; time = 5e-09", flush=True)
-"""
-
-
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(f"#!{sys.executable}\n{FAKE}")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    kit = tmp_path / "pdk"
-    (kit / timing.MODELS).parent.mkdir(parents=True)
-    (kit / timing.MODELS).write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(kit))
+    install_fake_ngspice(tmp_path, monkeypatch)
     return netlist(tmp_path)
 
 

@@ -1,13 +1,12 @@
 import os
 import re
-import stat
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from hewfet import flop_timing as timing
+from tests.waves import install_fake_ngspice, interpolate
 
 PS = 1e-12
 BENCH = timing.Bench(1.8)
@@ -36,15 +35,6 @@ def numeric_points(points, offset=None):
             time = spice_number(time)
         result.append((time, float(level)))
     return result
-
-
-def interpolate(points, moment):
-    if moment <= points[0][0]:
-        return points[0][1]
-    for (left, low), (right, high) in zip(points, points[1:]):
-        if left <= moment <= right:
-            return low if right == left else low + (high - low) * (moment - left) / (right - left)
-    return points[-1][1]
 
 
 def q_points(value, arrival, loss=None, dip=None):
@@ -515,44 +505,9 @@ def test_bracket_error_exits_non_zero(tmp_path, monkeypatch, capsys, limit, mess
     assert "setup_rise_ps" not in capsys.readouterr().out
 
 
-# FAKE NGSPICE
-
-FAKE = """\
-import os, sys
-mode = os.environ["FAKE_NGSPICE"]
-if mode == "exit":
-    sys.exit(1)
-for line in sys.stdin:
-    command = line.strip()
-    if command == "quit":
-        break
-    if mode == "silent":
-        continue
-    if command.startswith("echo "):
-        print(command[5:], flush=True)
-    elif command.startswith("wrdata ") and mode != "nowave":
-        name, *vectors = command.split()[1:]
-        fields = " ".join("abc" if mode == "garbled" else "0" for _ in vectors)
-        open(name, "w").write(f"time {' '.join(vectors)}\\n0 {fields}\\n1e-9 {fields}\\n")
-    elif command.startswith("tran ") and mode == "error":
-        print("doAnalyses: TRAN:  Timestep too small; time = 5e-09", flush=True)
-    elif command.startswith("meas ") and mode == "nomeas":
-        print(command, flush=True)
-"""
-
-
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(f"#!{sys.executable}\n{FAKE}")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    kit = tmp_path / "pdk"
-    (kit / timing.MODELS).parent.mkdir(parents=True)
-    (kit / timing.MODELS).write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(kit))
+    install_fake_ngspice(tmp_path, monkeypatch)
     return netlist(tmp_path, OUR_ORDER)
 
 

@@ -1,5 +1,3 @@
-"""Worst delay of each central cell at one slew and load, from our Liberty and the kit's."""
-
 import argparse
 import os
 import sys

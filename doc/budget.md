@@ -105,6 +105,27 @@ At commit caa4774 the library has hewfet_tspc_dff_1, the block holds eight of th
 
 Both runs ended with `SIGNOFF OPEN hewfet-gds (not signed off): 11 passed; open: liberty, arcs, spec; not applicable: goals`, the same line for hewfet-mag, and exit status 0. Earlier runs, where the real ngspice runs of each bench ran one after another, took 135.73 s for the unit tests on all cores (at 2047af5) and 132.93 s on 2 cores (at bed6721), over the 2 min budget on 8 cores. The tests now start the runs of each bench together.
 
+## Characterisation
+
+From commit 2abba9d `make` characterises every cell at tt and ss, and sign-off runs `liberty`, `arcs`, `logic` and the ramp fault. We ran .ci/run in fresh clones with an empty HOME on 2026-12-20, once on all cores at 2abba9d (04:14 to 04:20 UTC) and once under `taskset -c 0,1` at 5ab4005 (04:22 to 04:39 UTC), which differs from 2abba9d only in comments and imports. The whole runs were timed with `/usr/bin/time -f %e`, and the other figures are read from the CI log.
+
+| Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
+|---|---|---|---|---|
+| Unit tests (pytest's own figure, 1641 tests) | 2 min | 4 min | 104.31 s | 122.80 s |
+| Characterisation at tt and ss (wall) | 3 min | 10 min | 133.1 s | 656.5 s |
+| Total (.ci/run in a fresh clone) | 32 min | 56 min | 388.64 s | 1004.96 s |
+
+Both runs ended with `SIGNOFF OPEN hewfet-gds (not signed off): 13 passed; open: spec; not applicable: goals`, then `SIGNOFF PARTIAL hewfet-mag` for the drawn checks on the .mag views, and exit status 0. In the whole sign-off run `faults` took 74 s on all cores, most of it the ramp fault's characterisation of hewfet_aoi21_1 at tt.
+
+On 2 cores characterisation ran past its 10 min budget, because the pool started as many ngspice processes as `os.cpu_count()` reports (8) on the two cores that taskset allows. The pool now takes the cores that the process may use (`os.sched_getaffinity`). We timed characterisation alone with that change, in the clone of the 2-core run above with its extracted netlists, once under `taskset -c 0,1` and once on all cores:
+
+| Run | Wall | CPU (user and system) | Budget |
+|---|---|---|---|
+| `taskset -c 0,1`, 2 processes | 460.68 s | 903.8 s (15.1 core-minutes) | 10 min, 20 core-minutes |
+| all cores, 8 processes | 152.84 s | 1023.9 s (17.1 core-minutes) | 3 min, 20 core-minutes |
+
+The longest single process is hewfet_cgen_1 at one corner, about 2 min on an idle core. The CPU time is about 10% higher on all cores, where eight processes share the machine.
+
 ## Commands
 
 The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder, whose parent folder holds a copy of shared/ so that `signoff lock` has the lock to compare with.
@@ -138,3 +159,7 @@ The whole CI on 2 cores, in a fresh clone:
 
     git clone REPO DIR && cd DIR
     HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 0,1 bash .ci/run
+
+Characterisation alone, after `make views` and `signoff extract signoff/hewfet.toml hewfet_xor_xnor_1 hewfet_cgen_1 hewfet_aoi21_1 hewfet_tspc_dff_1`:
+
+    /usr/bin/time -f "%e s wall %U s user %S s sys" taskset -c 0,1 .venv/bin/python -m hewfet.characterise --build build

@@ -46,6 +46,19 @@ We chose the time steps by comparing the tables of hewfet_aoi21_1 at tt, three s
 
 The Verilog models in verilog/ hold the hand-written function and a specify block. Each path delay is the entry of the tt library's default timing group nearest 0.05 ns and 5 fF (0.0531329 ns, and 0.00620138 pF on the combinational axis or 0.00343455 pF on the flip-flop's). The flip-flop's setup, hold and pulse widths are the entries nearest 0.05 ns on both axes.
 
+## Results at tt
+
+`python3 benches/study/worst_arc.py` reads lib/hewfet__tt_025C_1v80.lib of commit 2abba9d and the kit's hd Liberty at the same corner and interpolates every default delay table at 0.05 ns and 5 fF. Each row gives the slowest arc of the cell and of its nearest kit cell.
+
+| Cell | Worst arc | Delay (ps) | Kit cell | Worst arc | Delay (ps) | Ratio |
+|---|---|---|---|---|---|---|
+| hewfet_xor_xnor_1 | A to XN, rise | 279.7 | xnor2_1 | A to Y, rise | 179.7 | 1.56 |
+| hewfet_cgen_1 | B to X, fall | 203.3 | maj3_1 | C to X, fall | 363.8 | 0.56 |
+| hewfet_aoi21_1 | A2 to Y, rise | 139.5 | a21oi_1 | A2 to Y, rise | 168.7 | 0.83 |
+| hewfet_tspc_dff_1 | CLK to Q, fall | 316.4 | dfxtp_1 | CLK to Q, rise | 316.2 | 1.00 |
+
+The XOR-XNOR's worst arc is XN rising while A rises with B = 0, and its A and B pins present 14.6 fF each (design review CH-6). In the CI run of commit 2abba9d on all cores, `arcs` compared 237 items at both corners and every one agreed with ngspice, and `liberty` passed its 76 items.
+
 ## Checks of our own
 
 The tests of tests/test_characterise.py run on waveforms written by the test, where every figure is known:
