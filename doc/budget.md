@@ -126,6 +126,15 @@ On 2 cores characterisation ran past its 10 min budget, because the pool started
 
 The longest single process is hewfet_cgen_1 at one corner, about 2 min on an idle core. The CPU time is about 10% higher on all cores, where eight processes share the machine.
 
+With the change, .ci/run in a fresh clone of fa95636 under `taskset -c 0,1` (empty HOME, 2026-12-20 04:51 to 05:05 UTC) took 822.79 s in all and exited 0, with the same two sign-off lines as above.
+
+| Step | Budget on 2 cores | Measured on 2 cores |
+|---|---|---|
+| Unit tests (pytest's own figure, 1641 tests) | 4 min | 137.26 s |
+| Characterisation at tt and ss (wall) | 10 min | 472.5 s |
+| `faults` inside the whole sign-off run | | 103 s |
+| Total (.ci/run in a fresh clone) | 56 min | 822.79 s |
+
 ## Commands
 
 The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder, whose parent folder holds a copy of shared/ so that `signoff lock` has the lock to compare with.
