@@ -6,8 +6,9 @@ INSTALLED := $(VENV)/installed
 BASE_PYTHON = $(firstword $(foreach name,python3.11 python3,$(shell $(name) -c 'import sys; sys.version_info[:2] == (3, 11) and print(sys.executable)' 2>/dev/null)))
 
 CORNERS := tt_025C_1v80 ss_100C_1v60
+# Cells with logic, which characterisation reads from signoff extract; the Python tools
+# take the whole library from hewfet.cells.NAMES
 LOGIC := hewfet_xor_xnor_1 hewfet_cgen_1 hewfet_aoi21_1 hewfet_tspc_dff_1
-CELLS := $(LOGIC) hewfet_tap_1 hewfet_fill_1 hewfet_fill_2 hewfet_fill_4
 TYPICAL_LIB := build/lib/hewfet__tt_025C_1v80.lib
 
 .PHONY: all views lib libraries one block routed test unit signoff update clean
@@ -22,21 +23,21 @@ views: $(INSTALLED)
 # Characterisation reads the netlists of signoff extract, which are what its arcs check simulates
 lib: views
 	signoff extract signoff/hewfet.toml $(LOGIC)
-	$(PYTHON) -m hewfet.characterise --build build $(CELLS)
+	$(PYTHON) -m hewfet.characterise --build build
 	$(MAKE) libraries
 
 libraries: $(INSTALLED)
 	for corner in $(CORNERS); do \
-		$(PYTHON) -m hewfet.liberty --corner $$corner --records build/char --out build/lib/hewfet__$$corner.lib $(CELLS) || exit 1; \
+		$(PYTHON) -m hewfet.liberty --corner $$corner --records build/char --out build/lib/hewfet__$$corner.lib || exit 1; \
 	done
-	$(PYTHON) -m hewfet.specify --lib $(TYPICAL_LIB) --cells cells --out build/verilog --check $(CELLS)
+	$(PYTHON) -m hewfet.specify --lib $(TYPICAL_LIB) --cells cells --out build/verilog --check
 
 # One cell at one corner, written into that corner's Liberty beside the records already built
 one: $(INSTALLED)
 	$(if $(CELL),,$(error give CELL=name and CORNER=corner))
 	$(if $(filter $(CORNER),$(CORNERS)),,$(error CORNER must be one of $(CORNERS)))
 	$(PYTHON) -m hewfet.characterise --build build --corner $(CORNER) $(CELL)
-	$(PYTHON) -m hewfet.liberty --corner $(CORNER) --records build/char --out build/lib/hewfet__$(CORNER).lib $(CELLS)
+	$(PYTHON) -m hewfet.liberty --corner $(CORNER) --records build/char --out build/lib/hewfet__$(CORNER).lib
 
 # The routed block: OpenROAD places and routes flow/csa4_gp, KLayout streams it with the slices
 block: views

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, liberty, ngspice
-from .flop_timing import crossing, parse_waves
+from .flop_timing import crossing, integral, parse_waves
 from .ngspice import CORNERS, NgspiceError, check_log, number
 
 CharacteriseError = NgspiceError
@@ -266,19 +266,6 @@ def edge(times, wave, rising, after, supply):
     return middle, last - first
 
 
-def integral(times, values, start, end):
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], end)
-        if right <= left:
-            continue
-        span = times[index] - times[index - 1]
-        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
-        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
-        total += (at_left + at_right) / 2 * (right - left)
-    return total
-
-
 def delivered(times, waves, copy, inputs, supply, start, end):
     """Energy in J that VPWR and every input source deliver to a copy between two moments."""
     energy = -supply * integral(times, waves[f"i(vpwr_{copy.name})"], start, end)
@@ -303,8 +290,8 @@ def measure(text, event, slew, group, logic, inputs, copies, supply, leakage):
     the inputs deliver, less leakage and less C V^2 of each loaded output that rises.
     """
     outputs = list(logic.functions)
-    end = stop(slew, group) * 1e-9
-    times, waves = parse_waves(text, wave_names(inputs, outputs, copies), end - END_SLACK)
+    times, waves = parse_waves(text, wave_names(inputs, outputs, copies), stop(slew, group) * 1e-9 - END_SLACK)
+    end = times[-1]
     windows = {"rise": (FIRST_EDGE * 1e-9, second_edge(slew, group) * 1e-9),
                "fall": (second_edge(slew, group) * 1e-9, end)}
     result = {}
@@ -372,7 +359,7 @@ def parse_leakage(log, states, copy, inputs, supply):
     return found
 
 
-# ONE INPUT PIN OF A CELL AT ONE CORNER
+# ONE CELL AT ONE CORNER
 
 def run_ngspice(folder, deck_text):
     folder.mkdir(parents=True, exist_ok=True)
@@ -738,7 +725,7 @@ def main(arguments=None):
         sys.exit(f"characterise: {error}")
     for name, spent in sorted(seconds.items()):
         print(f"{name}: {spent:.1f} s")
-    print(f"characterised in {wall:.1f} s, {sum(seconds.values()):.1f} s of ngspice runs")
+    print(f"characterised in {wall:.1f} s, {sum(seconds.values()):.1f} s summed over the jobs")
 
 
 if __name__ == "__main__":

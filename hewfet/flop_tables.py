@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import flop_timing as timing
 from . import ngspice
-from .flop_timing import TimingError, bisect, captures, crossing, on_rail, parse_measures, parse_waves
+from .flop_timing import TimingError, bisect, captures, crossing, integral, on_rail, parse_measures, parse_waves
 from .ngspice import CORNERS
 
 NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
@@ -221,21 +221,6 @@ def title(cell, job, corner_name):
 
 # WAVEFORM FIGURES
 
-def integral(times, values, start, end):
-    """Trapezoidal integral from start to end, the ends interpolated."""
-    if not times[0] <= start < end <= times[-1]:
-        raise TimingError(f"no samples over {start * 1e9:.3f} to {end * 1e9:.3f} ns")
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = times[index - 1], times[index]
-        if right <= start or left >= end or right == left:
-            continue
-        slope = (values[index] - values[index - 1]) / (right - left)
-        low, high = max(left, start), min(right, end)
-        total += (2 * values[index - 1] + slope * (low - left + high - left)) / 2 * (high - low)
-    return total
-
-
 def delivered(times, waves, name, supply, start, end):
     """Energy that VPWR and the CLK and D sources deliver to one copy from start to end (J)."""
     power = [-(supply * pwr + clock * clock_current + data * data_current)
@@ -271,13 +256,13 @@ def event(energy, window, before, after, load=0.0):
 # TIMING
 
 def timed(job, function, folder, *arguments):
-    """A job's result, named, with its wall, Python and ngspice seconds, which also go to time.txt."""
+    """A job's result, named, with its wall and Python seconds, which also go to time.txt."""
     started, cpu = time.monotonic(), time.thread_time()
-    result, ngspice_seconds = function(*arguments)
-    seconds = {"wall": time.monotonic() - started, "python": time.thread_time() - cpu, "ngspice": ngspice_seconds}
+    result = function(*arguments)
+    seconds = {"wall": time.monotonic() - started, "python": time.thread_time() - cpu}
     result |= {"job": job, "seconds": seconds}
     lines = [f"# hewfet.flop_tables {job} ({function.__name__}), seconds",
-             *(f"{name} = {value:.2f}" for name, value in seconds.items() if value is not None)]
+             *(f"{name} = {value:.2f}" for name, value in seconds.items())]
     Path(folder, "time.txt").write_text("\n".join(lines) + "\n")
     return result
 
@@ -401,7 +386,7 @@ def clock_to_q_tables(netlist, cell, corner_name, folder):
         "clock_capacitance": {edge: {f"D={value}": at[f"k{value}"][f"{edge}_capacitance"] for value in (0, 1)}
                               for edge in ("rise", "fall")},
     }
-    return result, run.cpu_seconds
+    return result
 
 
 # SETUP, HOLD AND PULSE WIDTH
@@ -609,7 +594,7 @@ def search_tables(netlist, cell, corner_name, folder, sets):
         finally:
             Path(folder, "steps.txt").write_text(
                 f"# hewfet.flop_tables search of {' '.join(sets)}\n" + "".join(line + "\n" for line in trace))
-    return result, run.cpu_seconds
+    return result
 
 
 # INPUT POWER AND LEAKAGE
@@ -682,7 +667,7 @@ def data_power_tables(netlist, cell, corner_name, folder):
                                figures[f"{prefix}{row}_{stored}"][edge]["capacitance"]
                                for prefix in ("l", "h") for stored in (0, 1)} for edge in ("rise", "fall")},
     }
-    return result, run.cpu_seconds
+    return result
 
 
 def leakage_copies():
@@ -726,7 +711,7 @@ def leakage_tables(netlist, cell, corner_name, folder):
     with session(netlist, cell, corner_name, folder, copies, title(cell, "leakage", corner_name),
                  LEAKAGE_OPTIONS) as run:
         _, text = run.run([], voltages(names) + currents(names), LEAKAGE_STOP, LEAKAGE_STEP)
-    return {"leakage": leakage_figures(text, copies, supply)}, run.cpu_seconds
+    return {"leakage": leakage_figures(text, copies, supply)}
 
 
 # JOBS
@@ -1001,13 +986,8 @@ def main(arguments=None):
     Path(options.out, "flop_tables.json").write_text(
         json.dumps({"command": command, **keys, "seconds": seconds}, indent=1) + "\n")
     Path(options.out, "parts.json").write_text(json.dumps({"command": command, "parts": parts}, indent=1) + "\n")
-    total = 0.0
     for name in JOB_NAMES:
-        used = seconds[name]
-        core = (used["ngspice"] or 0.0) + used["python"]
-        total += core
-        print(f"{name:14s} wall {used['wall']:7.1f} s  core {core:7.1f} s")
-    print(f"{'total':14s} core {total:7.1f} s")
+        print(f"{name:14s} wall {seconds[name]['wall']:7.1f} s")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@ import re
 import subprocess
 import sys
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -260,6 +259,21 @@ def crossing(times, levels, threshold, rising, after):
                       f"after {after * 1e9:.3f} ns")
 
 
+def integral(times, values, start, end):
+    """Trapezoidal integral from start to end, the ends interpolated."""
+    if not times[0] <= start < end <= times[-1]:
+        raise TimingError(f"no samples over {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = times[index - 1], times[index]
+        if right <= start or left >= end or right == left:
+            continue
+        slope = (values[index] - values[index - 1]) / (right - left)
+        low, high = max(left, start), min(right, end)
+        total += (2 * values[index - 1] + slope * (low - left + high - left)) / 2 * (high - low)
+    return total
+
+
 def offset_on_wave(times, waves, copy, bench):
     """Setup or hold offset of a copy, read from the 50% points of its CLK and D waveforms."""
     half = bench.supply / 2
@@ -386,7 +400,6 @@ class Session:
         self.commands = 0
         self.transients = 0
         self.hung = False
-        self.cpu_seconds = None     # ngspice's own, once it has quit
         self.log = open(self.folder / "ngspice.log", "w")
         # ngspice keeps the history of a pipe session in HOME, so HOME is the run folder
         environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder.resolve()))
@@ -464,28 +477,11 @@ class Session:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
-                self._reap(60)
+                self.process.wait(timeout=60)
             except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
         self.log.close()
-
-    def _reap(self, timeout):
-        # ngspice is reaped here rather than by Popen.wait, which drops the child's CPU time
-        deadline = time.monotonic() + timeout
-        while True:
-            try:
-                pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
-            except ChildProcessError:
-                self.process.wait()
-                return
-            if pid:
-                self.process.returncode = os.waitstatus_to_exitcode(status)
-                self.cpu_seconds = usage.ru_utime + usage.ru_stime
-                return
-            if time.monotonic() > deadline:
-                raise subprocess.TimeoutExpired(self.process.args, timeout)
-            time.sleep(0.02)
 
     def __enter__(self):
         return self

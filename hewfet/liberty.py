@@ -825,14 +825,16 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--records", default="build/char", help="folder of CELL/CORNER/record.json")
     parser.add_argument("--cells", default="cells", help="folder of the CELL.cdl schematics")
     parser.add_argument("--out", required=True, help="Liberty file to write")
-    parser.add_argument("names", nargs="+", metavar="CELL")
+    parser.add_argument("names", nargs="*", metavar="CELL", help="cells (default: the library)")
     args = parser.parse_args(argv)
 
     # hewfet.build loads the layout packages, which callers of sense() should not pay for
     from .build import ports as read_ports
+    from .cells import NAMES
 
     command = " ".join([GENERATOR, "--corner", args.corner, "--records", _shown(args.records),
                         "--cells", _shown(args.cells), "--out", _shown(args.out), *args.names])
+    args.names = args.names or list(NAMES)
     try:
         ports, records = {}, []
         for name in args.names:

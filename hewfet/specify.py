@@ -274,11 +274,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--cells", default="cells", help="folder of the hand-written CELL.v")
     parser.add_argument("--out", required=True, help="folder to write CELL.v into")
     parser.add_argument("--check", action="store_true", help="read each model with yosys and iverilog")
-    parser.add_argument("names", nargs="+", metavar="CELL")
+    parser.add_argument("names", nargs="*", metavar="CELL", help="cells (default: the library)")
     args = parser.parse_args(argv)
 
     command = " ".join([GENERATOR, "--lib", _shown(args.lib), "--cells", _shown(args.cells),
                         "--out", _shown(args.out), *(["--check"] if args.check else []), *args.names])
+    if not args.names:
+        from .cells import NAMES
+        args.names = list(NAMES)
     try:
         written = generate(Path(args.lib), Path(args.cells), Path(args.out), args.names, command, args.check)
     except SpecifyError as error:

@@ -655,16 +655,11 @@ def test_energy_of_a_large_load_is_its_c_v_squared(hand_check):
     assert 0 < internal[0] < internal[1] < internal[0] + 0.15 * c_v_squared
 
 
-def test_hand_check_run_reports_its_cpu_time(hand_check):
-    _, run = hand_check
-    assert run.cpu_seconds is not None and run.cpu_seconds > 0
-
-
 def test_a_job_is_timed_and_named(tmp_path):
     def figures(value):
-        return {"value": value}, 1.25
+        return {"value": value}
 
     result = tables.timed("clk_to_q", figures, tmp_path, 7)
-    assert result["value"] == 7 and result["job"] == "clk_to_q" and result["seconds"]["ngspice"] == 1.25
+    assert result["value"] == 7 and result["job"] == "clk_to_q" and result["seconds"]["wall"] >= 0
     lines = (tmp_path / "time.txt").read_text().splitlines()
-    assert lines[0] == "# hewfet.flop_tables clk_to_q (figures), seconds" and "ngspice = 1.25" in lines
+    assert lines[0] == "# hewfet.flop_tables clk_to_q (figures), seconds" and lines[1].startswith("wall = ")

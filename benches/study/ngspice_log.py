@@ -1,39 +1,31 @@
-import math
 import re
+import sys
+from pathlib import Path
+
+# The studies run as scripts from this folder, so the package is found from the project root
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from hewfet.ngspice import CORNERS, MODELS, NgspiceError, check_log, number  # noqa: E402
 
 MEASURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 FIELD = re.compile(r"(\w+)=\s*(\S+)")
-BAD_LOG = re.compile(r"error|failed|can't find|singular|timestep too small", re.IGNORECASE)
+STUDY_CORNERS = {name: CORNERS[name] for name in ("tt_025C_1v80", "ss_100C_1v60")}
 
-
-class LogError(Exception):
-    pass
-
-
-def _number(name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise LogError(f"{name} is not a number: {text}") from None
-    if not math.isfinite(value):
-        raise LogError(f"{name} is not a number: {text}")
-    return value
+LogError = NgspiceError
 
 
 def parse_log(log, expected):
-    bad = [line for line in log.splitlines() if BAD_LOG.search(line)]
-    if bad:
-        raise LogError(f"ngspice reported: {bad[0].strip()}")
+    check_log(log)
 
     values = {}
     for line in log.splitlines():
         match = MEASURE_LINE.match(line.strip())
         if match and match.group(1) in expected:
             name, text = match.groups()
-            values[name] = _number(name, text)
+            values[name] = number(name, text)
             # An integ window outside the run prints 0 with from= nan, which is no measurement
-            for field, number in FIELD.findall(line.strip()[match.end():]):
-                _number(f"{name} ({field})", number)
+            for field, value in FIELD.findall(line.strip()[match.end():]):
+                number(f"{name} ({field})", value)
 
     missing = [name for name in expected if name not in values]
     if missing:

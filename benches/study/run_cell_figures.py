@@ -9,12 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ngspice_log import LogError, parse_log
+from ngspice_log import MODELS, STUDY_CORNERS as CORNERS, LogError, parse_log
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
 BUILD = ROOT / "build" / "study" / "cell_figures"
-MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 DRIVER = "sky130_fd_sc_hd__inv_1"
 
 PERIOD = 2e-9
@@ -29,13 +28,6 @@ CELL_SUPPLY_NETS = {"VPWR": "vcell", "VPB": "vcell", "VGND": "vgnd", "VNB": "vgn
 
 class StudyError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    supply: float
-    temperature: float
 
 
 @dataclass(frozen=True)
@@ -57,11 +49,6 @@ class Edge:
         side = " ".join(f"{name}={level}" for name, level in self.before.items() if name != self.pin)
         return f"{self.pin} {'rise' if self.rising else 'fall'}, {side}"
 
-
-CORNERS = {
-    "tt_025C_1v80": Corner("tt", 1.8, 25),
-    "ss_100C_1v60": Corner("ss", 1.6, 100),
-}
 
 # CELL FUNCTIONS
 FUNCTIONS = {

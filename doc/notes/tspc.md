@@ -139,7 +139,7 @@ The min pulse width holds at 5 fF only. With 162 fF on Q the least high pulse wa
 
 ### Run time
 
-One corner takes about 2.7 core-minutes, within the 4 we allow it. The figures are CPU seconds of ngspice and Python, from `python3 -m hewfet.flop_tables build/extracted/hewfet_tspc_dff_1.spice hewfet_tspc_dff_1 --corner C --out FOLDER` with three processes at a time. Other work was running on the machine (load average 1.0 and 2.0 just before the tt and ss runs).
+One corner takes about 2.7 core-minutes, within the 4 we allow it. The figures are CPU seconds of ngspice and Python, from `python3 -m hewfet.flop_tables build/extracted/hewfet_tspc_dff_1.spice hewfet_tspc_dff_1 --corner C --out FOLDER` with three processes at a time, in a version of the command that read ngspice's CPU time as it reaped each process. The command now prints each job's wall time, and the library's characterisation is timed with `/usr/bin/time` in doc/budget.md. Other work was running on the machine (load average 1.0 and 2.0 just before the tt and ss runs).
 
 | Job | Holds | tt (s) | ss (s) |
 |---|---|---|---|
