@@ -163,6 +163,19 @@ PORTS = {
         "D": Port("left", ROWS["high"][0]),
         "Q": Port("right", ROWS["high"][0]),
     },
+    # The selects meet the XOR-XNOR's X and XN on straight bridges. A1 takes C where it
+    # drops at the left edge, and A0 faces C_N from an inverter placed mirrored on the right.
+    "hewfet_mux2i_1": {
+        "S": Port("left", ROWS["high"][0]),
+        "S_N": Port("left", TRACKS[1]),
+        "A1": Port("left", ROWS["p"][1]),
+        "A0": Port("right", ROWS["high"][0]),
+        "Y": Port("right", ROWS["n"][0]),
+    },
+    "hewfet_inv_1": {
+        "A": Port("left", ROWS["low"][1]),
+        "Y": Port("right", ROWS["high"][0]),
+    },
 }
 
 # Clock pins: met2 on one vertical track from the upper inset at the bottom to that at the top,

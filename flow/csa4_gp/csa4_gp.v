@@ -11,14 +11,18 @@ module csa4_gp (
     output wire [3:0] G_N,
     output wire CO3
 );
-    wire [3:0] p, pn, s, sn, co, sr, h_n;
+    wire [3:0] p, pn, s, co, sr, h_n;
+    wire [3:2] sn;
+    wire [1:0] cn;
     wire [2:0] cr;
 
     // Registered sum sr and carry cr of each bit. H = sr xor the registered carry of the
-    // bit below (CIN in bit 0), G_N = !((sr & that carry) | KILL).
+    // bit below (CIN in bit 0), G_N = !((sr & that carry) | KILL). Bits 0 and 1 make the
+    // sum with an inverter and MUX2I selected by p and pn, bits 2 and 3 with a second XOR-XNOR.
     // BIT 0
     hewfet_xor_xnor_1 xor_p0 (.A(A[0]), .B(B[0]), .X(p[0]), .XN(pn[0]));
-    hewfet_xor_xnor_1 xor_s0 (.A(p[0]), .B(C[0]), .X(s[0]), .XN(sn[0]));
+    hewfet_inv_1 inv_c0 (.A(C[0]), .Y(cn[0]));
+    hewfet_mux2i_1 mux_s0 (.A0(cn[0]), .A1(C[0]), .S(p[0]), .S_N(pn[0]), .Y(s[0]));
     hewfet_cgen_1 cgen0 (.A(A[0]), .B(B[0]), .C(C[0]), .X(co[0]));
     hewfet_tspc_dff_1 dff_s0 (.CLK(CLK), .D(s[0]), .Q(sr[0]));
     hewfet_tspc_dff_1 dff_c0 (.CLK(CLK), .D(co[0]), .Q(cr[0]));
@@ -27,7 +31,8 @@ module csa4_gp (
 
     // BIT 1
     hewfet_xor_xnor_1 xor_p1 (.A(A[1]), .B(B[1]), .X(p[1]), .XN(pn[1]));
-    hewfet_xor_xnor_1 xor_s1 (.A(p[1]), .B(C[1]), .X(s[1]), .XN(sn[1]));
+    hewfet_inv_1 inv_c1 (.A(C[1]), .Y(cn[1]));
+    hewfet_mux2i_1 mux_s1 (.A0(cn[1]), .A1(C[1]), .S(p[1]), .S_N(pn[1]), .Y(s[1]));
     hewfet_cgen_1 cgen1 (.A(A[1]), .B(B[1]), .C(C[1]), .X(co[1]));
     hewfet_tspc_dff_1 dff_s1 (.CLK(CLK), .D(s[1]), .Q(sr[1]));
     hewfet_tspc_dff_1 dff_c1 (.CLK(CLK), .D(co[1]), .Q(cr[1]));

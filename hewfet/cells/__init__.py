@@ -2,7 +2,8 @@
 
 import importlib
 
-NAMES = ("hewfet_xor_xnor_1", "hewfet_cgen_1", "hewfet_aoi21_1", "hewfet_tspc_dff_1", "hewfet_tap_1", "hewfet_fill_1", "hewfet_fill_2", "hewfet_fill_4")
+NAMES = ("hewfet_xor_xnor_1", "hewfet_cgen_1", "hewfet_aoi21_1", "hewfet_mux2i_1", "hewfet_inv_1",
+         "hewfet_tspc_dff_1", "hewfet_tap_1", "hewfet_fill_1", "hewfet_fill_2", "hewfet_fill_4")
 WELLTAPS = ("hewfet_tap_1",)
 FILLS = ("hewfet_fill_1", "hewfet_fill_2", "hewfet_fill_4")
 
