@@ -8,7 +8,7 @@ BASE_PYTHON = $(firstword $(foreach name,python3.11 python3,$(shell $(name) -c '
 CORNERS := tt_025C_1v80 ss_100C_1v60
 # Cells with logic, which characterisation reads from signoff extract; the Python tools
 # take the whole library from hewfet.cells.NAMES
-LOGIC := hewfet_xor_xnor_1 hewfet_cgen_1 hewfet_aoi21_1 hewfet_tspc_dff_1
+LOGIC := hewfet_xor_xnor_1 hewfet_cgen_1 hewfet_aoi21_1 hewfet_mux2i_1 hewfet_inv_1 hewfet_tspc_dff_1
 TYPICAL_LIB := build/lib/hewfet__tt_025C_1v80.lib
 
 .PHONY: all views lib libraries one block routed test unit signoff update clean
