@@ -10,6 +10,8 @@ PAIRS = {
     "hewfet_xor_xnor_1": ["sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1"],
     "hewfet_cgen_1": ["sky130_fd_sc_hd__maj3_1"],
     "hewfet_aoi21_1": ["sky130_fd_sc_hd__a21oi_1"],
+    "hewfet_mux2i_1": ["sky130_fd_sc_hd__mux2i_1"],
+    "hewfet_inv_1": ["sky130_fd_sc_hd__inv_1"],
     "hewfet_tspc_dff_1": ["sky130_fd_sc_hd__dfxtp_1"],
 }
 
@@ -59,6 +61,45 @@ def worst(library, cell_name, slew, load):
     return found
 
 
+def name_of(value):
+    return str(value).strip('"')
+
+
+def energy(library, cell_name, related, output, slew, load):
+    """Rise plus fall internal energy of the output for one related pin, the largest over its when states."""
+    cell = library.get_group("cell", cell_name)
+    pin = next((pin for pin in cell.get_groups("pin") if name_of(pin.args[0]) == output), None)
+    if pin is None:
+        raise SystemExit(f"{cell_name} has no pin {output}")
+    found = []
+    for group in pin.get_groups("internal_power"):
+        if name_of(group["related_pin"]) != related:
+            continue
+        tables = [group.get_groups(name) for name in ("rise_power", "fall_power")]
+        if not all(tables):
+            raise SystemExit(f"{cell_name}: internal power of {output} from {related} lacks a rise or fall table")
+        found.append(sum(at(table[0], slew, load) for table in tables))
+    if not found:
+        raise SystemExit(f"{cell_name} has no internal power of {output} from {related}")
+    return max(found)
+
+
+def largest_input(library, cell_name):
+    """Greatest input pin capacitance and its pin."""
+    cell = library.get_group("cell", cell_name)
+    inputs = [(float(pin["capacitance"]), name_of(pin.args[0])) for pin in cell.get_groups("pin")
+              if name_of(pin["direction"]) == "input"]
+    if not inputs:
+        raise SystemExit(f"{cell_name} has no input pin")
+    return max(inputs)
+
+
+def figures(library, cell_name, slew, load):
+    delay, arc = worst(library, cell_name, slew, load)
+    related, output = arc.split(" ")[0], arc.split(" ")[2]
+    return delay, arc, energy(library, cell_name, related, output, slew, load), largest_input(library, cell_name)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lib", default="lib/hewfet__tt_025C_1v80.lib")
@@ -70,13 +111,18 @@ def main():
     ours = parse_liberty(Path(options.lib).read_text())
     kit_path = Path(os.environ["PDK_ROOT"], KIT, f"sky130_fd_sc_hd__{options.corner}.lib")
     kit = parse_liberty(kit_path.read_text())
-    print(f"| Cell | Worst arc | Delay (ps) | Kit cell | Worst arc | Delay (ps) | Ratio |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Cell | Worst arc | Delay (ps) | Energy (fJ) | Largest input (fF) | Kit cell | Worst arc | Delay (ps) | "
+          "Energy (fJ) | Largest input (fF) | Delay ratio |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for cell, kit_cells in PAIRS.items():
-        value, arc = worst(ours, cell, options.slew, options.load)
-        kit_worst = max((worst(kit, name, options.slew, options.load) + (name,) for name in kit_cells))
-        print(f"| {cell} | {arc} | {value * 1000:.1f} | {kit_worst[2].split('__')[1]} | {kit_worst[1]} | "
-              f"{kit_worst[0] * 1000:.1f} | {value / kit_worst[0]:.2f} |")
+        if not any(group.args and name_of(group.args[0]) == cell for group in ours.get_groups("cell")):
+            raise SystemExit(f"{options.lib} has no cell {cell}")
+        value, arc, joules, (farads, pin) = figures(ours, cell, options.slew, options.load)
+        kit_value, kit_arc, kit_joules, (kit_farads, kit_pin), kit_name = max(
+            figures(kit, name, options.slew, options.load) + (name,) for name in kit_cells)
+        print(f"| {cell} | {arc} | {value * 1000:.1f} | {joules * 1000:.2f} | {pin} {farads * 1000:.2f} | "
+              f"{kit_name.split('__')[1]} | {kit_arc} | {kit_value * 1000:.1f} | {kit_joules * 1000:.2f} | "
+              f"{kit_pin} {kit_farads * 1000:.2f} | {value / kit_value:.2f} |")
 
 
 if __name__ == "__main__":

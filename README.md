@@ -9,6 +9,8 @@ hewfet is a library of SKY130 standard cells for datapath slices. Every cell is 
 | hewfet_xor_xnor_1 | X = A xor B, XN = not X |
 | hewfet_cgen_1 | X = majority(A, B, C), the carry of a carry-save bit |
 | hewfet_aoi21_1 | Y = !((A1 & A2) \| B1) |
+| hewfet_mux2i_1 | Y = !(S ? A1 : A0), with a complementary select S_N = !S |
+| hewfet_inv_1 | Y = !A |
 | hewfet_tspc_dff_1 | Q = D at the rising edge of CLK, a true single-phase clock flip-flop with weak keepers |
 | hewfet_tap_1 | well and substrate tie, also the end cell of a row |
 | hewfet_fill_1, hewfet_fill_2, hewfet_fill_4 | fill of 1, 2 and 4 sites: rails, n-well and implants with no devices |

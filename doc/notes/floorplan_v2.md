@@ -38,6 +38,10 @@ Every signal pin is an li1 box at the left or right edge, centred on a port row.
 | hewfet_cgen_1 | A, B, C | left | 2.89, 2.21, 1.53 |
 | hewfet_cgen_1 | X | right | 2.89 |
 | hewfet_tspc_dff_1 | D, Q | left, right | 2.89 |
+| hewfet_mux2i_1 | S, S_N, A1 | left | 2.89, 0.85, 3.91 |
+| hewfet_mux2i_1 | A0, Y | right | 2.89, 1.19 |
+| hewfet_inv_1 | A | left | 2.21 |
+| hewfet_inv_1 | Y | right | 2.89 |
 | hewfet_tspc_dff_1 | CLK | met2 track 9 (x = 4.37 um) | whole height |
 
 The flip-flop's clock is a met2 pin on vertical track 9 (floorplan.CLOCKS), from 0.38 um above the bottom edge to 0.38 um below the top, so that the tiler can join the clock pins of a column into one spine across the rails. A supply node may sit at an edge whose pins all lie in the gap, because its strap runs only from its row to the rail. Within 0.53 um of an edge, supply li1 keeps 0.275 um in y from every pin row of that edge (li.3 and half a pin), so a supply node at an edge takes away the port rows over its own device row.
