@@ -11,7 +11,8 @@ the review of floorplan v2. RB-1 and RB-2 are what a place-and-route trial of 40
 found, and RR-1 to RR-4 came from the review of the plan that put the routed block
 first. CG-1 to CG-3 came from drawing and measuring CGEN, and CT-1 and CT-2 from the
 first contact report. TS-1 to TS-3 came from drawing and measuring the flip-flop, and CH-1 to CH-6 from
-characterising the library. Where the part is not built yet, the rule is written into its row of
+characterising the library. MX-1 to MX-4 came from drawing and characterising MUX2I and the
+inverter, and SP-1 to SP-3 from the sum-path study. Where the part is not built yet, the rule is written into its row of
 signoff/pending and the case waits for it.
 
 .. list-table::
@@ -60,6 +61,7 @@ signoff/pending and the case waits for it.
      - medium
      - The block and the column needed cells drawn much later.
      - The column uses only the central cells; the block takes each cell as it is drawn.
+       MUX2I and the inverter make the sum of bits 0 and 1 in the block.
      - ``routed`` on flow/csa4_gp, which holds every row cell drawn so far.
    * - DR-6
      - medium
@@ -105,11 +107,12 @@ signoff/pending and the case waits for it.
    * - DR-11
      - medium
      - Calling the mux data inputs non-unate makes ``liberty`` and ``arcs`` fail on S.
-     - S is non-unate with two ``when`` states; A0 and A1 are negative unate. MUX2I is
-       not built yet. The characteriser takes every sense from the Liberty function,
-       and a non-unate pin gets a ``when`` for each side state.
+     - S is non-unate with two ``when`` states; A0 and A1 are negative unate. The
+       characteriser takes every sense from the Liberty function, which names S alone,
+       and only legal select states are applied, with S_N ramping opposite S.
      - tests/test_liberty.py checks each pin's sense against the cell's Verilog for
-       every cell with a case record; MUX2I joins it with its cell (pending, step 7).
+       every cell with a case record, MUX2I included; ``liberty`` and ``arcs`` on
+       hewfet_mux2i_1 at both corners.
    * - XR-1
      - high
      - In the ten-transistor XOR-XNOR the pass pFET lets A charge the load on X, so the
@@ -447,3 +450,65 @@ signoff/pending and the case waits for it.
        specification bounds.
      - benches/study/worst_arc.py on lib/hewfet__tt_025C_1v80.lib; rows
        brief:bench:versus_kit and brief:figure:xor-xnor-arcs of signoff/pending.
+   * - MX-1
+     - medium
+     - In MUX2I each branch pulls down through one select and up through the other, so
+       no order of four gate columns serves both rows, and crossing two select columns
+       in the 1.96 um gap needs poly or li1 paths that the two-cut pads leave no room for.
+     - Five columns, with the p row one column right of the n row: S drives the first
+       column on the n row and the last on the p row, joined over met2, and A1, S_N and
+       A0 are whole columns. The first two pads are both high, 0.52 um apart, so S_N
+       passes under them.
+     - ``drc`` and ``lvs`` of hewfet_mux2i_1 in the GDS and .mag runs; the contact report
+       (no single cuts); the fault tests/faults/mux2i_swap_s_a0.patch, which ``lvs`` refuses.
+   * - MX-2
+     - medium
+     - The signal wiring of MUX2I is 4.198 fF against 3.279 fF for mux2i_1, and of the
+       inverter 0.901 fF against 0.660 fF for inv_1.
+     - None in this step. S carries a met2 bus and two via stacks to its second column,
+       and every gate column crosses the gap. mux2i_1's figure includes its own select
+       inverter (0.964 fF), which our cell leaves to the XOR-XNOR.
+     - Rows mux2i_signal_wiring and inv_signal_wiring, in signoff/pending.
+   * - MX-3
+     - medium
+     - With timing groups only from S, timing analysis would miss the select edges that
+       move Y through the S_N gates alone, and in the column S and S_N arrive from
+       the two outputs of an XOR-XNOR at different times.
+     - S_N has timing groups of its own with the tables of S seen from S_N, and no power
+       tables, so each edge of the pair is counted once.
+     - ``arcs`` on hewfet_mux2i_1, which drives the pair from S_N; tests/test_liberty.py
+       and tests/test_characterise.py.
+   * - MX-4
+     - medium
+     - MUX2I has six switching and six quiet events, against three and nine for AOI21,
+       and it adds about 5 core-minutes to characterisation, to about the 20
+       core-minutes of the budget.
+     - The measured time is in doc/budget.md.
+     - Characterisation timed under ``taskset -c 0,1``.
+   * - SP-1
+     - high
+     - With a second XOR-XNOR for the sum, the registered bit needs 1083.6 ps at tt and
+       1753.9 ps at ss, 12% and 4% slower than the kit's registered full-adder bit.
+       The second XOR-XNOR loads C with 16.0 fF through its pass devices.
+     - The column makes its sum with the inverter and MUX2I selected by P and P_N
+       (904.3 and 1437.5 ps, 6% and 15% faster than the kit's bit), where C drives gates
+       only (7.9 fF).
+     - benches/study/sum_path.py; doc/notes/sum_path.md.
+   * - SP-2
+     - high
+     - With the mux path the inverter must sit beside the mux, mirrored, so that C_N
+       meets A0 on a bridge at 2.89 um, and the sum leaves the mux while A, B and C still
+       cross the inverter to CGEN: four nets over one slice on three reserved tracks,
+       the case of CR-1.
+     - The tiler of the next step counts nets at every joint and takes the surplus net to
+       met3, or changes the order of the slices. The port plan in hewfet.floorplan still
+       describes the bit with two XOR-XNORs until the tiler's description replaces it.
+     - The tiler's unit test of crossing spans, drops and rises, and ``drc`` and ``lvs``
+       of the column (next step).
+   * - SP-3
+     - medium
+     - In the bit with a second XOR-XNOR, its pass devices pull the C flip-flop's Q to
+       about 1.46 V when P switches, and at the shortest passing period that Q was off
+       its rail at one sample while S and CO were right.
+     - Removed by the mux path, where C drives gates only.
+     - benches/study/sum_path.py (the input flip-flops' Q is checked and reported).

@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, liberty, ngspice
@@ -49,12 +49,17 @@ NANO = 1e9
 class Logic:
     functions: dict         # output pin: Liberty function
     loads: tuple
+    complements: dict = field(default_factory=dict)     # input: the driven input it always opposes
 
 
+# The mux's function reads S alone, as its Verilog model does, so that a tool that does not
+# know the pair still finds S non-unate. With S_N in it, S would read as negative unate.
 CELLS = {
     "hewfet_xor_xnor_1": Logic({"X": "(A&!B)|(!A&B)", "XN": "(A&B)|(!A&!B)"}, LOADS),
     "hewfet_cgen_1": Logic({"X": "(A&B)|(A&C)|(B&C)"}, LOADS),
     "hewfet_aoi21_1": Logic({"Y": "!((A1&A2)|B1)"}, LOADS),
+    "hewfet_mux2i_1": Logic({"Y": "!((S&A1)|(!S&A0))"}, LOADS, {"S_N": "S"}),
+    "hewfet_inv_1": Logic({"Y": "!A"}, LOADS),
 }
 FLOPS = ("hewfet_tspc_dff_1",)
 NO_LOGIC = ("hewfet_tap_1", "hewfet_fill_1", "hewfet_fill_2", "hewfet_fill_4")
@@ -65,13 +70,16 @@ NO_LOGIC = ("hewfet_tap_1", "hewfet_fill_1", "hewfet_fill_2", "hewfet_fill_4")
 def evaluate(function, state):
     try:
         return liberty.evaluate(liberty.parse(function), state)
-    except (liberty.LibertyError, KeyError) as error:
+    except liberty.LibertyError as error:
         raise CharacteriseError(f"cannot evaluate {function!r}: {error}") from None
+    except KeyError as error:
+        raise CharacteriseError(f"cannot evaluate {function!r} in the state {when_of(state) or 'of no input'}: "
+                                f"no value for {error.args[0]}") from None
 
 
-def sense(function, pin, inputs, when=None):
+def sense(function, pin, inputs, when=None, complements=None):
     try:
-        return liberty.sense(function, pin, inputs, when)
+        return liberty.sense(function, pin, inputs, when, complements)
     except liberty.LibertyError as error:
         raise CharacteriseError(str(error)) from None
 
@@ -89,6 +97,7 @@ class Event:
     """One input pin driven up and down with the others held."""
     pin: str
     side: tuple             # (pin, value) pairs of the held inputs
+    pairs: tuple = ()       # (complement, partner) pairs of the cell
 
     @property
     def name(self):
@@ -96,23 +105,61 @@ class Event:
         return f"{self.pin}_{held}" if held else self.pin
 
     def state(self, value):
-        return dict(self.side) | {self.pin: value}
+        return complete(dict(self.side) | {self.pin: value}, self.pairs)
+
+    def followers(self):
+        """The complements that ramp with the driven pin, the other way."""
+        return [pin for pin, partner in self.pairs if partner == self.pin]
+
+    def rest(self, pin):
+        """Level of an input on a copy outside the running group, where every partner sits at 0."""
+        return int(any(pin == complement for complement, _ in self.pairs))
+
+
+def complete(state, pairs):
+    return state | {pin: 1 - state[partner] for pin, partner in pairs}
 
 
 def inputs_of(logic):
-    names = set()
+    names = set(logic.complements)
     for function in logic.functions.values():
         names |= liberty.variables(liberty.parse(function))
     return sorted(names)
 
 
+def driven_of(logic, inputs):
+    """The inputs that a bench drives; each complement follows its partner."""
+    return [pin for pin in inputs if pin not in logic.complements]
+
+
+def pairs_of(logic, inputs):
+    """The (complement, partner) pairs of a cell, checked against its inputs and functions.
+
+    Only states with every complement opposite its partner are legal, and each function
+    must give a value in every one of them.
+    """
+    try:
+        pairs = tuple(sorted(liberty.check_complements(logic.complements, inputs).items()))
+    except liberty.LibertyError as error:
+        raise CharacteriseError(str(error)) from None
+    for state in states_of(inputs, logic.complements).values():
+        for function in logic.functions.values():
+            evaluate(function, state)
+    return pairs
+
+
 def events(logic, inputs):
-    """Every (pin, side state), split into those that switch an output and those that do not."""
+    """Every (pin, side state), split into those that switch an output and those that do not.
+
+    Only driven inputs switch, and every state holds each complement opposite its partner.
+    """
+    pairs = pairs_of(logic, inputs)
+    driven = driven_of(logic, inputs)
     switching, quiet = [], []
-    for pin in inputs:
-        others = [name for name in inputs if name != pin]
+    for pin in driven:
+        others = [name for name in driven if name != pin]
         for values in itertools.product((0, 1), repeat=len(others)):
-            event = Event(pin, tuple(zip(others, values)))
+            event = Event(pin, tuple(zip(others, values)), pairs)
             moved = [output for output, function in logic.functions.items()
                      if evaluate(function, event.state(0)) != evaluate(function, event.state(1))]
             (switching if moved else quiet).append(event)
@@ -194,7 +241,8 @@ def copies_in_use(copies, quiet, pins):
     return [copy for copy in copies if copy.group != QUIET or has_quiet]
 
 
-def deck(cell, ports, netlist, corner_name, inputs, outputs, copies, pdk_root, title):
+def deck(cell, ports, netlist, corner_name, inputs, outputs, copies, pdk_root, title, rest):
+    """The cell's copies and their sources, each input at its level in the rest state until altered."""
     corner = CORNERS[corner_name]
     lines = [
         f"* {cell} at {corner_name}: {title}",
@@ -212,7 +260,8 @@ def deck(cell, ports, netlist, corner_name, inputs, outputs, copies, pdk_root, t
         lines += [
             f"* COPY {copy.name.upper()}",
             f"VPWR_{copy.name} vpwr_{copy.name} 0 {corner.supply:g}",
-            *(f"V{pin}_{copy.name} {pin.lower()}_{copy.name} 0 PWL(0 0 1 0)" for pin in inputs),
+            *(f"V{pin}_{copy.name} {pin.lower()}_{copy.name} 0 PWL(0 {level:g} 1 {level:g})"
+              for pin, level in ((pin, rest[pin] * corner.supply) for pin in inputs)),
             f"X{copy.name} {' '.join(upper[port.upper()] for port in ports)} {cell}",
             *(f"C{output}_{copy.name} {output.lower()}_{copy.name} 0 {load:.9g}p" for output, load in copy.loads),
         ]
@@ -231,16 +280,18 @@ def wave_names(inputs, outputs, copies):
 def source_points(copy, pin, event, slew, group, supply):
     """(s, V) corners of one input of a copy in a run of a group at a slew.
 
-    The driven pin goes up at FIRST_EDGE and down one window later, the held pins sit at
-    their levels, and copies outside the running group sit at 0 V.
+    The driven pin goes up at FIRST_EDGE and down one window later, and its complements
+    go down and up on the same ramps. The held pins sit at their levels, and copies outside
+    the running group sit at 0 V with every complement at the supply.
     """
     if copy.group != group:
-        return [(0.0, 0.0)]
-    if pin != event.pin:
-        return [(0.0, dict(event.side)[pin] * supply)]
+        return [(0.0, event.rest(pin) * supply)]
+    if pin != event.pin and pin not in event.followers():
+        return [(0.0, event.state(0)[pin] * supply)]
     length = ramp(copy.slew if copy.slew is not None else slew) * 1e-9
     first, second = FIRST_EDGE * 1e-9, second_edge(run_slew(group, slew), group) * 1e-9
-    return [(0.0, 0.0), (first, 0.0), (first + length, supply), (second, supply), (second + length, 0.0)]
+    low, high = (0.0, supply) if pin == event.pin else (supply, 0.0)
+    return [(0.0, low), (first, low), (first + length, high), (second, high), (second + length, low)]
 
 
 def alter_line(source, points):
@@ -287,7 +338,8 @@ def measure(text, event, slew, group, logic, inputs, copies, supply, leakage):
     """Delays, transitions, energies and input charges of both edges of one event on one group.
 
     Delay and transition are read only where the output moves; energy is what VPWR and
-    the inputs deliver, less leakage and less C V^2 of each loaded output that rises.
+    the inputs deliver, less leakage and less C V^2 of each loaded output that rises. The
+    charge of each complement that follows the driven pin is kept under its own edge.
     """
     outputs = list(logic.functions)
     times, waves = parse_waves(text, wave_names(inputs, outputs, copies), stop(slew, group) * 1e-9 - END_SLACK)
@@ -301,7 +353,8 @@ def measure(text, event, slew, group, logic, inputs, copies, supply, leakage):
         leak = (leakage[state_key(before, inputs)] + leakage[state_key(after, inputs)]) / 2
         moved = {output: evaluate(function, after) for output, function in logic.functions.items()
                  if evaluate(function, before) != evaluate(function, after)}
-        figures = {"delay": {}, "transition": {}, "energy": {}, "charge": {}, "moved": moved}
+        figures = {"delay": {}, "transition": {}, "energy": {}, "charge": {}, "moved": moved,
+                   "paired": {pin: {} for pin in event.followers()}}
         for copy in copies:
             own = copy.slew if copy.slew is not None else slew
             source = waves[f"v({event.pin.lower()}_{copy.name})"]
@@ -324,6 +377,9 @@ def measure(text, event, slew, group, logic, inputs, copies, supply, leakage):
             figures["energy"][copy.name] = energy
             charge = integral(times, waves[f"i(v{event.pin.lower()}_{copy.name})"], start, finish)
             figures["charge"][copy.name] = -charge if value else charge
+            for pin in event.followers():
+                charge = integral(times, waves[f"i(v{pin.lower()}_{copy.name})"], start, finish)
+                figures["paired"][pin][copy.name] = charge if value else -charge
         result[direction] = figures
     return result
 
@@ -380,9 +436,15 @@ def run_ngspice(folder, deck_text):
     return log
 
 
-def states_of(inputs):
-    return {f"state{index}": dict(zip(inputs, values))
-            for index, values in enumerate(itertools.product((0, 1), repeat=len(inputs)))}
+def states_of(inputs, complements=None):
+    """Every legal input state: the driven inputs in all combinations, each complement opposite its partner."""
+    complements = complements or {}
+    driven = [pin for pin in inputs if pin not in complements]
+    states = {}
+    for index, values in enumerate(itertools.product((0, 1), repeat=len(driven))):
+        state = complete(dict(zip(driven, values)), complements.items())
+        states[f"state{index}"] = {pin: state[pin] for pin in inputs}
+    return states
 
 
 def cell_runs(netlist, cell, corner_name, folder, pins=None, pdk_root=None):
@@ -398,11 +460,14 @@ def cell_runs(netlist, cell, corner_name, folder, pins=None, pdk_root=None):
     switching, quiet = events(logic, inputs)
     copies = copies_for(logic, outputs)
     folder = Path(folder)
-    states = states_of(inputs)
-    pins = list(pins or inputs)
+    states = states_of(inputs, logic.complements)
+    pins = list(pins or driven_of(logic, inputs))
     unknown = [pin for pin in pins if pin not in inputs]
     if unknown:
         raise CharacteriseError(f"{cell} has no input {', '.join(unknown)}")
+    following = [pin for pin in pins if pin in logic.complements]
+    if following:
+        raise CharacteriseError(f"{', '.join(following)} of {cell} only follows its partner and is not driven alone")
 
     used = copies_in_use(copies, quiet, pins)
     runs, control = [], [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -433,11 +498,12 @@ def cell_runs(netlist, cell, corner_name, folder, pins=None, pdk_root=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "runs.json").write_text(json.dumps(
         {"supply": supply, "inputs": inputs, "outputs": outputs,
-         "runs": [{"wave": wave_file, "pin": event.pin, "group": group.name,
+         "runs": [{"wave": wave_file, "pin": event.pin, "paired": event.followers(), "group": group.name,
                    "copies": {copy.name: copy.slew if copy.slew is not None else slew for copy in members}}
                   for event, slew, group, members, wave_file in runs]}, indent=1) + "\n")
     text = deck(cell, ports, netlist, corner_name, inputs, outputs, used, pdk_root,
-                f"{' '.join(pins)} in {len(runs)} transients, {len(states)} operating points") + "\n".join(control) + "\n"
+                f"{' '.join(pins)} in {len(runs)} transients, {len(states)} operating points",
+                states["state0"]) + "\n".join(control) + "\n"
     log = run_ngspice(folder, text)
 
     leakage = parse_leakage(log, states, used[0].name, inputs, supply)
@@ -453,6 +519,8 @@ def cell_runs(netlist, cell, corner_name, folder, pins=None, pdk_root=None):
 
 
 # TABLES
+OTHER_EDGE = {"rise": "fall", "fall": "rise"}
+
 
 def slowest(candidates):
     """The candidate with the greatest delay; the first of equals."""
@@ -480,10 +548,11 @@ def energy_share(measured, event, slew, direction, output, index, outputs):
     return energy
 
 
-def arc_tables(logic, output, measured, entries):
+def arc_tables(logic, output, measured, entries, power=True):
     """Delay, transition and energy tables from (event, input direction) entries that move output.
 
-    At each grid point the slowest entry gives delay, transition and energy alike.
+    At each grid point the slowest entry gives delay, transition and energy alike. Without
+    power only the delay and transition tables are returned.
     """
     outputs = list(logic.functions)
     tables = {name: [[None] * len(logic.loads) for _ in SLEWS]
@@ -507,48 +576,62 @@ def arc_tables(logic, output, measured, entries):
                 tables[f"cell_{edge_name}"][row][column] = chosen["delay"] * NANO
                 tables[f"{edge_name}_transition"][row][column] = chosen["transition"] * NANO
                 tables[f"{edge_name}_power"][row][column] = chosen["energy"] * PICO
-    return tables
+    return tables if power else {key: tables[key] for key in liberty.ARC_TABLES}
 
 
 def assemble(logic, parts, supply):
     """The record's pins, leakage, arcs and input power from the runs of every input pin."""
     inputs, outputs = inputs_of(logic), list(logic.functions)
     switching, quiet = events(logic, inputs)
+    driven = driven_of(logic, inputs)
     covered = sorted(pin for part in parts for pin in part["pins"])
-    if covered != sorted(inputs):
-        raise CharacteriseError(f"runs for {', '.join(covered)}, expected {', '.join(inputs)}")
+    if covered != sorted(driven):
+        raise CharacteriseError(f"runs for {', '.join(covered)}, expected {', '.join(driven)}")
     measured = {}
     for part in parts:
         measured |= part["measured"]
     leakage = parts[0]["leakage"]
 
+    # A complement's arcs are its partner's edges seen from the complement, because half the
+    # pair's edges move the output through the complement's gates alone. They carry no power,
+    # so that each edge of the pair is counted once.
+    complements = logic.complements
     arcs = []
     for output, function in logic.functions.items():
         for pin in inputs:
-            moving = [event for event in switching if event.pin == pin
+            driver = complements.get(pin, pin)
+            power = driver == pin
+            moving = [event for event in switching if event.pin == driver
                       and evaluate(function, event.state(0)) != evaluate(function, event.state(1))]
             if not moving:
                 continue
-            overall = sense(function, pin, inputs)
+            overall = sense(function, pin, inputs, complements=complements)
             base = {"pin": output, "related_pin": pin, "timing_type": "combinational",
                     "index_1": list(SLEWS), "index_2": list(logic.loads)}
             if overall == "non_unate":
                 for event in moving:
                     when = when_of(dict(event.side))
-                    arcs.append(base | {"when": when, "timing_sense": sense(function, pin, inputs, when)}
-                                | arc_tables(logic, output, measured, [(event, "rise"), (event, "fall")]))
+                    arcs.append(base | {"when": when, "timing_sense": sense(function, pin, inputs, when, complements)}
+                                | arc_tables(logic, output, measured, [(event, "rise"), (event, "fall")], power))
             entries = [(event, direction) for event in moving for direction in ("rise", "fall")]
-            arcs.append(base | {"when": None, "timing_sense": overall} | arc_tables(logic, output, measured, entries))
+            arcs.append(base | {"when": None, "timing_sense": overall}
+                        | arc_tables(logic, output, measured, entries, power))
 
     pins = []
     slew = SLEWS[CAPACITANCE_SLEW]
     for pin in inputs:
+        # A complement is charged by its own source while its partner is driven, on the other edge
+        partner = logic.complements.get(pin)
         charges = {"rise": [], "fall": []}
         for (event, at, group), figures in measured.items():
-            if event.pin != pin or at not in (slew, None):
+            if event.pin != (partner or pin) or at not in (slew, None):
                 continue
             for direction in charges:
-                for name, charge in figures[direction]["charge"].items():
+                if partner:
+                    found = figures[OTHER_EDGE[direction]]["paired"][pin]
+                else:
+                    found = figures[direction]["charge"]
+                for name, charge in found.items():
                     copy_slew = SLEWS[int(name[len("quiet"):])] if group == "quiet" else at
                     if copy_slew == slew:
                         charges[direction].append(charge)
@@ -573,7 +656,7 @@ def assemble(logic, parts, supply):
         input_power.append({"pin": pin, "when": None, "index_1": list(SLEWS),
                             "rise_power": rows["rise"], "fall_power": rows["fall"]})
 
-    return {"pins": pins, "ff": None,
+    return {"pins": pins, "ff": None, "complements": dict(complements),
             "leakage": [{"when": when, "value": power * NANO} for when, power in leakage.items()],
             "arcs": arcs, "input_power": input_power, "constraints": []}
 
@@ -585,7 +668,9 @@ EDGE_TOLERANCE = 0.01       # of the table slew
 def check_edges(folder):
     """Every applied input edge of a cell at a corner has the 20-80% time of its table slew.
 
-    Returns the number of edges checked and raises on the first that is off.
+    The edges of a complement that ramps with the driven pin are checked too, and must
+    start where the driven pin's do. Returns the number of edges checked and raises on the
+    first that is off.
     """
     pin_folders = sorted(path.parent for path in Path(folder).glob("*/runs.json"))
     if not pin_folders:
@@ -599,21 +684,35 @@ def check_edges(folder):
             raise CharacteriseError(f"{pin_folder / 'runs.json'}: cannot read it ({error})") from None
         for run in runs:
             try:
-                text = (pin_folder / run["wave"]).read_text()
+                wave_file, pin, paired, copies = run["wave"], run["pin"], run["paired"], run["copies"]
+                text = (pin_folder / wave_file).read_text()
+            except (KeyError, TypeError) as error:
+                raise CharacteriseError(f"{pin_folder / 'runs.json'}: a run without {error}") from None
             except OSError:
-                raise CharacteriseError(f"{pin_folder}: no {run['wave']}") from None
-            copies = run["copies"]
-            names = [f"v({run['pin'].lower()}_{name})" for name in copies]
+                raise CharacteriseError(f"{pin_folder}: no {wave_file}") from None
+            names = [f"v({each.lower()}_{name})" for each in [pin, *paired] for name in copies]
             times, waves = parse_waves(text, names, 0)
             for name, slew in copies.items():
-                wave = waves[f"v({run['pin'].lower()}_{name})"]
-                rising = edge(times, wave, True, times[0], supply)[1]
-                falling = edge(times, wave, False, times[0], supply)[1]
-                for direction, seen in (("rising", rising), ("falling", falling)):
-                    if abs(seen * NANO - slew) > EDGE_TOLERANCE * slew:
+                wave = waves[f"v({pin.lower()}_{name})"]
+                rising, rising_slew = edge(times, wave, True, times[0], supply)
+                falling, falling_slew = edge(times, wave, False, times[0], supply)
+                seen = [(pin, "rising", rising_slew), (pin, "falling", falling_slew)]
+                for other in paired:
+                    wave = waves[f"v({other.lower()}_{name})"]
+                    other_falling, other_falling_slew = edge(times, wave, False, times[0], supply)
+                    other_rising, other_rising_slew = edge(times, wave, True, other_falling, supply)
+                    for direction, moment, driven_moment in (("falling", other_falling, rising),
+                                                             ("rising", other_rising, falling)):
+                        if abs(moment - driven_moment) > EDGE_TOLERANCE * slew * 1e-9:
+                            raise CharacteriseError(
+                                f"{pin_folder.name} {other} {direction} on copy {name} in {wave_file}: its 50% "
+                                f"point is {(moment - driven_moment) * NANO:.6g} ns from that of {pin}")
+                    seen += [(other, "falling", other_falling_slew), (other, "rising", other_rising_slew)]
+                for each, direction, transition in seen:
+                    if abs(transition * NANO - slew) > EDGE_TOLERANCE * slew:
                         raise CharacteriseError(
-                            f"{pin_folder.name} {direction} on copy {name} in {run['wave']}: 20-80% time "
-                            f"{seen * NANO:.6g} ns, table slew {slew:g} ns")
+                            f"{pin_folder.name} {each} {direction} on copy {name} in {wave_file}: 20-80% time "
+                            f"{transition * NANO:.6g} ns, table slew {slew:g} ns")
                     checked += 1
     return checked
 

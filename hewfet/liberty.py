@@ -174,35 +174,71 @@ def sdf_condition(tree) -> str:
     return f" {symbol} ".join(parts)
 
 
-def sense(function: str, pin: str, inputs, when: str | None = None) -> str:
-    """Timing sense of the output given by function towards input pin, over the states that when allows."""
+def check_complements(complements, inputs) -> dict[str, str]:
+    """Complementary inputs as complement: partner, each partner a plain input."""
+    if not isinstance(complements, dict):
+        raise LibertyError(f"complements {complements!r} is not a mapping")
+    for pin, partner in complements.items():
+        if pin == partner:
+            raise LibertyError(f"{pin} is named as its own complement")
+        if pin not in inputs or partner not in inputs or partner in complements:
+            raise LibertyError(f"complement {pin!r} of {partner!r}: both must be inputs of "
+                               f"{', '.join(inputs)}, and the partner no complement itself")
+    return dict(complements)
+
+
+def legal(state: dict[str, int], complements: dict[str, str]) -> bool:
+    return all(state[pin] != state[partner] for pin, partner in complements.items())
+
+
+def linked(pin: str, inputs, complements: dict[str, str]) -> list[str]:
+    """The inputs that switch with pin: itself, its partner and the partner's complements."""
+    root = complements.get(pin, pin)
+    return [name for name in inputs if complements.get(name, name) == root]
+
+
+def sense(function: str, pin: str, inputs, when: str | None = None, complements=None) -> str:
+    """Timing sense of the output given by function towards input pin, over the states that when allows.
+
+    With complements, only states that hold each complement opposite its partner count, and
+    pin switches together with the inputs linked to it.
+    """
     inputs = list(inputs)
+    complements = check_complements(complements or {}, inputs)
     tree = parse(function)
     if pin not in inputs:
         raise LibertyError(f"{pin} is not among the inputs {', '.join(inputs)}")
     unknown = variables(tree) - set(inputs)
     if unknown:
         raise LibertyError(f"function {function!r} uses {', '.join(sorted(unknown))}, which is not an input")
+    switching = linked(pin, inputs, complements)
     condition = None
     if when is not None:
         condition = parse(when)
         names = variables(condition)
-        if pin in names:
-            raise LibertyError(f"when {when!r} names the switching pin {pin}")
+        for name in switching:
+            if name in names:
+                raise LibertyError(f"when {when!r} names the switching pin {name}")
         unknown = names - set(inputs)
         if unknown:
             raise LibertyError(f"when {when!r} uses {', '.join(sorted(unknown))}, which is not an input")
 
-    others = [name for name in inputs if name != pin]
+    root = complements.get(pin, pin)
+    others = [name for name in inputs if name not in switching and name not in complements]
     rises = falls = False
     allowed = 0
     for bits in product((0, 1), repeat=len(others)):
         state = dict(zip(others, bits))
+        state |= {name: 1 - state[partner] for name, partner in complements.items() if partner in state}
         if condition is not None and not evaluate(condition, state):
             continue
         allowed += 1
-        low = evaluate(tree, {**state, pin: 0})
-        high = evaluate(tree, {**state, pin: 1})
+        levels = []
+        for level in (0, 1):
+            driven = level if pin == root else 1 - level
+            levels.append(evaluate(tree, state | {name: driven if name == root else 1 - driven
+                                                  for name in switching}))
+        low, high = levels
         rises |= high > low
         falls |= low > high
 
@@ -274,6 +310,15 @@ def _table(rows, first, second, where, positive=False) -> list[list[float]]:
     return [_row(row, len(second), f"{where}[{index}]", positive) for index, row in enumerate(rows)]
 
 
+def _legal_only(condition, inputs, complements) -> bool:
+    """Whether every input state that condition allows holds each complement opposite its partner."""
+    for bits in product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, bits))
+        if evaluate(condition, state) and not legal(state, complements):
+            return False
+    return True
+
+
 def _condition(when, names, where):
     if when is None:
         return None
@@ -287,7 +332,7 @@ def _condition(when, names, where):
 def check(record, cell: str, corner: str, ports: list[str] | None = None) -> dict:
     """Raise LibertyError unless record is a whole characterisation of cell at corner."""
     where = f"{cell}/{corner}"
-    _keys(record, RECORD_KEYS, (), where)
+    _keys(record, RECORD_KEYS, ("complements",), where)
     if record["cell"] != cell:
         raise LibertyError(f"{where}: record is for cell {record['cell']!r}")
     if record["corner"] != corner:
@@ -332,6 +377,7 @@ def check(record, cell: str, corner: str, ports: list[str] | None = None) -> dic
             raise LibertyError(f"{where}: pins {' '.join(names) or 'none'} differ from the schematic's "
                                f"{' '.join(signals) or 'none'}")
     pins = {pin["name"]: pin for pin in record["pins"]}
+    complements = check_complements(record["complements"], inputs) if "complements" in record else {}
 
     # FLIP-FLOP
     state: tuple[str, ...] = ()
@@ -361,7 +407,9 @@ def check(record, cell: str, corner: str, ports: list[str] | None = None) -> dic
     for index, item in enumerate(record["leakage"]):
         at = f"{where} leakage[{index}]"
         _keys(item, ("when", "value"), (), at)
-        _condition(_text(item["when"], f"{at} when"), names + list(state), at)
+        condition = _condition(_text(item["when"], f"{at} when"), names + list(state), at)
+        if complements and not _legal_only(condition, inputs + list(state), complements):
+            raise LibertyError(f"{at}: state {item['when']!r} sets a complement equal to its partner")
         if _number(item["value"], f"{at} value") < 0:
             raise LibertyError(f"{at}: leakage {item['value']} is below zero")
         if item["when"] in seen:
@@ -383,7 +431,7 @@ def check(record, cell: str, corner: str, ports: list[str] | None = None) -> dic
             raise LibertyError(f"{at}: related_pin {arc['related_pin']!r} is no input of the cell")
         at = f"{where} arc {arc['related_pin']}->{arc['pin']}" + (f" when {arc['when']}" if arc["when"] else "")
         condition = _condition(arc["when"], inputs, at)
-        if condition is not None and arc["related_pin"] in variables(condition):
+        if condition is not None and set(linked(arc["related_pin"], inputs, complements)) & variables(condition):
             raise LibertyError(f"{at}: when names the switching pin")
         first = _axis(arc["index_1"], f"{at} index_1")
         second = _axis(arc["index_2"], f"{at} index_2")
@@ -401,7 +449,7 @@ def check(record, cell: str, corner: str, ports: list[str] | None = None) -> dic
         if arc["timing_type"] == "combinational":
             if variables(parse(function)) & set(STATE):
                 raise LibertyError(f"{at}: a combinational arc to a stored output")
-            expected = sense(function, arc["related_pin"], inputs, arc["when"])
+            expected = sense(function, arc["related_pin"], inputs, arc["when"], complements)
             if arc["timing_sense"] != expected:
                 raise LibertyError(f"{at}: timing_sense {arc['timing_sense']} but {function!r} "
                                    f"gives {expected}")
@@ -425,8 +473,10 @@ def check(record, cell: str, corner: str, ports: list[str] | None = None) -> dic
             if not any((name, clock, None, edge) in arcs for clock, edge in needed):
                 raise LibertyError(f"{where}: no clock arc to {name}")
             continue
+        # A complement switches with its partner, so each pin of a pair needs its own arc
         for pin in inputs:
-            if pin in variables(tree) and (name, pin, None, "combinational") not in arcs:
+            needed = set(linked(pin, inputs, complements)) & variables(tree)
+            if needed and (name, pin, None, "combinational") not in arcs:
                 raise LibertyError(f"{where}: no default arc {pin}->{name}")
 
     # INPUT POWER

@@ -232,6 +232,191 @@ def test_arcs_of_a_non_unate_pin_carry_a_when_for_each_side_state():
     assert len(arcs) == 12
 
 
+# COMPLEMENTARY INPUTS
+
+MUX = char.CELLS["hewfet_mux2i_1"]
+MUX_INPUTS = ["A0", "A1", "S", "S_N"]
+
+
+def legal(state):
+    return state["S_N"] == 1 - state["S"]
+
+
+def test_mux_events_and_states_are_all_legal():
+    assert char.inputs_of(MUX) == MUX_INPUTS
+    switching, quiet = char.events(MUX, MUX_INPUTS)
+    assert len(switching) == 6 and len(quiet) == 6
+    for event in switching + quiet:
+        assert event.pin != "S_N"
+        assert legal(event.state(0)) and legal(event.state(1))
+        assert event.followers() == (["S_N"] if event.pin == "S" else [])
+    assert all(dict(event.side)["S"] == 0 for event in switching if event.pin == "A0")
+    assert all(dict(event.side)["S"] == 1 for event in switching if event.pin == "A1")
+    assert {char.when_of(dict(event.side)) for event in switching if event.pin == "S"} == {"!A0&A1", "A0&!A1"}
+    states = char.states_of(MUX_INPUTS, MUX.complements)
+    assert len(states) == 8 and all(legal(state) for state in states.values())
+    assert states["state0"] == {"A0": 0, "A1": 0, "S": 0, "S_N": 1}
+
+
+def test_the_s_event_carries_s_n_opposite_s():
+    event = char.Event("S", (("A0", 0), ("A1", 1)), (("S_N", "S"),))
+    assert event.state(1) == {"A0": 0, "A1": 1, "S": 1, "S_N": 0}
+    assert event.state(0) == {"A0": 0, "A1": 1, "S": 0, "S_N": 1}
+    held = char.Event("A0", (("A1", 1), ("S", 0)), (("S_N", "S"),))
+    assert held.state(1)["S_N"] == 1 and held.followers() == []
+
+
+@pytest.mark.parametrize("complements, message", [
+    ({"S_N": "T"}, "complement 'S_N' of 'T': both must be inputs"),
+    ({"S": "S"}, "S is named as its own complement"),
+    ({"S_N": "S", "S": "S_N"}, "the partner no complement itself"),
+])
+def test_an_unknown_or_self_referencing_complement_fails(complements, message):
+    logic = Logic(MUX.functions, INVERTER.loads, complements)
+    with pytest.raises(CharacteriseError, match=message):
+        char.events(logic, char.inputs_of(logic))
+
+
+def test_a_pair_state_that_the_function_cannot_evaluate_fails():
+    with pytest.raises(CharacteriseError, match=r"in the state !A0&!S&S_N: no value for A1"):
+        char.events(MUX, ["A0", "S", "S_N"])
+    with pytest.raises(CharacteriseError, match="complement 'S_N' of 'S': both must be inputs"):
+        char.events(MUX, ["A0", "A1", "S"])
+
+
+def test_a_complement_is_never_driven_alone(tmp_path):
+    netlist = schematic(tmp_path, "hewfet_mux2i_1")
+    with pytest.raises(CharacteriseError, match="S_N of hewfet_mux2i_1 only follows its partner"):
+        char.cell_runs(netlist, "hewfet_mux2i_1", "tt_025C_1v80", tmp_path / "runs", ["S_N"])
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("group, slew", [(char.NEAR, 0.05), (char.QUIET, 1.5)])
+def test_source_points_of_a_paired_ramp(group, slew):
+    event = char.Event("S", (("A0", 0), ("A1", 1)), (("S_N", "S"),))
+    copy = Copy("quiet2", char.QUIET, (("Y", 0.0005),), char.SLEWS[2]) if group == char.QUIET \
+        else Copy("y0", char.NEAR, (("Y", 0.0005),))
+    select = char.source_points(copy, "S", event, slew, group, SUPPLY)
+    complement = char.source_points(copy, "S_N", event, slew, group, SUPPLY)
+    length = char.ramp(copy.slew or slew) * NANO
+    first, second = char.FIRST_EDGE * NANO, char.second_edge(slew, group) * NANO
+    assert [time for time, _ in select] == [time for time, _ in complement] == \
+        [0.0, first, first + length, second, second + length]
+    assert [level for _, level in select] == [0.0, 0.0, SUPPLY, SUPPLY, 0.0]
+    assert [level for _, level in complement] == [SUPPLY, SUPPLY, 0.0, 0.0, SUPPLY]
+    assert char.source_points(copy, "A1", event, slew, group, SUPPLY) == [(0.0, SUPPLY)]
+    assert char.source_points(copy, "A0", event, slew, group, SUPPLY) == [(0.0, 0.0)]
+
+
+def test_copies_outside_the_run_rest_in_a_legal_state():
+    event = char.Event("A1", (("A0", 1), ("S", 1)), (("S_N", "S"),))
+    idle = Copy("y5", char.FAR, (("Y", 0.0332277),))
+    rest = {pin: char.source_points(idle, pin, event, 0.05, char.NEAR, SUPPLY) for pin in MUX_INPUTS}
+    assert rest == {"A0": [(0.0, 0.0)], "A1": [(0.0, 0.0)], "S": [(0.0, 0.0)], "S_N": [(0.0, SUPPLY)]}
+    held = {pin: char.source_points(Copy("y0", char.NEAR, ()), pin, event, 0.05, char.NEAR, SUPPLY)
+            for pin in ("A0", "S", "S_N")}
+    assert held == {"A0": [(0.0, SUPPLY)], "S": [(0.0, SUPPLY)], "S_N": [(0.0, 0.0)]}
+
+
+def test_energy_counts_the_complement_source():
+    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
+    end = 1e-9
+    columns = {"i(vpwr_y0)": [(0, -1e-6), (end, -1e-6)]}
+    for pin, level, amps in (("a0", 0.0, 0.0), ("a1", SUPPLY, 0.0), ("s", SUPPLY, -2e-6), ("s_n", SUPPLY, -3e-6)):
+        columns[f"v({pin}_y0)"] = [(0, level), (end, level)]
+        columns[f"i(v{pin}_y0)"] = [(0, amps), (end, amps)]
+    times, waves = char.parse_waves(wave_text(columns, end, step=1e-11), list(columns), end)
+    energy = char.delivered(times, waves, copy, MUX_INPUTS, SUPPLY, 0.0, end)
+    assert energy == pytest.approx(SUPPLY * (1e-6 + 2e-6 + 3e-6) * end, rel=1e-9)
+
+
+def mux_measured(delays, charges):
+    """Synthetic figures of the mux: delays[event](row, column), and the charges of S and S_N by side state."""
+    switching, quiet = char.events(MUX, MUX_INPUTS)
+    measured = synthetic_measured(MUX, switching, delays)
+    for (event, slew, group), figures in measured.items():
+        for direction, entry in figures.items():
+            copies = [f"y{index}" for index, _ in enumerate(MUX.loads) if char.group_of(index) == group]
+            own, paired = charges.get((event, direction), (1e-15, 1e-15))
+            entry["charge"] = {name: own for name in copies}
+            entry["paired"] = {pin: {name: paired for name in copies} for pin in event.followers()}
+    for event in quiet:
+        figures = {}
+        for direction in ("rise", "fall"):
+            own, paired = charges.get((event, direction), (1e-15, 1e-15))
+            figures[direction] = {
+                "moved": {}, "delay": {}, "transition": {},
+                "energy": {f"quiet{index}": 1e-15 for index in range(len(char.SLEWS))},
+                "charge": {f"quiet{index}": own for index in range(len(char.SLEWS))},
+                "paired": {pin: {f"quiet{index}": paired for index in range(len(char.SLEWS))}
+                           for pin in event.followers()}}
+        measured[(event, None, "quiet")] = figures
+    states = char.states_of(MUX_INPUTS, MUX.complements).values()
+    leakage = {char.state_key(state, MUX_INPUTS): 1e-9 for state in states}
+    return [{"pins": [pin], "leakage": leakage,
+             "measured": {key: value for key, value in measured.items() if key[0].pin == pin}}
+            for pin in ("A0", "A1", "S")]
+
+
+@pytest.mark.parametrize("slower", ["!A0&A1", "A0&!A1"])
+def test_mux_select_is_non_unate_with_a_group_for_each_side_state(slower):
+    switching, _ = char.events(MUX, MUX_INPUTS)
+    delays = {event: (lambda row, column: 1.0) for event in switching}
+    for event in switching:
+        if event.pin == "S":
+            value = 3.0 if char.when_of(dict(event.side)) == slower else 2.0
+            delays[event] = lambda row, column, value=value: value
+    record = char.assemble(MUX, mux_measured(delays, {}), SUPPLY)
+    arcs = {(arc["related_pin"], arc["when"]): arc for arc in record["arcs"]}
+    assert sorted(arcs, key=str) == sorted([("A0", None), ("A1", None), ("S", None), ("S", "!A0&A1"),
+                                            ("S", "A0&!A1"), ("S_N", None), ("S_N", "!A0&A1"),
+                                            ("S_N", "A0&!A1")], key=str)
+    assert arcs[("S", "!A0&A1")]["timing_sense"] == "negative_unate"
+    assert arcs[("S", "A0&!A1")]["timing_sense"] == "positive_unate"
+    assert arcs[("S", None)]["timing_sense"] == arcs[("S_N", None)]["timing_sense"] == "non_unate"
+    assert arcs[("S_N", "!A0&A1")]["timing_sense"] == "positive_unate"
+    assert arcs[("S_N", "A0&!A1")]["timing_sense"] == "negative_unate"
+    assert arcs[("A0", None)]["timing_sense"] == arcs[("A1", None)]["timing_sense"] == "negative_unate"
+    assert arcs[("S", slower)]["cell_rise"][0][0] == pytest.approx(3.0 * 1e9)
+    assert arcs[("S", None)]["cell_rise"] == arcs[("S", slower)]["cell_rise"]
+    assert arcs[("S", None)]["cell_fall"] == arcs[("S", slower)]["cell_fall"]
+    # the complement sees the same edges, and the pair's energy stays on S alone
+    for when in (None, "!A0&A1", "A0&!A1"):
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert arcs[("S_N", when)][key] == arcs[("S", when)][key]
+        assert "rise_power" in arcs[("S", when)] and "rise_power" not in arcs[("S_N", when)]
+    assert record["complements"] == {"S_N": "S"}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_complement_capacitance_is_its_own_charge_over_swing(order):
+    switching, quiet = char.events(MUX, MUX_INPUTS)
+    selects = [event for event in switching + quiet if event.pin == "S"]
+    # the side state with the larger charges comes first, then second
+    big, small = (selects[0], selects[1]) if order == 0 else (selects[1], selects[0])
+    charges = {(big, "rise"): (5e-15, 4e-15), (big, "fall"): (6e-15, 7e-15),
+               (small, "rise"): (2e-15, 1e-15), (small, "fall"): (3e-15, 2e-15)}
+    delays = {event: (lambda row, column: 1.0) for event in switching}
+    record = char.assemble(MUX, mux_measured(delays, charges), SUPPLY)
+    pins = {pin["name"]: pin for pin in record["pins"] if pin["direction"] == "input"}
+    assert pins["S"]["rise_capacitance"] == pytest.approx(5e-15 / SUPPLY * 1e12)
+    assert pins["S"]["fall_capacitance"] == pytest.approx(6e-15 / SUPPLY * 1e12)
+    # S_N rises while S falls
+    assert pins["S_N"]["rise_capacitance"] == pytest.approx(7e-15 / SUPPLY * 1e12)
+    assert pins["S_N"]["fall_capacitance"] == pytest.approx(4e-15 / SUPPLY * 1e12)
+    assert [item["when"] for item in record["leakage"]] == [
+        "!A0&!A1&!S&S_N", "!A0&!A1&S&!S_N", "!A0&A1&!S&S_N", "!A0&A1&S&!S_N",
+        "A0&!A1&!S&S_N", "A0&!A1&S&!S_N", "A0&A1&!S&S_N", "A0&A1&S&!S_N"]
+
+
+def test_mux_assembly_expects_no_runs_of_the_complement():
+    switching, _ = char.events(MUX, MUX_INPUTS)
+    parts = mux_measured({event: (lambda row, column: 1.0) for event in switching}, {})
+    parts.append({"pins": ["S_N"], "leakage": {}, "measured": {}})
+    with pytest.raises(CharacteriseError, match="expected A0, A1, S$"):
+        char.assemble(MUX, parts, SUPPLY)
+
+
 def test_assembly_without_a_pin_fails():
     logic = char.CELLS["hewfet_xor_xnor_1"]
     with pytest.raises(CharacteriseError, match="expected A, B"):
@@ -279,7 +464,7 @@ def edge_run(folder, ramp_factor, slew=0.05):
                                   (end, 0)]}, end)
     (folder / "wave_000.txt").write_text(text)
     plan = {"supply": SUPPLY, "inputs": ["A"], "outputs": ["Y"],
-            "runs": [{"wave": "wave_000.txt", "pin": "A", "group": "near", "copies": {"y0": slew}}]}
+            "runs": [{"wave": "wave_000.txt", "pin": "A", "paired": [], "group": "near", "copies": {"y0": slew}}]}
     (folder / "runs.json").write_text(json.dumps(plan))
 
 
@@ -291,6 +476,39 @@ def test_applied_edges_must_have_the_table_slew(tmp_path, factor, passes):
     else:
         with pytest.raises(CharacteriseError, match="20-80% time"):
             char.check_edges(tmp_path)
+
+
+def paired_edge_run(folder, offset, slew=0.05):
+    """S rising while S_N falls on the same ramp, with the edges of S_N moved by offset (s)."""
+    folder.mkdir(parents=True)
+    end = 4e-9
+    first = char.FIRST_EDGE * NANO
+    ramp = char.ramp(slew) * NANO
+    select = [(0, 0), (first, 0), (first + ramp, SUPPLY), (2e-9, SUPPLY), (2e-9 + ramp, 0), (end, 0)]
+    complement = [(time + offset if 0 < time < end else time, SUPPLY - level) for time, level in select]
+    (folder / "wave_000.txt").write_text(wave_text({"v(s_y0)": select, "v(s_n_y0)": complement}, end))
+    plan = {"supply": SUPPLY, "inputs": ["S", "S_N"], "outputs": ["Y"],
+            "runs": [{"wave": "wave_000.txt", "pin": "S", "paired": ["S_N"], "group": "near", "copies": {"y0": slew}}]}
+    (folder / "runs.json").write_text(json.dumps(plan))
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0, True), (0.49e-12, True), (0.51e-12, False), (-0.51e-12, False)])
+def test_a_paired_edge_must_start_with_its_partner(tmp_path, offset, passes):
+    paired_edge_run(tmp_path / "runs", offset)
+    if passes:
+        assert char.check_edges(tmp_path) == 4
+    else:
+        with pytest.raises(CharacteriseError, match="S_N falling on copy y0 .* from that of S"):
+            char.check_edges(tmp_path)
+
+
+def test_edge_check_of_a_run_without_its_paired_list_fails(tmp_path):
+    paired_edge_run(tmp_path / "runs", 0.0)
+    plan = json.loads((tmp_path / "runs" / "runs.json").read_text())
+    del plan["runs"][0]["paired"]
+    (tmp_path / "runs" / "runs.json").write_text(json.dumps(plan))
+    with pytest.raises(CharacteriseError, match="a run without 'paired'"):
+        char.check_edges(tmp_path)
 
 
 def test_edge_check_without_runs_fails(tmp_path):
@@ -367,18 +585,25 @@ def simulated(short_grid, tmp_path_factory):
     load = 0.05
     char.CELLS["char_inverter"] = Logic({"Y": "!A"}, (0.0005, load))
     char.CELLS["hewfet_xor_xnor_1_schematic"] = Logic(char.CELLS["hewfet_xor_xnor_1"].functions, (0.0005, load))
+    char.CELLS["hewfet_mux2i_1_schematic"] = Logic(MUX.functions, (0.0005, load), MUX.complements)
     xor = schematic(folder, "hewfet_xor_xnor_1")
     xor.write_text(xor.read_text().replace(".SUBCKT hewfet_xor_xnor_1 ", ".SUBCKT hewfet_xor_xnor_1_schematic "))
+    mux = schematic(folder, "hewfet_mux2i_1")
+    mux.write_text(mux.read_text().replace(".SUBCKT hewfet_mux2i_1 ", ".SUBCKT hewfet_mux2i_1_schematic "))
     try:
         from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=3) as pool:
             inverter = pool.submit(char.cell_runs, CASES / "char_inverter.spice", "char_inverter", "tt_025C_1v80",
                                    folder / "inverter")
             exclusive = pool.submit(char.cell_runs, xor, "hewfet_xor_xnor_1_schematic", "tt_025C_1v80",
                                     folder / "xor", ["A"])
-            yield {"inverter": inverter.result(), "xor": exclusive.result(), "load": load, "folder": folder}
+            select = pool.submit(char.cell_runs, mux, "hewfet_mux2i_1_schematic", "tt_025C_1v80",
+                                 folder / "mux", ["S"])
+            yield {"inverter": inverter.result(), "xor": exclusive.result(), "mux": select.result(), "load": load,
+                   "folder": folder}
     finally:
         del char.CELLS["char_inverter"], char.CELLS["hewfet_xor_xnor_1_schematic"]
+        del char.CELLS["hewfet_mux2i_1_schematic"]
 
 
 def test_inverter_energy_against_c_v_squared(simulated):
@@ -411,4 +636,40 @@ def test_xor_energy_counts_its_input_sources(simulated):
 
 
 def test_applied_edges_of_a_real_run(simulated):
+    """The inverter, the XOR-XNOR's A and the mux's S with S_N beside it."""
     assert char.check_edges(simulated["folder"]) > 0
+
+
+def test_mux_deck_never_applies_an_illegal_select(simulated):
+    """Before every operating point and transient, S and S_N of each copy add up to the supply at every breakpoint."""
+    blocks, current = [], {}
+    for line in (simulated["folder"] / "mux" / "deck.sp").read_text().splitlines():
+        if line.startswith("alter @"):
+            source = line.split("@")[1].split("[")[0]
+            values = [float(word) for word in line.split("[ ")[1].rstrip(" ]").split()]
+            current[source] = list(zip(values[::2], values[1::2]))
+        elif line == "op" or line.startswith("tran "):
+            blocks.append(dict(current))
+    assert len(blocks) == 8 + 6
+    for block in blocks:
+        copies = {source[len("vs_n_"):] for source in block if source.startswith("vs_n_")}
+        assert copies
+        for name in copies:
+            select, complement = block[f"vs_{name}"], block[f"vs_n_{name}"]
+            for moment in sorted({time for time, _ in select + complement}):
+                assert interpolate(select, moment) + interpolate(complement, moment) == pytest.approx(SUPPLY)
+
+
+def test_mux_complement_is_charged_by_its_own_source(simulated):
+    part = simulated["mux"]
+    assert sorted(part["leakage"]) == sorted(char.state_key(state, MUX_INPUTS)
+                                             for state in char.states_of(MUX_INPUTS, MUX.complements).values())
+    event = char.Event("S", (("A0", 0), ("A1", 1)), (("S_N", "S"),))
+    figures = part["measured"][(event, char.SLEWS[0], "near")]
+    for direction in ("rise", "fall"):
+        assert figures[direction]["moved"] == {"Y": 0 if direction == "rise" else 1}
+        # each source charges a gate of a few fF through its own edge
+        assert 0.5e-15 < figures[direction]["charge"]["y0"] < 20e-15
+        assert 0.5e-15 < figures[direction]["paired"]["S_N"]["y0"] < 20e-15
+    runs = json.loads((simulated["folder"] / "mux" / "runs.json").read_text())["runs"]
+    assert runs and all(run["pin"] == "S" and run["paired"] == ["S_N"] for run in runs)

@@ -13,8 +13,8 @@ from hewfet.liberty import LibertyError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char_records"
 CORNER = "tt_025C_1v80"
-NAMES = ["hewfet_aoi21_1", "hewfet_cgen_1", "hewfet_xor_xnor_1", "hewfet_tspc_dff_1", "hewfet_tap_1",
-         "hewfet_fill_1"]
+NAMES = ["hewfet_aoi21_1", "hewfet_cgen_1", "hewfet_xor_xnor_1", "hewfet_mux2i_1", "hewfet_inv_1",
+         "hewfet_tspc_dff_1", "hewfet_tap_1", "hewfet_fill_1"]
 PORTS = {name: build.ports(ROOT / "cells" / f"{name}.cdl", name) for name in NAMES}
 
 
@@ -119,23 +119,31 @@ def verilog_functions(path: Path) -> dict[str, str]:
     return dict(re.findall(r"^\s*assign\s+(\w+)\s*=\s*(.+?);", path.read_text(), re.MULTILINE))
 
 
+TERNARY = re.compile(r"\(\s*(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)\s*\)")
+
+
 def verilog_value(expression: str, state: dict[str, int]) -> int:
-    # Python's ~, &, ^ and | bind as Verilog's do, and bit 0 of the result is the 1-bit answer
-    code = expression.replace("!", "~")
+    # Python's ~, &, ^ and | bind as Verilog's do, and bit 0 of the result is the 1-bit answer.
+    # A select of single names, (S ? A1 : A0), becomes its and-or form first.
+    code = TERNARY.sub(r"((\1 & \2) | (~\1 & \3))", expression).replace("!", "~")
     assert re.fullmatch(r"[\w\s~&|^()]+", code), expression
     return eval(code, {"__builtins__": {}}, dict(state)) & 1
 
 
-def verilog_sense(expression: str, pin: str, inputs: list[str], allowed) -> str:
+def verilog_sense(expression: str, pin: str, inputs: list[str], allowed, complements=None) -> str:
+    """The sense of pin over the allowed legal states, each complement switching opposite its partner."""
+    complements = complements or {}
     seen = set()
-    others = [name for name in inputs if name != pin]
-    for bits in product((0, 1), repeat=len(others)):
-        state = dict(zip(others, bits))
-        if not allowed(state):
+    for bits in product((0, 1), repeat=len(inputs)):
+        low = dict(zip(inputs, bits))
+        if low[pin] or not liberty.legal(low, complements) or not allowed(low):
             continue
-        low, high = (verilog_value(expression, {**state, pin: level}) for level in (0, 1))
-        if low != high:
-            seen.add("positive_unate" if high > low else "negative_unate")
+        high = dict(low)
+        for name in liberty.linked(pin, inputs, complements):
+            high[name] = 1 - low[name]
+        before, after = verilog_value(expression, low), verilog_value(expression, high)
+        if before != after:
+            seen.add("positive_unate" if after > before else "negative_unate")
     return "non_unate" if len(seen) == 2 else seen.pop()
 
 
@@ -150,6 +158,7 @@ def test_senses_from_the_liberty_function_agree_with_the_verilog(name):
     assigned = verilog_functions(ROOT / "cells" / f"{name}.v")
     outputs = {pin["name"]: pin["function"] for pin in item["pins"] if pin["direction"] == "output"}
     assert sorted(outputs) == sorted(assigned)
+    complements = item.get("complements", {})
     conditions = {(each["pin"], each["related_pin"], each["when"]) for each in item["arcs"]}
     for output, function in outputs.items():
         tree = liberty.parse(function)
@@ -157,14 +166,99 @@ def test_senses_from_the_liberty_function_agree_with_the_verilog(name):
             values = dict(zip(inputs, state))
             assert liberty.evaluate(tree, values) == verilog_value(assigned[output], values)
         for pin in inputs:
-            found = liberty.sense(function, pin, inputs)
-            assert found == verilog_sense(assigned[output], pin, inputs, lambda state: True)
+            found = liberty.sense(function, pin, inputs, complements=complements)
+            assert found == verilog_sense(assigned[output], pin, inputs, lambda state: True, complements)
         for pin_name, related, when in conditions:
             if pin_name == output and when is not None:
                 condition = liberty.parse(when)
                 expected = verilog_sense(assigned[output], related, inputs,
-                                         lambda state: liberty.evaluate(condition, state))
-                assert liberty.sense(function, related, inputs, when) == expected
+                                         lambda state: liberty.evaluate(condition, state), complements)
+                assert liberty.sense(function, related, inputs, when, complements) == expected
+
+
+MUX_INPUTS = ["A0", "A1", "S", "S_N"]
+PAIR = {"S_N": "S"}
+MUX_FUNCTION = "!((S&A1)|(!S&A0))"
+
+
+def test_mux_select_is_non_unate_and_unate_under_each_side_state():
+    assert liberty.sense(MUX_FUNCTION, "S", MUX_INPUTS) == "non_unate"
+    assert liberty.sense(MUX_FUNCTION, "S", MUX_INPUTS, "!A0&A1") == "negative_unate"
+    assert liberty.sense(MUX_FUNCTION, "S", MUX_INPUTS, "A0&!A1") == "positive_unate"
+    assert liberty.sense(MUX_FUNCTION, "A0", MUX_INPUTS) == "negative_unate"
+    assert liberty.sense(MUX_FUNCTION, "A1", MUX_INPUTS) == "negative_unate"
+    for pin, when in (("S", None), ("S", "!A0&A1"), ("A0", None)):
+        assert liberty.sense(MUX_FUNCTION, pin, MUX_INPUTS, when, PAIR) == liberty.sense(MUX_FUNCTION, pin,
+                                                                                           MUX_INPUTS, when)
+
+
+def test_complement_switches_with_its_partner():
+    assert liberty.sense(MUX_FUNCTION, "S_N", MUX_INPUTS, None, PAIR) == "non_unate"
+    assert liberty.sense(MUX_FUNCTION, "S_N", MUX_INPUTS, "!A0&A1", PAIR) == "positive_unate"
+    assert liberty.sense(MUX_FUNCTION, "S_N", MUX_INPUTS, "A0&!A1", PAIR) == "negative_unate"
+    # without the pair the function never reads S_N
+    with pytest.raises(LibertyError, match="does not depend on S_N"):
+        liberty.sense(MUX_FUNCTION, "S_N", MUX_INPUTS)
+    # a function written with both selects is negative unate in S until the pair is known
+    both = "!((S&A1)|(S_N&A0))"
+    assert liberty.sense(both, "S", MUX_INPUTS) == "negative_unate"
+    assert liberty.sense(both, "S", MUX_INPUTS, None, PAIR) == "non_unate"
+
+
+@pytest.mark.parametrize("complements, message", [
+    ({"S_N": "S_N"}, "its own complement"),
+    ({"S_N": "T"}, "both must be inputs"),
+    ({"S_N": "S", "S": "A0"}, "the partner no complement itself"),
+    (["S_N", "S"], "not a mapping"),
+])
+def test_unknown_or_self_referencing_complements_fail(complements, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty.sense(MUX_FUNCTION, "S", MUX_INPUTS, None, complements)
+    item = record("hewfet_mux2i_1")
+    item["complements"] = complements
+    with pytest.raises(LibertyError, match=message):
+        checked(item)
+
+
+def test_when_naming_the_switching_complement_fails():
+    with pytest.raises(LibertyError, match="names the switching pin S_N"):
+        liberty.sense(MUX_FUNCTION, "S", MUX_INPUTS, "S_N", PAIR)
+    item = record("hewfet_mux2i_1")
+    arc(item, "Y", "S", "!A0&A1")["when"] = "!A0&A1&S_N"
+    with pytest.raises(LibertyError, match="when names the switching pin"):
+        checked(item)
+
+
+@pytest.mark.parametrize("pin, when, wrong, right", [
+    ("S", "!A0&A1", "positive_unate", "negative_unate"),
+    ("S", "A0&!A1", "negative_unate", "positive_unate"),
+    ("S_N", "!A0&A1", "negative_unate", "positive_unate"),
+    ("S_N", "A0&!A1", "positive_unate", "negative_unate"),
+])
+def test_mux_select_group_of_the_other_sense_fails(pin, when, wrong, right):
+    item = record("hewfet_mux2i_1")
+    arc(item, "Y", pin, when)["timing_sense"] = wrong
+    with pytest.raises(LibertyError, match=f"when {re.escape(when)}: timing_sense {wrong} but .* gives {right}"):
+        checked(item)
+
+
+def test_mux_without_the_complement_arc_or_the_pair_fails():
+    item = record("hewfet_mux2i_1")
+    item["arcs"] = [each for each in item["arcs"] if (each["related_pin"], each["when"]) != ("S_N", None)]
+    with pytest.raises(LibertyError, match="no default arc S_N->Y"):
+        checked(item)
+    item = record("hewfet_mux2i_1")
+    del item["complements"]
+    with pytest.raises(LibertyError, match="does not depend on S_N"):
+        checked(item)
+
+
+@pytest.mark.parametrize("when", ["!A0&!A1&!S&!S_N", "A0&A1&S"])
+def test_leakage_state_with_a_complement_equal_to_its_partner_fails(when):
+    item = record("hewfet_mux2i_1")
+    item["leakage"][0]["when"] = when
+    with pytest.raises(LibertyError, match="sets a complement equal to its partner"):
+        checked(item)
 
 
 # RECORD CHECKS
@@ -460,6 +554,20 @@ def test_tables_read_back(parsed):
               for timing in timings}
     assert senses == {("A", ""): "non_unate", ("A", "!B"): "positive_unate", ("A", "B"): "negative_unate",
                       ("B", ""): "non_unate", ("B", "!A"): "positive_unate", ("B", "A"): "negative_unate"}
+
+
+def test_mux_groups_read_back(parsed):
+    cell = cell_group(parsed, "hewfet_mux2i_1")
+    output = pin_group(cell, "Y")
+    timings = sorted((plain(timing["related_pin"]), plain(timing["when"] or ""), plain(timing["timing_sense"]))
+                     for timing in output.get_groups("timing"))
+    assert timings == [("A0", "", "negative_unate"), ("A1", "", "negative_unate"),
+                       ("S", "", "non_unate"), ("S", "!A0&A1", "negative_unate"), ("S", "A0&!A1", "positive_unate"),
+                       ("S_N", "", "non_unate"), ("S_N", "!A0&A1", "positive_unate"),
+                       ("S_N", "A0&!A1", "negative_unate")]
+    powered = sorted(plain(group["related_pin"]) for group in output.get_groups("internal_power"))
+    assert powered == ["A0", "A1", "S", "S", "S"]
+    assert float(pin_group(cell, "S_N")["capacitance"]) == 0.00334
 
 
 def test_when_carries_an_sdf_condition(parsed):

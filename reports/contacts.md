@@ -9,6 +9,8 @@ A joint is one piece of a conductor joined to one piece of the layer above throu
 | hewfet_xor_xnor_1 | 51 | 6 |
 | hewfet_cgen_1 | 24 | 6 |
 | hewfet_aoi21_1 | 16 | 0 |
+| hewfet_mux2i_1 | 22 | 0 |
+| hewfet_inv_1 | 7 | 0 |
 | hewfet_tspc_dff_1 | 42 | 11 |
 | hewfet_tap_1 | 4 | 0 |
 | hewfet_fill_1 | 2 | 2 |
@@ -38,6 +40,14 @@ A joint is one piece of a conductor joined to one piece of the layer above throu
 | ndiff | X | 3.365, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
 
 ## hewfet_aoi21_1
+
+Every joint has two or more cuts.
+
+## hewfet_mux2i_1
+
+Every joint has two or more cuts.
+
+## hewfet_inv_1
 
 Every joint has two or more cuts.
 

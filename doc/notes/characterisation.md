@@ -2,7 +2,7 @@
 
 `make` characterises every drawn cell at tt_025C_1v80 and ss_100C_1v60 and writes build/lib/hewfet__tt_025C_1v80.lib and build/lib/hewfet__ss_100C_1v60.lib. `make update` copies them to lib/, and sign-off compares the committed files with the rebuilt ones within 1% or 0.5 ps. The flow is:
 
-1. `signoff extract signoff/hewfet.toml CELL` writes build/extracted/CELL.spice for the four cells with logic. This is the netlist that the `arcs` check of sign-off simulates again, so we characterise it and no other.
+1. `signoff extract signoff/hewfet.toml CELL` writes build/extracted/CELL.spice for the six cells with logic. This is the netlist that the `arcs` check of sign-off simulates again, so we characterise it and no other.
 2. `python3 -m hewfet.characterise --build build` writes build/char/CELL/CORNER/record.json for every cell, with tables, capacitances, leakage and energies in Liberty units.
 3. `python3 -m hewfet.liberty` turns the records of one corner into a whole library, and `python3 -m hewfet.specify` writes the Verilog models of build/verilog/ with specify blocks taken from the tt library.
 
@@ -15,15 +15,15 @@ The grid is one fixed set of points on every machine, because the committed Libe
 | Axis | Points |
 |---|---|
 | Input slew (ns) | 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 |
-| Load of XOR-XNOR, CGEN and AOI21 (pF) | 0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143 |
+| Load of every combinational cell (pF) | 0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143 |
 
-The slews are the hd library's own index. The load axis is that of the kit's xor2_1, which spans the hd range from 0.5 fF to the load where a _1 drive reaches about 1.5 ns of output slew. We use it for all three combinational cells, including CGEN, where maj3_1 runs to 156 fF. At 156 fF the CGEN output needed more than the 4 ns settling window that we first gave it, and the larger window would have raised characterisation time by a third. max_capacitance of each output is the last point, 76.9 fF. The flip-flop's axes are in doc/notes/tspc.md.
+The slews are the hd library's own index. The load axis is that of the kit's xor2_1, which spans the hd range from 0.5 fF to the load where a _1 drive reaches about 1.5 ns of output slew. We use it for every combinational cell, including CGEN, where maj3_1 runs to 156 fF. At 156 fF the CGEN output needed more than the 4 ns settling window that we first gave it, and the larger window would have raised characterisation time by a third. max_capacitance of each output is the last point, 76.9 fF. The flip-flop's axes are in doc/notes/tspc.md.
 
 ## Benches
 
 One ngspice process serves one combinational cell at one corner. It loads the models once and runs every transient from its `.control` block. The deck holds one copy of the cell for each output and load, each with its own VPWR source, its own input sources and its own load capacitor. A cell with two outputs (the XOR-XNOR) loads one output at a time and has one more copy with no load. Seven further copies, one for each slew, measure input edges that move no output.
 
-The copies are run in three groups, and every transient drives one group while the others sit at 0 V:
+The copies are run in three groups, and every transient drives one group while the inputs of the others sit at 0 V (a complementary input at the supply):
 
 | Group | Copies | Settling after the ramp | Largest time step |
 |---|---|---|---|
@@ -43,6 +43,14 @@ We chose the time steps by comparing the tables of hewfet_aoi21_1 at tt, three s
 - **Leakage** is an operating point for every input state, and it counts the power of every source, VPWR and the inputs.
 - **Internal energy** of an arc is the energy that VPWR and every input source deliver from the start of the edge to the end of its window, less the mean leakage of the states before and after over the window, less C V^2 of the load only where the output rises. The input sources matter in the XOR-XNOR, whose inputs drive its pass devices (design review XR-4). Where two outputs move together, each output's table holds the energy with only that output loaded, less half the energy of the unloaded copy, so the two tables add up to the energy of the edge at both loads.
 - **Input power** of a pin is the energy of an edge that moves no output, at each slew, the greatest over such side states. The XOR-XNOR has none, because every edge of A or B moves both outputs.
+
+## Complementary inputs
+
+MUX2I takes its select both ways round, S and S_N = !S, and its sign-off entry allows only those states (`legal = "S ^ S_N"`). The cell's entry in hewfet.characterise names S_N as the complement of S. Only S, A0 and A1 are driven. When S ramps, S_N ramps the other way on the same points, and every held state, operating point and idle copy keeps S_N opposite S, so an illegal state is never applied. The energy of an S edge counts both sources, and the pin capacitance of S_N is the charge from its own source over the supply, read on its own edge.
+
+The Liberty function of Y is `!((S&A1)|(!S&A0))`, which names S alone, as the Verilog model does. S is then non-unate under the function by itself, and a tool that does not know the pair still reads it right. With S_N in the function, S would read as negative unate. S gets a timing group for each side state that moves Y ("!A0&A1" and "A0&!A1") and a default group, and A0 and A1 are negative unate.
+
+S_N has timing groups of its own with the same tables, seen from S_N: non-unate by default, positive unate under "!A0&A1" and negative under "A0&!A1". In the netlist half of the select edges move Y through the S_N gates alone, and in the column S and S_N come from the two outputs of an XOR-XNOR with different delays, so timing analysis needs the S_N path. These groups carry no power tables, so each edge of the pair is counted once, on S. We built the library with and without them and ran sign-off's `liberty` and `arcs` on scratch copies. Both passed, and with the S_N groups `arcs` drove the pair from S_N and matched our tables. `--check-edges` also checks that every S_N edge has the table slew and starts within 1% of the slew of the S edge it follows.
 
 The Verilog models in verilog/ hold the hand-written function and a specify block. Each path delay is the entry of the tt library's default timing group nearest 0.05 ns and 5 fF (0.0531329 ns, and 0.00620138 pF on the combinational axis or 0.00343455 pF on the flip-flop's). The flip-flop's setup, hold and pulse widths are the entries nearest 0.05 ns on both axes.
 
