@@ -192,7 +192,9 @@ def met2_track(k: int) -> int:
     return MET2_OFFSET + MET2_PITCH * k
 
 
-# Slices of one bit from left to right
+# Slices of one bit from left to right, as planned with a second XOR-XNOR for the sum. The
+# sum-path study chose the inverter and MUX2I, whose order and tracks the column's slice
+# description sets.
 BIT = (("tap", "hewfet_tap_1"), ("xor_p", "hewfet_xor_xnor_1"), ("xor_s", "hewfet_xor_xnor_1"),
        ("cgen", "hewfet_cgen_1"), ("dff_s", "hewfet_tspc_dff_1"), ("dff_co", "hewfet_tspc_dff_1"),
        ("tap_end", "hewfet_tap_1"))

@@ -56,16 +56,18 @@ The Verilog models in verilog/ hold the hand-written function and a specify bloc
 
 ## Results at tt
 
-`python3 benches/study/worst_arc.py` reads lib/hewfet__tt_025C_1v80.lib of commit 2abba9d and the kit's hd Liberty at the same corner and interpolates every default delay table at 0.05 ns and 5 fF. Each row gives the slowest arc of the cell and of its nearest kit cell.
+`python3 benches/study/worst_arc.py` reads lib/hewfet__tt_025C_1v80.lib and the kit's hd Liberty at the same corner and interpolates every default delay table at 0.05 ns and 5 fF. Each row gives the slowest arc of the cell and of its nearest kit cell, the rise plus fall internal energy of that arc's input at the same point, and the largest input capacitance. The figures are from lib/ of commit e1201fc, whose tables of the XOR-XNOR, CGEN, AOI21 and the flip-flop are those of 2abba9d.
 
-| Cell | Worst arc | Delay (ps) | Kit cell | Worst arc | Delay (ps) | Ratio |
-|---|---|---|---|---|---|---|
-| hewfet_xor_xnor_1 | A to XN, rise | 279.7 | xnor2_1 | A to Y, rise | 179.7 | 1.56 |
-| hewfet_cgen_1 | B to X, fall | 203.3 | maj3_1 | C to X, fall | 363.8 | 0.56 |
-| hewfet_aoi21_1 | A2 to Y, rise | 139.5 | a21oi_1 | A2 to Y, rise | 168.7 | 0.83 |
-| hewfet_tspc_dff_1 | CLK to Q, fall | 316.4 | dfxtp_1 | CLK to Q, rise | 316.2 | 1.00 |
+| Cell | Worst arc | Delay (ps) | Energy (fJ) | Largest input (fF) | Kit cell | Worst arc | Delay (ps) | Energy (fJ) | Largest input (fF) | Ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hewfet_xor_xnor_1 | A to XN, rise | 279.7 | 31.58 | B 14.73 | xnor2_1 | A to Y, rise | 179.7 | 26.00 | B 4.56 | 1.56 |
+| hewfet_cgen_1 | B to X, fall | 203.3 | 24.77 | B 4.21 | maj3_1 | C to X, fall | 363.8 | 27.44 | C 3.05 | 0.56 |
+| hewfet_aoi21_1 | A2 to Y, rise | 139.5 | 17.55 | A1 2.85 | a21oi_1 | A2 to Y, rise | 168.7 | 15.01 | A1 2.35 | 0.83 |
+| hewfet_mux2i_1 | A0 to Y, rise | 147.0 | 17.76 | S 3.89 | mux2i_1 | S to Y, rise | 201.9 | 15.25 | S 4.65 | 0.73 |
+| hewfet_inv_1 | A to Y, rise | 60.8 | 7.69 | A 2.76 | inv_1 | A to Y, rise | 63.4 | 5.56 | A 2.30 | 0.96 |
+| hewfet_tspc_dff_1 | CLK to Q, fall | 316.4 | 42.56 | CLK 6.25 | dfxtp_1 | CLK to Q, rise | 316.2 | 39.00 | CLK 1.79 | 1.00 |
 
-The XOR-XNOR's worst arc is XN rising while A rises with B = 0, and its A and B pins present 14.6 fF each (design review CH-6). In the CI run of commit 2abba9d on all cores, `arcs` compared 237 items at both corners and every one agreed with ngspice, and `liberty` passed its 76 items.
+The XOR-XNOR's worst arc is XN rising while A rises with B = 0, and its A and B pins present 14.6 fF each (design review CH-6). mux2i_1's S drives its own select inverter as well as the four select gates, so it presents more than our S, which has S_N beside it. At ss (`--lib lib/hewfet__ss_100C_1v60.lib --corner ss_100C_1v60`) the MUX2I's worst arc is 190.7 ps against 348.5 ps for mux2i_1 and the inverter's 74.4 ps against 87.7 ps for inv_1. In the sign-off run of commit e1201fc, `arcs` compared 343 items at both corners and every one agreed with ngspice, `liberty` passed its 98 items and `logic` its 29, with the mux's legal select states.
 
 ## Checks of our own
 

@@ -48,7 +48,7 @@ The flip-flop's clock is a met2 pin on vertical track 9 (floorplan.CLOCKS), from
 
 ## Nets of a bit
 
-A bit is, from left to right, a tap, the XOR-XNOR that forms P, the XOR-XNOR that forms S, CGEN, the flip-flops for S and CO, and a tap.
+The port plan in hewfet.floorplan describes the bit as it was planned before the sum-path study: from left to right a tap, the XOR-XNOR that forms P, the XOR-XNOR that forms S, CGEN, the flip-flops for S and CO, and a tap. The study chose the inverter and MUX2I for the sum (doc/notes/sum_path.md), so the column will place the mux right of the first XOR-XNOR, where P and P_N meet S and S_N on bridges at 2.89 and 0.85 um, and the inverter mirrored right of the mux, where C_N meets A0 at 2.89 um. With that order A, B and C still cross the inverter to CGEN while the sum leaves the mux, four nets over one slice (design review SP-2), so the tracks below hold for the plan with two XOR-XNORs only, and the tiler's slice description replaces them.
 
 | Net | Kind | Route |
 |---|---|---|

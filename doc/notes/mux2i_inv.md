@@ -36,7 +36,14 @@ The inverter is 3 sites wide (1.38 by 5.44 um, 7.51 um2, against 3.75 um2 for in
 | Figure | hewfet_mux2i_1 | mux2i_1 | hewfet_inv_1 | inv_1 |
 |---|---|---|---|---|
 | Size (um) | 3.68 x 5.44 | 3.68 x 2.72 | 1.38 x 5.44 | 1.38 x 2.72 |
+| Area (um2) | 20.02 | 10.01 | 7.51 | 3.75 |
+| Worst delay at tt, 0.05 ns and 5 fF (ps) | 147.0 (A0 to Y, rise) | 201.9 (S to Y, rise) | 60.8 (rise) | 63.4 (rise) |
+| Worst delay at ss (ps) | 190.7 | 348.5 | 74.4 | 87.7 |
+| Energy of that input at tt, rise plus fall (fJ) | 17.76 | 15.25 | 7.69 | 5.56 |
+| Largest input at tt (fF) | S 3.89 | S 4.65 | A 2.76 | A 2.30 |
 | Signal wiring (fF) | 4.198 | 3.279 | 0.901 | 0.660 |
 | Per net (fF) | A0 0.703, A1 1.112, S 1.577, S_N 0.977, Y 1.145 | A0 0.349, A1 0.475, S 0.715, Y 0.324, select inverter 0.964 | A 0.525, Y 0.465 | A 0.319, Y 0.389 |
+
+Delay, energy and input capacitance come from the default tables of lib/ at commit e1201fc and the kit's hd Liberty at the same corner (`python3 benches/study/worst_arc.py`, doc/notes/characterisation.md). Energy is the internal energy of the Liberty, which leaves out the load's C V^2. Our cells are faster at both corners and take more energy per edge, with pfet_01v8 pull-ups where the kit uses pfet_01v8_hvt.
 
 Signal wiring is the capacitance that touches a signal net in the netlist of `signoff extract` (`python3 -m hewfet.wiring`, rows mux2i_signal_wiring and inv_signal_wiring of signoff/hewfet.toml), measured at f7ada3e. Neither row is met, and both stand in signoff/pending. In the mux, S carries a met2 bus and two via stacks to reach its second column, and every gate column crosses the 1.96 um gap.
