@@ -480,9 +480,9 @@ signoff/pending and the case waits for it.
        and tests/test_characterise.py.
    * - MX-4
      - medium
-     - MUX2I has six switching and six quiet events, against three and nine for AOI21,
-       and it adds about 5 core-minutes to characterisation, to about the 20
-       core-minutes of the budget.
+     - MUX2I has six switching and six quiet events, as many as CGEN, and its two
+       corners add 17% to the CPU time of characterisation, which comes to about the 20
+       core-minutes of the budget at the machine speed of the earlier runs.
      - The measured time is in doc/budget.md.
      - Characterisation timed under ``taskset -c 0,1``.
    * - SP-1

@@ -135,6 +135,28 @@ With the change, .ci/run in a fresh clone of fa95636 under `taskset -c 0,1` (emp
 | `faults` inside the whole sign-off run | | 103 s |
 | Total (.ci/run in a fresh clone) | 56 min | 822.79 s |
 
+## MUX2I, the inverter and the sum-path study
+
+From commit e1201fc the library has hewfet_mux2i_1 and hewfet_inv_1, both characterised at tt and ss, and sign-off runs four faults. We timed characterisation alone under `taskset -c 0,1` in the working copy of e1201fc on 2026-12-20 between 08:20 and 08:40 UTC, with nothing else running on the machine, and the sum-path study under `taskset -c 0,1` at the same commit between 08:45 and 08:55 UTC.
+
+| Run | Wall | CPU (user and system) | Budget |
+|---|---|---|---|
+| Characterisation at tt and ss, 2 processes | 1139.62 s | 2254.6 s (37.6 core-minutes) | 10 min, 20 core-minutes |
+| Sum-path study, six runs, 2 processes (`--all --jobs 2`) | 561.77 s | 966.7 s | not a CI step |
+
+On this day the machine ran at about half the speed of the earlier sessions. The jobs of the four earlier cells, which are unchanged, took about twice their CPU time at fa95636 (1853.7 s summed against 903.8 s, and hewfet_cgen_1 263 s at tt against about 2 min), and a run of the same characterisation at 08:02, while unit tests ran on the other cores, gave 1075 s. MUX2I took 188.7 s at tt and 205.9 s at ss, 17% of the summed job time, and the inverter 24.1 s. Scaled by the same factor, the whole characterisation would be about 18.5 core-minutes and 560 s on 2 cores at the speed of fa95636, just inside the budget of DR-3. MUX2I has six switching and six quiet events like CGEN, and it is the second longest combinational job after CGEN (design review MX-4).
+
+We ran .ci/run in a fresh clone of 7b1421e with an empty HOME on all cores, between 08:59 and 09:16 UTC, with a one-minute load of 0.23 before it. It took 987.53 s and exited 0, with `SIGNOFF OPEN hewfet-gds (not signed off): 13 passed; open: spec; not applicable: goals` and `SIGNOFF PARTIAL hewfet-mag` for the drawn checks on the .mag views. Figures other than the whole run are read from the CI log.
+
+| Step | Budget on 8 cores | Measured on all cores (8) |
+|---|---|---|
+| Unit tests (pytest's own figure, 1967 tests) | 2 min | 237.12 s |
+| Characterisation at tt and ss (wall) | 3 min | 419.6 s |
+| `faults` inside the whole sign-off run (four faults) | | 172 s |
+| Total (.ci/run in a fresh clone) | 32 min | 987.53 s |
+
+The unit tests and characterisation both ran past their budgets on 8 cores on this slow day. pytest runs in one process, and the slowest test (the setup bisection of the flip-flop against a scan) took 66 s of it in a run of `pytest --durations=25`.
+
 ## Commands
 
 The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder, whose parent folder holds a copy of shared/ so that `signoff lock` has the lock to compare with.
@@ -169,6 +191,10 @@ The whole CI on 2 cores, in a fresh clone:
     git clone REPO DIR && cd DIR
     HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 0,1 bash .ci/run
 
-Characterisation alone, after `make views` and `signoff extract signoff/hewfet.toml hewfet_xor_xnor_1 hewfet_cgen_1 hewfet_aoi21_1 hewfet_tspc_dff_1`:
+Characterisation alone, after `make views` and `signoff extract signoff/hewfet.toml hewfet_xor_xnor_1 hewfet_cgen_1 hewfet_aoi21_1 hewfet_mux2i_1 hewfet_inv_1 hewfet_tspc_dff_1`:
 
     /usr/bin/time -f "%e s wall %U s user %S s sys" taskset -c 0,1 .venv/bin/python -m hewfet.characterise --build build
+
+The sum-path study on 2 cores, after `make views` and `signoff extract` of the cells in doc/notes/sum_path.md:
+
+    /usr/bin/time -f "%e s wall %U s user %S s sys" taskset -c 0,1 .venv/bin/python benches/study/sum_path.py --all --jobs 2
