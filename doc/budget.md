@@ -155,7 +155,16 @@ We ran .ci/run in a fresh clone of 7b1421e with an empty HOME on all cores, betw
 | `faults` inside the whole sign-off run (four faults) | | 172 s |
 | Total (.ci/run in a fresh clone) | 32 min | 987.53 s |
 
-The unit tests and characterisation both ran past their budgets on 8 cores on this slow day. pytest runs in one process, and the slowest test (the setup bisection of the flip-flop against a scan) took 66 s of it in a run of `pytest --durations=25`.
+Under `taskset -c 0,1`, .ci/run in a fresh clone of ab1b831 (the same code as 7b1421e, with the budget and design review text changed) and an empty HOME, between 09:19 and 09:50 UTC with a one-minute load of 0.43 before it, took 1874.71 s and exited 0 with the same two sign-off lines.
+
+| Step | Budget on 2 cores | Measured on 2 cores |
+|---|---|---|
+| Unit tests (pytest's own figure, 1967 tests) | 4 min | 271.20 s |
+| Characterisation at tt and ss (wall) | 10 min | 1204.3 s |
+| `faults` inside the whole sign-off run | | 177 s |
+| Total (.ci/run in a fresh clone) | 56 min | 1874.71 s |
+
+The unit tests and characterisation both ran past their budgets on this slow day, on 8 cores and on 2, and the whole CI stayed within 60 minutes on 2 cores. pytest runs in one process, and the slowest test (the setup bisection of the flip-flop against a scan) took 66 s of it in a run of `pytest --durations=25`.
 
 ## Commands
 

@@ -23,7 +23,7 @@ The cell is 8 sites wide (3.68 by 5.44 um, 20.02 um2, against 10.01 um2 for mux2
 - S_N enters at 0.85 um, where the XOR-XNOR's XN leaves. It climbs on li1 beside the n row, clear of the VGND strap, and runs in the gap under the two high pads to its low pad.
 - A1 enters at 3.91 um on two mcons and reaches the mcons beside its pad on a met1 bar over the p row.
 - A0 leaves its pad on an li1 lane at 2.89 um to the right edge, over the last S pad.
-- Y joins its two straps on met1 and runs under the n row to its pin at 1.19 um on the right.
+- Y joins its two straps on met1 and runs along the bottom of the n row to its pin at 1.19 um on the right.
 
 Every strap holds two licons or more, and every gate contact, mcon and via1 joint has two cuts.
 

@@ -39,7 +39,7 @@ Time steps are at most 20 ps. Against 5 ps on the xor variant at tt and 2 ns, th
 - Our bit uses less energy per vector in total than the kit's, because our input flip-flops draw less, but the bit's own part is 8% (tt) to 12% (ss) above the kit's. Its slices use pfet_01v8 where the kit uses pfet_01v8_hvt, and the two output flip-flops draw 39.1 fJ a vector from the clock against 14.6 fJ for two dfxtp_1 (tt).
 - Our bit is about three times the kit's area. The slices are 5.44 um tall against the kit's 2.72 um, and the two taps alone add 10.0 um2.
 
-The schematic estimate in the plan (644 and 812 ps at tt, 1222 and 1518 ps at ss), made with the extracted XOR-XNOR and CGEN, a TSPC flip-flop and a schematic mux and inverter, put the mux path 168 ps ahead at tt. With every slice extracted both variants are slower, and the lead is 179 ps.
+The schematic estimate in the plan (644 and 812 ps at tt, 1222 and 1518 ps at ss), made with the extracted XOR-XNOR and CGEN, a TSPC flip-flop and a schematic mux and inverter, put the mux path 168 ps ahead at tt. With every slice extracted both variants are slower, and the mux path is 179 ps ahead.
 
 ## Choice
 
