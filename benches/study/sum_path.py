@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # The study runs as a script from this folder, so the package is found from the project root
 sys.path.insert(0, str(ROOT))
 
-from hewfet.flop_timing import SLEW_SPAN, Session, bisect, parse_waves  # noqa: E402
+from hewfet.flop_timing import SLEW_SPAN, Session, bisect, on_rail, parse_waves  # noqa: E402
 from hewfet.ngspice import CORNERS, MODELS, NgspiceError, models, number, subcircuit_ports  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
@@ -31,7 +31,6 @@ STAND_INS = ("hewfet_mux2i_1", "hewfet_inv_1")
 SLEW = 50e-12               # 20-80% of CLK and of every data source
 RAMP = SLEW / SLEW_SPAN
 LAUNCH = 0.35               # data changes this fraction of a period after each rising edge, CLK still high
-RAIL_MARGIN = 0.1
 AGREEMENT = 1e-12           # clock edges on the waveform against the intended period
 # A 20 ps step limit moved delays by under 1 ps and the total energy by 0.13% against 5 ps
 # (xor at tt, 2 ns), at a third of the run time
@@ -358,11 +357,6 @@ def positive(values):
 
 
 # PASS RULE
-
-def on_rail(level, value, supply):
-    # 1 nV of slack so a level exactly at the margin is not lost to rounding
-    return abs(level - value * supply) <= RAIL_MARGIN * supply + 1e-9
-
 
 def check_clock(times, clock, period, supply):
     """The clock on the waveform rises at every intended edge, so the period was applied."""
