@@ -10,7 +10,7 @@ benches beside the kit's cells and a place-and-route trial), and FR-1 to FR-5 ca
 the review of floorplan v2. RB-1 and RB-2 are what a place-and-route trial of 40 slices
 found, and RR-1 to RR-4 came from the review of the plan that put the routed block
 first. CG-1 to CG-3 came from drawing and measuring CGEN, and CT-1 and CT-2 from the
-first contact report. TS-1 to TS-3 came from drawing and measuring the flip-flop, and CH-1 to CH-6 from
+first contact report. TS-1 to TS-4 came from drawing and measuring the flip-flop, and CH-1 to CH-6 from
 characterising the library. MX-1 to MX-4 came from drawing and characterising MUX2I and the
 inverter, and SP-1 to SP-3 from the sum-path study. Where the part is not built yet, the rule is written into its row of
 signoff/pending and the case waits for it.
@@ -381,10 +381,9 @@ signoff/pending and the case waits for it.
        keeper, still gated by the precharged y, pulled x down before y had discharged
        through MN2, so y stopped at 0.89 V. The 0.5 um keeper had been chosen on the
        schematic with estimated wiring, where y carries less capacitance.
-     - The x keeper MN7 is 1.0 um long. On the same deck x then stays at 1.35 V while
-       y falls. The cell grew from 17 to 18 sites.
-     - ``logic`` at tt and ss on the extracted netlist; setup of D falling in
-       doc/notes/tspc.md, which is where the keeper's fight shows.
+     - The x keeper MN7 was made 1.0 um long, and x then stayed at 1.35 V while y fell.
+       The keepers of TS-4 replaced it.
+     - ``logic`` at tt and ss on the extracted netlist.
    * - TS-2
      - medium
      - D is a pin where a crossing net of the column drops, and its lane ended at the
@@ -396,12 +395,15 @@ signoff/pending and the case waits for it.
      - The extracted flip-flop needs 302.7 ps of setup for D = 0 at tt (dfxtp_1
        122.6 ps) and a hold of +240.4 ps for D = 0 at ss (dfxtp_1 -75.3 ps). Storing a
        0 waits for y to fall through MN2 and MN3 while the x keeper pulls x down.
-     - None yet. Wider devices in either n chain or the second p chain, tried on copies
-       of the extracted netlist, did not lower the setup, and a weaker x keeper (L 1.5
-       or 2.0 um) raised it to 363 and 471 ps. The column's inputs change
-       while CLK is high after the hold time, and the sum-path study takes the setup
-       into the registered bit's period.
+     - The keepers of TS-4 took the hold for D = 0 at ss to 116 ps. The setup for D = 0
+       stays open with its figures in signoff/pending.
      - Row brief:figure:tspc-timing of signoff/pending; doc/notes/tspc.md.
+   * - TS-4
+     - high
+     - Under local mismatch the x and y keepers raced the stages evaluating against them:
+       9 of 20 samples lost a stored value at tt, 8 of 20 at ss.
+     - Keepers gated by xb and c, and a clocked qb pull-up.
+     - Row tspc_capture_mismatch.
    * - CH-1
      - medium
      - ``reset`` after ``alterparam`` cost 0.7 s for 14 copies of CGEN, as much as the

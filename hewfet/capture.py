@@ -98,20 +98,40 @@ def source(name: str, nets: str, points: list[str]) -> list[str]:
     return [f"{name} {nets} PWL(", *(f"+ {point}" for point in points), "+ )"]
 
 
-def measurements(copy: Copy) -> list[str]:
+def changes() -> list[int]:
+    """Captures that store a value other than the old one."""
+    return [index for index, value in enumerate(SEQUENCE) if value != (SEQUENCE[index - 1] if index else 0)]
+
+
+def measurements(copy: Copy, supply: float) -> list[str]:
     node = f"q_{copy.name}"
+    middle = f"{supply / 2:g}"
     lines = []
     for index in range(len(SEQUENCE)):
         start, read = edge(index + 1) - copy.ramp / 2, read_time(index + 1, copy)
         lines += [f"meas tran read_{copy.name}_{index} find v({node}) at={spice_time(read)}",
+                  f"meas tran start_{copy.name}_{index} find v({node}) at={spice_time(start)}",
                   f"meas tran low_{copy.name}_{index} min v({node}) from={spice_time(start)} to={spice_time(read)}",
                   f"meas tran high_{copy.name}_{index} max v({node}) from={spice_time(start)} to={spice_time(read)}"]
+        if index not in changes():
+            continue
+        # A crossing is asked for only where Q left the old value and reached the new one, because
+        # a when measure that finds none is an ngspice error.
+        new, old = ("gt", "lt") if SEQUENCE[index] else ("lt", "gt")
+        name = f"{copy.name}_{index}"
+        lines += [f"if $&read_{name} {new} {middle} and $&start_{name} {old} {middle}",
+                  f"  meas tran cross_{name} when v({node})={middle} cross=1 td={spice_time(start)}",
+                  "end"]
     return lines
 
 
 def names() -> list[str]:
     return [f"{kind}_{copy.name}_{index}" for copy in COPIES for index in range(len(SEQUENCE))
-            for kind in ("read", "low", "high")]
+            for kind in ("read", "start", "low", "high")]
+
+
+def optional_names() -> list[str]:
+    return [f"cross_{copy.name}_{index}" for copy in COPIES for index in changes()]
 
 
 def deck(cell: str, ports: tuple[str, ...], netlist: Path, header: list[str], supply: float) -> str:
@@ -129,7 +149,7 @@ def deck(cell: str, ports: tuple[str, ...], netlist: Path, header: list[str], su
     lines += ["", ".control", "set num_threads=1",
               f"tran 1p {spice_time(end_time())} 0 {spice_time(MAX_STEP)}"]
     for copy in COPIES:
-        lines += measurements(copy)
+        lines += measurements(copy, supply)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -150,10 +170,11 @@ MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 def parse_log(log: str) -> dict[str, float]:
     check_log(log)
     wanted = set(names())
+    known = wanted | set(optional_names())
     values: dict[str, float] = {}
     for line in log.splitlines():
         match = MEASURE.match(line)
-        if not match or match.group(1) not in wanted:
+        if not match or match.group(1) not in known:
             continue
         name, text = match.groups()
         if name in values:
@@ -184,8 +205,30 @@ def misses(values: dict[str, float], copy: Copy, supply: float) -> list[str]:
     return found
 
 
+def delays(values: dict[str, float], copy: Copy, supply: float) -> list[float]:
+    """CLK 50 % to Q 50 % of each capture that moved Q from the old value to the new one."""
+    middle = supply / 2
+    found = []
+    for index in changes():
+        name = f"{copy.name}_{index}"
+        rising = SEQUENCE[index] == 1
+        read, start = values[f"read_{name}"], values[f"start_{name}"]
+        moved = (read > middle and start < middle) if rising else (read < middle and start > middle)
+        if moved != (f"cross_{name}" in values):
+            raise CaptureError(f"cross_{name} does not agree with Q at the start ({start:.3f} V) "
+                               f"and at the read ({read:.3f} V)")
+        if not moved:
+            continue
+        delay = values[f"cross_{name}"] - edge(index + 1)
+        if not -copy.ramp / 2 < delay < read_time(index + 1, copy) - edge(index + 1):
+            raise CaptureError(f"cross_{name} is {values[f'cross_{name}']:g} s, outside its capture")
+        found.append(delay)
+    return found
+
+
 # RUN
-def run(netlist: Path | str, cell: str, folder: Path | str, header: list[str], supply: float) -> dict[Copy, list[str]]:
+def run(netlist: Path | str, cell: str, folder: Path | str, header: list[str],
+        supply: float) -> dict[Copy, tuple[list[str], list[float]]]:
     if not supply > 0:
         raise CaptureError(f"a supply of {supply:g} V is not positive")
     netlist = Path(netlist).resolve()
@@ -208,17 +251,21 @@ def run(netlist: Path | str, cell: str, folder: Path | str, header: list[str], s
 
     check_log(result.stderr)
     values = parse_log(result.stdout)
-    return {copy: misses(values, copy, supply) for copy in COPIES}
+    return {copy: (misses(values, copy, supply), delays(values, copy, supply)) for copy in COPIES}
 
 
 # COMMAND LINE
-def report(found: dict[Copy, list[str]]) -> list[str]:
+def report(found: dict[Copy, tuple[list[str], list[float]]]) -> list[str]:
     lines = []
-    for copy, wrong in found.items():
+    for copy, (wrong, _) in found.items():
         for text in wrong:
             lines.append(f"CLK {copy.slew * 1e9:g} ns: {text}")
-    failed = sum(bool(wrong) for wrong in found.values())
+    failed = sum(bool(wrong) for wrong, _ in found.values())
     lines += [f"copies = {len(found)}", f"failures = {failed}"]
+    # The slowest clock-to-Q shows that each sample draws its own devices, where the count alone may not
+    measured = [delay for _, moved in found.values() for delay in moved]
+    if measured:
+        lines.append(f"slowest_ps = {max(measured) * 1e12:.2f}")
     return lines
 
 

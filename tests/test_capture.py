@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from hewfet import capture
+from hewfet import capture, flop_timing
 from hewfet.capture import COPIES, SEQUENCE, CaptureError
 from tests.waves import interpolate
 
@@ -25,19 +25,42 @@ SUPPLY = 1.8
 MIDDLE = SUPPLY / 2
 STEP = 0.001
 SLOWEST = COPIES[-1]
+EDGES = [(2 + 6 * index) * NS for index in range(len(SEQUENCE) + 2)]   # 50 % of each rising CLK, priming first
+CHANGES = [1, 2, 4, 6]
+RISE = 200 * PS
+FALL = 170 * PS
+AGREEMENT = 2 * PS          # between the bench's clock-to-Q and flop_timing's
 
 
 def stored_values(supply=SUPPLY):
-    """Measures of copies that all capture cleanly, Q moving 10 mV past either rail."""
+    """Measures of copies that all capture cleanly, Q moving 10 mV past either rail and crossing
+    mid-rail RISE after the edge that stores a new 1 and FALL after the edge that stores a new 0."""
     values = {}
     for copy in COPIES:
         old = 0
         for index, value in enumerate(SEQUENCE):
             key = f"{copy.name}_{index}"
-            values |= {f"read_{key}": value * supply, f"low_{key}": min(old, value) * supply - 0.01,
-                       f"high_{key}": max(old, value) * supply + 0.01}
+            values |= {f"read_{key}": value * supply, f"start_{key}": old * supply,
+                       f"low_{key}": min(old, value) * supply - 0.01, f"high_{key}": max(old, value) * supply + 0.01}
+            if value != old:
+                values[f"cross_{key}"] = EDGES[index + 1] + (RISE if value else FALL)
             old = value
     return values
+
+
+def without(values, *names):
+    return {name: value for name, value in values.items() if name not in names}
+
+
+def lost_ones(values, copy, indices):
+    """Values where the copy reads 0 after the given captures of 1, so a new 1 among them has no crossing."""
+    values = values | {f"read_{copy.name}_{index}": 0.0 for index in indices}
+    return without(values, *(f"cross_{copy.name}_{index}" for index in indices))
+
+
+def outcome(values, supply=SUPPLY):
+    """What run returns for a log of these values."""
+    return {copy: (capture.misses(values, copy, supply), capture.delays(values, copy, supply)) for copy in COPIES}
 
 
 def log_of(values):
@@ -119,13 +142,24 @@ def ramps(points, rising):
 
 
 def windows(text):
-    """The read time and the (from, to) window of each measure, by name."""
+    """The time of each read and start and the (from, to) window of each other measure, by name."""
     found = {}
     for line in text.splitlines():
-        if match := re.fullmatch(r"meas tran (read_\w+) find v\((\w+)\) at=(\S+)", line):
+        if match := re.fullmatch(r"meas tran ((?:read|start)_\w+) find v\((\w+)\) at=(\S+)", line):
             found[match[1]] = (match[2], seconds(match[3]))
         elif match := re.fullmatch(r"meas tran ((?:low|high)_\w+) (?:min|max) v\((\w+)\) from=(\S+) to=(\S+)", line):
             found[match[1]] = (match[2], seconds(match[3]), seconds(match[4]))
+    return found
+
+
+def crossings(text):
+    """Each crossing measure by name: its line number, guard, node, level, delay and the line after it."""
+    lines = text.splitlines()
+    found = {}
+    for number, line in enumerate(lines):
+        if match := re.fullmatch(r"  meas tran (cross_\w+) when v\((\w+)\)=(\S+) cross=1 td=(\S+)", line):
+            found[match[1]] = (number, lines[number - 1], match[2], float(match[3]), seconds(match[4]),
+                               lines[number + 1])
     return found
 
 
@@ -180,6 +214,7 @@ def test_data_carries_the_sequence_into_edges_one_to_seven(copy):
     sources = waveforms(deck_text())
     middles = [(start + stop) / 2 for start, stop in ramps(sources[f"VCLK_{copy.name}"], True)]
     assert len(middles) == len(SEQUENCE) + 2
+    assert middles == pytest.approx(EDGES, abs=1e-3 * PS)
     data = sources["VD"]
     stored = [interpolate(data, moment) / SUPPLY for moment in middles]
     assert stored[0] == 0
@@ -212,6 +247,7 @@ def test_reads_lie_in_the_low_phase_before_the_next_edge(copy):
         assert interpolate(clock, read) == 0
 
         # Window from the start of the capturing edge to the read
+        assert found[f"start_{key}"] == (node, pytest.approx(rises[index + 1][0], abs=1e-3 * PS))
         for extreme in ("low", "high"):
             assert found[f"{extreme}_{key}"] == (node, pytest.approx(rises[index + 1][0], abs=1e-3 * PS),
                                                  pytest.approx(read, abs=1e-3 * PS))
@@ -223,7 +259,45 @@ def test_simulation_runs_past_the_last_read():
     (tran,) = [line.split() for line in text.splitlines() if line.startswith("tran ")]
     assert seconds(tran[2]) > last
     assert seconds(tran[4]) <= 10 * PS
-    assert len(windows(text)) == len(capture.names()) == 5 * 7 * 3
+    assert len(windows(text)) == len(capture.names()) == 5 * 7 * 4
+
+
+def test_captures_of_a_new_value():
+    assert capture.changes() == CHANGES
+    assert capture.optional_names() == [f"cross_{copy.name}_{index}" for copy in COPIES for index in CHANGES]
+
+
+@pytest.mark.parametrize("copy", COPIES, ids=lambda copy: copy.name)
+def test_each_new_value_has_a_guarded_crossing_from_the_start_of_its_ramp(copy):
+    text = deck_text(supply=1.6)
+    lines = text.splitlines()
+    rises = ramps(waveforms(text)[f"VCLK_{copy.name}"], True)
+    found = crossings(text)
+    assert sorted(name for name in found if name.startswith(f"cross_{copy.name}_")) == \
+        sorted(f"cross_{copy.name}_{index}" for index in CHANGES)
+
+    # Q must start below mid-rail and be read above it for a new 1, and the other way for a new 0
+    for index, new, old in ((1, "gt", "lt"), (2, "lt", "gt"), (4, "gt", "lt"), (6, "lt", "gt")):
+        key = f"{copy.name}_{index}"
+        number, guard, node, level, delay, after = found[f"cross_{key}"]
+        assert guard == f"if $&read_{key} {new} 0.8 and $&start_{key} {old} 0.8"
+        assert (node, level, after) == (f"q_{copy.name}", 0.8, "end")
+        assert delay == pytest.approx(rises[index + 1][0], abs=1e-3 * PS)
+
+        # ngspice knows a measure only after the line that makes it
+        made = [position for position, line in enumerate(lines)
+                if line.startswith((f"meas tran read_{key} ", f"meas tran start_{key} "))]
+        assert len(made) == 2 and max(made) < number - 1
+
+    for index in (0, 3, 5):
+        assert not [line for line in lines if f"_{copy.name}_{index} " in line and not line.startswith("meas tran ")]
+
+
+def test_guards_close_and_match_the_optional_names():
+    text = deck_text()
+    lines = text.splitlines()
+    assert set(crossings(text)) == set(capture.optional_names())
+    assert len([line for line in lines if line.startswith("if ")]) == lines.count("end") == 5 * 4
 
 
 @pytest.mark.parametrize("corner, section, temperature, supply", [
@@ -255,15 +329,26 @@ def test_log_is_read():
     assert capture.parse_log(log_of(values)) == pytest.approx(values, rel=1e-6, abs=1e-9)
 
 
+def test_crossings_may_be_absent():
+    values = {name: value for name, value in stored_values().items() if not name.startswith("cross_")}
+    assert capture.parse_log(log_of(values)) == pytest.approx(values, rel=1e-6, abs=1e-9)
+
+
 def with_value(name, text):
     return lambda log: re.sub(rf"^{name}\s*=\s*\S+", f"{name} = {text}", log, flags=re.MULTILINE)
 
 
+def without_line(name):
+    return lambda log: "\n".join(line for line in log.splitlines() if not line.startswith(f"{name} "))
+
+
 @pytest.mark.parametrize("edit, message", [
-    (lambda log: "\n".join(line for line in log.splitlines() if not line.startswith("high_s122474_6")),
-     "missing measurements high_s122474_6"),
+    (without_line("high_s122474_6"), "missing measurements high_s122474_6"),
+    (without_line("start_s10000_2"), "missing measurements start_s10000_2"),
     (lambda log: "", "missing measurements"),
     (lambda log: log + "read_s10000_0       =  0.000000e+00\n", "read_s10000_0 is printed twice"),
+    (lambda log: log + "cross_s10000_1      =  8.200000e-09\n", "cross_s10000_1 is printed twice"),
+    (with_value("cross_s282311_6", "nan"), "cross_s282311_6 is not a number"),
     (with_value("read_s53133_3", "1.8.0"), "read_s53133_3 is not a number"),
     (with_value("low_s23051_5", "1.79e+00x"), "low_s23051_5 is not a number"),
     (with_value("read_s282311_1", "nan"), "read_s282311_1 is not a number"),
@@ -336,26 +421,113 @@ def test_misses_of_one_copy_do_not_reach_another():
     assert all(capture.misses(values, copy, SUPPLY) == [] for copy in COPIES if copy != COPIES[1])
 
 
+# DELAYS
+def test_clean_copies_have_a_delay_for_each_new_value():
+    assert all(capture.delays(stored_values(), copy, SUPPLY) == pytest.approx([RISE, FALL, RISE, FALL])
+               for copy in COPIES)
+
+
+@pytest.mark.parametrize("index, crossing, delays", [
+    (1, 14.22047, [220.47, 170, 200, 170]),
+    (2, 20.18841, [200, 188.41, 200, 170]),
+], ids=["rising", "falling"])
+def test_delay_is_the_crossing_less_the_middle_of_the_edge(index, crossing, delays):
+    # Captures 1 and 2 are stored by the edges at 14 ns and 20 ns
+    values = stored_values() | {f"cross_{COPIES[2].name}_{index}": crossing * NS}
+    assert capture.delays(values, COPIES[2], SUPPLY) == pytest.approx([delay * PS for delay in delays], abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("index, start, read", [
+    (1, 0.0, 0.0), (4, SUPPLY, SUPPLY), (1, 0.0, MIDDLE), (4, MIDDLE, SUPPLY),
+    (2, SUPPLY, SUPPLY), (6, 0.0, 0.0), (2, SUPPLY, MIDDLE), (6, MIDDLE, 0.0),
+], ids=["1_lost", "1_early", "1_read_at_middle", "1_started_at_middle",
+        "0_lost", "0_early", "0_read_at_middle", "0_started_at_middle"])
+def test_capture_that_did_not_move_q_has_no_delay(index, start, read):
+    key = f"{COPIES[1].name}_{index}"
+    values = without(stored_values(), f"cross_{key}") | {f"start_{key}": start, f"read_{key}": read}
+    expected = [RISE if other in (1, 4) else FALL for other in CHANGES if other != index]
+    assert capture.delays(values, COPIES[1], SUPPLY) == pytest.approx(expected)
+
+    values[f"cross_{key}"] = EDGES[index + 1] + 100 * PS
+    with pytest.raises(CaptureError, match=f"cross_{key} does not agree with Q"):
+        capture.delays(values, COPIES[1], SUPPLY)
+
+
+@pytest.mark.parametrize("index", [1, 2, 4, 6])
+def test_missing_crossing_where_q_moved_fails(index):
+    key = f"{COPIES[3].name}_{index}"
+    with pytest.raises(CaptureError, match=f"cross_{key} does not agree with Q"):
+        capture.delays(without(stored_values(), f"cross_{key}"), COPIES[3], SUPPLY)
+
+
+def test_crossings_of_one_copy_do_not_reach_another():
+    values = without(stored_values(), f"cross_{COPIES[0].name}_1")
+    assert all(capture.delays(values, copy, SUPPLY) == pytest.approx([RISE, FALL, RISE, FALL])
+               for copy in COPIES[1:])
+
+
+@pytest.mark.parametrize("index", [1, 2], ids=["rising", "falling"])
+def test_crossing_lies_between_the_start_of_the_ramp_and_the_read(index):
+    key = f"{SLOWEST.name}_{index}"
+    found = windows(deck_text())
+    start, read = found[f"start_{key}"][1], found[f"read_{key}"][1]
+    for crossing in (start + 1 * PS, read - 1 * PS):
+        values = stored_values() | {f"cross_{key}": crossing}
+        delay = capture.delays(values, SLOWEST, SUPPLY)[CHANGES.index(index)]
+        assert delay == pytest.approx(crossing - EDGES[index + 1])
+
+    for crossing in (start - 1 * PS, read + 1 * PS):
+        values = stored_values() | {f"cross_{key}": crossing}
+        with pytest.raises(CaptureError, match=f"cross_{key} is .* s, outside its capture"):
+            capture.delays(values, SLOWEST, SUPPLY)
+
+
 # REPORT
 @pytest.mark.parametrize("failing, clean", [(0, 4), (4, 0)])
 def test_failures_count_copies_not_misses(failing, clean):
-    values = stored_values()
-    for index in (1, 4, 5):
-        values[f"read_{COPIES[failing].name}_{index}"] = 0.0
-    found = {copy: capture.misses(values, copy, SUPPLY) for copy in COPIES}
-    assert found[COPIES[clean]] == []
+    found = outcome(lost_ones(stored_values(), COPIES[failing], (1, 4, 5)))
+    assert found[COPIES[clean]] == ([], pytest.approx([RISE, FALL, RISE, FALL]))
+    assert found[COPIES[failing]][1] == pytest.approx([FALL, FALL])
 
     slew = f"{COPIES[failing].slew / NS:g}"
     assert capture.report(found) == [f"CLK {slew} ns: capture {index} of 1: Q is 0.000 V at the read"
-                                     for index in (1, 4, 5)] + ["copies = 5", "failures = 1"]
+                                     for index in (1, 4, 5)] + ["copies = 5", "failures = 1", "slowest_ps = 200.00"]
 
 
 def test_one_miss_in_each_of_two_copies_counts_two():
     values = stored_values() | {f"read_{COPIES[1].name}_2": 1.2, f"high_{SLOWEST.name}_3": 1.0}
-    lines = capture.report({copy: capture.misses(values, copy, SUPPLY) for copy in COPIES})
+    lines = capture.report(outcome(without(values, f"cross_{COPIES[1].name}_2")))
     assert lines == ["CLK 0.0230506 ns: capture 2 of 0: Q is 1.200 V at the read",
                      "CLK 0.282311 ns: capture 3 of 0 over 0: Q reaches 1.000 V",
-                     "copies = 5", "failures = 2"]
+                     "copies = 5", "failures = 2", "slowest_ps = 200.00"]
+
+
+@pytest.mark.parametrize("position", [0, -1], ids=["in_the_first_copy", "in_the_last_copy"])
+def test_slowest_is_the_greatest_delay_over_copies(position):
+    found = {copy: ([], [delay * PS for delay in delays]) for copy, delays in
+             zip(COPIES, ([204.57, 172.65], [209.48, 177.39], [220.47, 188.41], [240.86, 208.39], [268.93, 234.43]))}
+    found[COPIES[position]] = ([], [150 * PS, 312.456 * PS, 170 * PS])
+    assert capture.report(found) == ["copies = 5", "failures = 0", "slowest_ps = 312.46"]
+
+
+def test_slowest_counts_copies_that_also_miss():
+    found = {copy: ([], [200 * PS]) for copy in COPIES} | {COPIES[1]: (["capture 3 of 0 over 0: Q reaches 1.000 V"],
+                                                                       [150 * PS, 250 * PS])}
+    assert capture.report(found)[-3:] == ["copies = 5", "failures = 1", "slowest_ps = 250.00"]
+
+
+def test_no_slowest_without_a_delay():
+    assert capture.report({copy: ([], []) for copy in COPIES}) == ["copies = 5", "failures = 0"]
+
+    # Q held at 0 moves at no capture
+    copy = COPIES[2]
+    values = without(stored_values(), *(f"cross_{copy.name}_{index}" for index in CHANGES))
+    values |= {f"{kind}_{copy.name}_{index}": 0.0 for kind in ("read", "start") for index in range(len(SEQUENCE))}
+    found = {copy: (capture.misses(values, copy, SUPPLY), capture.delays(values, copy, SUPPLY))}
+    assert found[copy][1] == []
+    assert capture.report(found) == [
+        *(f"CLK 0.0531329 ns: capture {index} of 1: Q is 0.000 V at the read" for index in (1, 4, 5)),
+        "copies = 1", "failures = 1"]
 
 
 # COMMAND LINE
@@ -387,12 +559,12 @@ def fake_ngspice(folder, monkeypatch, log="", status=0, error="", pause=0):
 
 @pytest.mark.parametrize("corner, section, supply", [("tt_025C_1v80", "tt_mm", 1.8), ("ss_100C_1v60", "ss_mm", 1.6)])
 def test_command_prints_misses_and_counts(tmp_path, fake_kit, monkeypatch, capsys, corner, section, supply):
-    values = stored_values(supply) | {f"read_{SLOWEST.name}_4": 0.0, f"read_{SLOWEST.name}_5": 0.0}
+    values = lost_ones(stored_values(supply), SLOWEST, (4, 5))
     call = fake_ngspice(tmp_path, monkeypatch, log_of(values))
     assert capture.main([str(fake_kit), CELL, "--corner", corner, "--seed", "4", "--out", str(tmp_path / "run")]) == 0
     assert capsys.readouterr().out.splitlines() == ["CLK 0.282311 ns: capture 4 of 1: Q is 0.000 V at the read",
                                                     "CLK 0.282311 ns: capture 5 of 1: Q is 0.000 V at the read",
-                                                    "copies = 5", "failures = 1"]
+                                                    "copies = 5", "failures = 1", "slowest_ps = 200.00"]
     assert call.read_text().split() == [str(tmp_path / "run"), "-b", "capture.sp"]
 
     deck = (tmp_path / "run" / "capture.sp").read_text().splitlines()
@@ -416,18 +588,19 @@ def signoff(tmp_path, fake_kit, monkeypatch):
 def test_command_reads_signoff_environment(tmp_path, signoff, monkeypatch, capsys):
     fake_ngspice(tmp_path, monkeypatch, log_of(stored_values(1.95)))
     assert capture.main(["--from-env", CELL]) == 0
-    assert capsys.readouterr().out.splitlines() == ["copies = 5", "failures = 0"]
+    assert capsys.readouterr().out.splitlines() == ["copies = 5", "failures = 0", "slowest_ps = 200.00"]
     deck = (tmp_path / "signoff" / "capture.sp").read_text().splitlines()
     assert f'.include "{signoff}"' in deck and "VPWR vpwr 0 1.95" in deck
     assert not any(line.startswith(".lib ") for line in deck)
 
 
 def test_supply_comes_from_signoff_vdd(tmp_path, signoff, monkeypatch, capsys):
-    # Half of 1.95 V is 0.975 V, so a 1 read at 0.97 V is lost and one at 0.98 V kept; at 1.8 V both are kept
+    # Half of 1.95 V is 0.975 V, so a 1 read at 0.97 V is lost and has no crossing, and one at 0.98 V
+    # is kept with its crossing; at 1.8 V both are kept, and the first would need a crossing
     values = stored_values(1.95) | {f"read_{COPIES[0].name}_1": 0.97, f"read_{COPIES[2].name}_1": 0.98}
-    fake_ngspice(tmp_path, monkeypatch, log_of(values))
+    fake_ngspice(tmp_path, monkeypatch, log_of(without(values, f"cross_{COPIES[0].name}_1")))
     assert capture.main(["--from-env", CELL]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "failures = 1"
+    assert capsys.readouterr().out.splitlines()[-2:] == ["failures = 1", "slowest_ps = 200.00"]
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
@@ -456,6 +629,8 @@ def test_garbled_signoff_supply_fails(tmp_path, signoff, monkeypatch, capsys, te
     (log_of({name: value for name, value in stored_values().items() if not name.endswith("_s53133_6")}), 0, "",
      "missing measurements"),
     ("", 0, "", "missing measurements"),
+    (log_of(without(stored_values(), "cross_s53133_2")), 0, "", "cross_s53133_2 does not agree with Q"),
+    (log_of(stored_values() | {"cross_s10000_4": 1e-9}), 0, "", "cross_s10000_4 is 1e-09 s, outside its capture"),
 ])
 def test_command_fails_on_a_bad_run(tmp_path, fake_kit, monkeypatch, capsys, log, status, error, message):
     fake_ngspice(tmp_path, monkeypatch, log, status, error)
@@ -549,27 +724,61 @@ def test_supply_that_is_not_positive_fails(tmp_path, signoff, monkeypatch, capsy
 # SIMULATIONS
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """The racing first design at fs and the kit's flip-flop at tt with mismatch, run together to save wall time."""
+    """The racing first design at fs, the kit's flip-flop at tt with mismatch and without, and flop_timing's
+    clock-to-Q of the same flip-flop, run together to save wall time."""
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
     kit = Path(pdk_root, KIT_NETLIST)
     assert kit.is_file(), f"no {KIT_NETLIST} under PDK_ROOT"
     folder = tmp_path_factory.mktemp("capture")
-    racing_header = [f".lib {Path(pdk_root, capture.MODELS)} fs", ".temp 100"]
+    models = Path(pdk_root, capture.MODELS)
     kit_header, kit_supply = capture.corner_header("tt_025C_1v80", 1, pdk_root)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        racing = pool.submit(capture.run, RACING, CELL, folder / "racing", racing_header, 1.95)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        racing = pool.submit(capture.run, RACING, CELL, folder / "racing", [f".lib {models} fs", ".temp 100"], 1.95)
         robust = pool.submit(capture.run, kit, KIT_FLOP, folder / "kit", kit_header, kit_supply)
-    return {"racing": racing.result(), "kit": robust.result()}
+        nominal = pool.submit(capture.run, kit, KIT_FLOP, folder / "nominal", [f".lib {models} tt", ".temp 25"], 1.8)
+        timing = pool.submit(flop_timing.measure, kit, KIT_FLOP, "tt_025C_1v80", folder / "flop_timing",
+                             ["clk_to_q"], 53.1329 * PS, 5e-15)
+    return {"racing": racing.result(), "kit": robust.result(), "nominal": nominal.result(),
+            "flop_timing": timing.result()}
 
 
 def test_racing_design_loses_every_stored_one_at_the_slowest_clock(runs):
     found = runs["racing"]
     assert SLOWEST.slew == pytest.approx(0.282311 * NS)
-    assert [copy for copy, wrong in found.items() if wrong] == [SLOWEST]
-    assert [text.split(":")[0] for text in found[SLOWEST]] == ["capture 1 of 1", "capture 4 of 1", "capture 5 of 1"]
-    assert capture.report(found)[-2:] == ["copies = 5", "failures = 1"]
+    assert [copy for copy, (wrong, _) in found.items() if wrong] == [SLOWEST]
+    wrong, delays = found[SLOWEST]
+    assert [text.split(":")[0] for text in wrong] == ["capture 1 of 1", "capture 4 of 1", "capture 5 of 1"]
+
+    # Q of the slowest copy never leaves 0, so no guard holds and ngspice measures no crossing
+    assert delays == []
+    assert all(len(found[copy][1]) == 4 for copy in COPIES[:-1])
+    slowest = max(delay for copy in COPIES[:-1] for delay in found[copy][1])
+    assert capture.report(found)[-3:] == ["copies = 5", "failures = 1", f"slowest_ps = {slowest / PS:.2f}"]
 
 
 def test_kit_flop_passes_under_mismatch(runs):
-    assert capture.report(runs["kit"]) == ["copies = 5", "failures = 0"]
+    lines = capture.report(runs["kit"])
+    assert lines[:2] == ["copies = 5", "failures = 0"]
+    assert len(lines) == 3 and lines[2].startswith("slowest_ps = ")
+
+    # Mismatch moves the delays of every copy off the nominal ones, and with them the slowest
+    for copy in COPIES:
+        delays, nominal = runs["kit"][copy][1], runs["nominal"][copy][1]
+        assert len(delays) == len(nominal) == 4
+        assert delays == pytest.approx(nominal, rel=0.1)
+        assert delays != pytest.approx(nominal, abs=0.01 * PS)
+    assert lines[2] != capture.report(runs["nominal"])[2]
+
+
+def test_bench_delay_agrees_with_flop_timing(runs):
+    copy = COPIES[2]
+    assert copy.slew == pytest.approx(53.1329 * PS)
+    wrong, delays = runs["nominal"][copy]
+    assert wrong == []
+
+    # flop_timing moves D later and with the clock's slew, which shifts clock-to-Q by under a ps;
+    # rise and fall differ by about 30 ps, so the tolerance also tells them apart
+    rise, fall = runs["flop_timing"]["clk_to_q_rise"], runs["flop_timing"]["clk_to_q_fall"]
+    assert abs(rise - fall) > 4 * AGREEMENT
+    assert delays == pytest.approx([rise, fall, rise, fall], abs=AGREEMENT)

@@ -15,7 +15,7 @@ CASES_FOLDER = Path(__file__).parent / "cases"
 KNOWN = CASES_FOLDER / "retention_known.spice"
 SCHEMATIC = ROOT / "cells" / "hewfet_tspc_dff_1.cdl"
 CELL = "hewfet_tspc_dff_1"
-KEEPERS = ("MN7", "MN8", "MN9", "MP6", "MN10")
+KEEPERS = ("MN7", "MN9", "MP6", "MN10")
 
 SUPPLY = retention.SUPPLY
 LIMIT = retention.BAND * SUPPLY

@@ -17,14 +17,14 @@ module hewfet_tspc_dff_1 (
         Q <= D;
     specify
         // Delays at 0.0531329 ns input slew and 0.00343455 pF load, the entries nearest 0.05 ns and 0.005 pF
-        (posedge CLK => (Q +: D)) = (0.219709, 0.308571);
+        (posedge CLK => (Q +: D)) = (0.169767, 0.246103);
         // Setup and hold at 0.0531329 ns clock slew and 0.01 ns data slew, the entries nearest 0.05 ns on both axes
-        $setuphold(posedge CLK, posedge D, 0.120846, 0.133944);
-        $setuphold(posedge CLK, negedge D, 0.231362, -0.144304);
+        $setuphold(posedge CLK, posedge D, -0.0270168, 0.0781468);
+        $setuphold(posedge CLK, negedge D, 0.262611, -0.176083);
         // Pulse widths at 0.0531329 ns clock slew, the entries nearest 0.05 ns
 `ifndef YOSYS
-        $width(posedge CLK, 0.193437);
-        $width(negedge CLK, 0.254141);
+        $width(posedge CLK, 0.150078);
+        $width(negedge CLK, 0.245469);
 `endif
     endspecify
 endmodule

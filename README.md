@@ -11,7 +11,7 @@ hewfet is a library of SKY130 standard cells for datapath slices. Every cell is 
 | hewfet_aoi21_1 | Y = !((A1 & A2) \| B1) |
 | hewfet_mux2i_1 | Y = !(S ? A1 : A0), with a complementary select S_N = !S |
 | hewfet_inv_1 | Y = !A |
-| hewfet_tspc_dff_1 | Q = D at the rising edge of CLK, a true single-phase clock flip-flop with weak keepers |
+| hewfet_tspc_dff_1 | Q = D at the rising edge of CLK, a true single-phase clock flip-flop whose keepers never oppose a stage as it evaluates |
 | hewfet_tap_1 | well and substrate tie, also the end cell of a row |
 | hewfet_fill_1, hewfet_fill_2, hewfet_fill_4 | fill of 1, 2 and 4 sites: rails, n-well and implants with no devices |
 
@@ -33,7 +33,7 @@ On a fresh machine, with the tools above installed:
 
 The first `make` creates a venv in .venv and installs from PyPI the exact versions that pyproject.toml pins: gdstk, klayout (imported as klayout.db), liberty-parser, pytest and the packages they depend on. Every target runs Python from this venv. A change to pyproject.toml makes the next `make` create the venv again, and `make clean` removes build/ but leaves .venv alone.
 
-Sign-off also runs the flip-flop's retention bench (`python3 -m hewfet.retention`), which sets its own corner, ff_100C_1v95, where leakage is worst. `python3 -m hewfet.flop_timing` measures the flip-flop's clock-to-Q, setup and hold at a given corner on an extracted netlist.
+Sign-off also runs the flip-flop's retention bench (`python3 -m hewfet.retention`), which sets its own corner, ff_100C_1v95, where leakage is worst, and its capture bench under the kit's local mismatch (`python3 -m hewfet.capture`), 20 seeded samples at each corner. `python3 -m hewfet.flop_timing` measures the flip-flop's clock-to-Q, setup and hold at a given corner on an extracted netlist.
 
 `make` runs `make views` (GDS, .mag, LEF and the contact report) and then `make lib`, which extracts the cells with `signoff extract`, characterises them (`python3 -m hewfet.characterise`, doc/notes/characterisation.md), writes build/lib/hewfet__tt_025C_1v80.lib and build/lib/hewfet__ss_100C_1v60.lib and the Verilog models of build/verilog/. `make one CELL=name CORNER=corner` characterises one cell at one corner and writes that corner's Liberty again from the records already built.
 

@@ -11,7 +11,7 @@ A joint is one piece of a conductor joined to one piece of the layer above throu
 | hewfet_aoi21_1 | 16 | 0 |
 | hewfet_mux2i_1 | 22 | 0 |
 | hewfet_inv_1 | 7 | 0 |
-| hewfet_tspc_dff_1 | 42 | 11 |
+| hewfet_tspc_dff_1 | 44 | 12 |
 | hewfet_tap_1 | 4 | 0 |
 | hewfet_fill_1 | 2 | 2 |
 | hewfet_fill_2 | 2 | 0 |
@@ -55,17 +55,18 @@ Every joint has two or more cuts.
 
 | Layer | Node | Place (um) | Why |
 |---|---|---|---|
-| ndiff | VGND | 0.345, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
-| ndiff | internal | 0.805, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
-| ndiff | VGND | 2.565, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
-| ndiff | internal | 3.235, 1.370 | diffusion under li1 leaves 0.245 um high for cuts; two need 0.53 um (licon.2) |
-| ndiff | internal | 3.880, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
-| ndiff | internal | 4.695, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
-| ndiff | internal | 5.285, 1.370 | diffusion 0.48 um wide holds one cut; two need 0.65 um (licon.2, licon.11, licon.5a) |
-| ndiff | internal | 5.925, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
-| ndiff | internal | 6.765, 1.370 | diffusion under li1 leaves 0.245 um high for cuts; two need 0.53 um (licon.2) |
-| ndiff | VGND | 7.405, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
-| ndiff | Q | 7.865, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 0.345, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | VGND | 0.935, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 1.525, 1.370 | diffusion 0.57 um wide holds one cut; two need 0.67 um (licon.2, licon.11) |
+| ndiff | internal | 2.115, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 2.705, 1.370 | diffusion 0.57 um wide holds one cut; two need 0.67 um (licon.2, licon.11) |
+| ndiff | internal | 3.295, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | VGND | 3.755, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | internal | 4.345, 1.370 | diffusion 0.48 um wide holds one cut; two need 0.65 um (licon.2, licon.11, licon.5a) |
+| ndiff | internal | 5.195, 1.370 | diffusion under li1 leaves 0.245 um high for cuts; two need 0.53 um (licon.2) |
+| ndiff | internal | 6.195, 1.370 | diffusion 0.57 um wide holds one cut; two need 0.67 um (licon.2, licon.11) |
+| ndiff | VGND | 6.785, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
+| ndiff | Q | 7.245, 1.370 | diffusion 0.42 um high holds one cut; two need 0.63 um (licon.2, licon.5a) |
 
 ## hewfet_tap_1
 
