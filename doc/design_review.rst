@@ -431,17 +431,16 @@ signoff/pending and the case waits for it.
      - tests/test_characterise.py (2.1% from the rail fails, 1.9% passes).
    * - CH-4
      - high
-     - The TSPC flip-flop loses a stored 1 with a CLK slew of 0.65 ns at both corners,
-       and its clock-to-Q doubles from 0.32 ns of slew at tt.
+     - The TSPC flip-flop's clock-to-Q at 0.5 fF doubles from a CLK slew of 0.52 ns at
+       tt and 0.56 ns at ss.
      - CLK's max_transition is 0.282311 ns, and its tables stop there.
      - The slew study in doc/notes/tspc.md; ``arcs`` on the clock-to-Q tables.
    * - CH-5
      - high
-     - The least CLK high pulse of the flip-flop grows with the load on Q: 0.17 to
-       0.42 ns with 5 fF at tt, 1.10 to 1.37 ns with 162 fF (1.82 to 2.23 ns at ss).
+     - The least CLK pulse of the flip-flop grows with the load on Q: 0.15 to 0.38 ns
+       with 5 fF at tt, while with 162 fF Q is still moving 1.2 ns after a 1.5 ns pulse.
        Liberty's min_pulse_width has no load axis, and it is measured with 5 fF.
-     - None yet. The cause is not probed; the qb keeper, gated by Q, is the first
-       suspect.
+     - None yet.
      - Row brief:figure:tspc-pulse-load of signoff/pending; doc/notes/tspc.md.
    * - CH-6
      - medium

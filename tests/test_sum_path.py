@@ -519,7 +519,7 @@ def test_area_is_widths_times_height(tmp_path):
 
 
 def test_committed_lefs_give_the_xor_bit():
-    assert study.bit_area("xor", ROOT / "lef") == pytest.approx(33.12 * 5.44)
+    assert study.bit_area("xor", ROOT / "lef") == pytest.approx(32.20 * 5.44)
 
 
 def test_kit_bit_is_fa_1_and_two_dfxtp_1():
@@ -645,7 +645,7 @@ def test_command_writes_figures_and_summary(fake_session, monkeypatch, capsys):
     monkeypatch.setattr(study, "BUILD", fake_session / "build")
     study.main(["--variant", "xor", "--corner", CORNER, "--steps", "2"])
     result = json.loads((fake_session / "build" / "xor" / CORNER / "figures.json").read_text())
-    assert result["area_um2"] == pytest.approx(33.12 * 5.44)
+    assert result["area_um2"] == pytest.approx(32.20 * 5.44)
     assert result["limited_by"] == ["S"]
     assert "xor at tt_025C_1v80" in (fake_session / "build" / "summary.txt").read_text()
 

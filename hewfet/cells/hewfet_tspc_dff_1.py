@@ -15,8 +15,8 @@ KEEPER_Q_L = 350
 GROUP_GAP = 300                 # difftap.3 between the two n chains
 
 # Gate columns, left to right: x (inverter), D, xb (x keeper), x, c (y keeper), CLK in the
-# first group; CLK, Q (qb keepers), y, qb in the second. The second group's pull-up keeper
-# has a clock gate of its own that joins the first clock column over the p row and has no pad.
+# first group; CLK, Q (qb keepers), y, qb in the second. MP9's clock gate has no pad and
+# joins the second group's clock column over the p row.
 HEIGHTS = {"x_inv": "low", "D": "high", "keep_x": "low", "x": "high", "keep_y": "low", "clk_1": "high",
            "clk_2": "high", "keep_q": "high", "y": "low", "qb": "high"}
 PINS = {name: (port.edge, port.row) for name, port in PORTS["hewfet_tspc_dff_1"].items()}
@@ -32,7 +32,6 @@ P_MCONS = P_BOTTOM + 60
 X_LINE = P_BOTTOM + WP_INPUT - 340                                 # x li1 over the first p chain
 XB_RISER = 870                 # xb met1 from the low zone up to the p row, clear of D's drop
 DROP_PITCH = CUT + 190          # ct.2 pitch of the second mcon of a drop
-CLK_TRACK = 9                   # met2 track of the CLK pin
 
 
 def build() -> Cell:
@@ -88,7 +87,7 @@ def build() -> Cell:
             cell.rect("poly", low.x0, low.y1, low.x1, GATE_CUTS[height][1])
         pads[name] = gate_contact(cell, centre(low), height)
 
-    # The keeper's clock gate joins the second clock column over the p row
+    # MP9's clock gate joins the second clock column over the p row
     keeper_clock = by_x(p2["gate:CLK"])[1]
     clock = gates["clk_2"][1]
     bridge = (keeper_clock.y1, keeper_clock.y1 + relaxed("poly.1a"))
