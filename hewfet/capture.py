@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -237,17 +236,7 @@ def run(netlist: Path | str, cell: str, folder: Path | str, header: list[str],
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "capture.sp").write_text(deck(cell, ports, netlist, header, supply))
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "capture.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise CaptureError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CaptureError(f"ngspice ran past {TIMEOUT} s") from None
-    (folder / "capture.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CaptureError(f"ngspice exited with {result.returncode}, see {folder / 'capture.log'}")
+    result = ngspice.batch(folder, "capture.sp", TIMEOUT)
 
     check_log(result.stderr)
     values = parse_log(result.stdout)

@@ -1,5 +1,7 @@
 import math
+import os
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -69,3 +71,20 @@ def check_log(log: str) -> None:
     bad = [line.strip() for line in log.splitlines() if BAD_LOG.search(line)]
     if bad:
         raise NgspiceError(f"ngspice reported: {bad[0]}")
+
+
+def batch(folder: Path, deck: str, timeout: float) -> subprocess.CompletedProcess:
+    """ngspice -b on one deck in its folder, single-threaded; the log is kept beside the deck."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise NgspiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"ngspice ran past {timeout} s") from None
+    log = Path(folder, deck).with_suffix(".log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise NgspiceError(f"ngspice exited with {result.returncode}, see {log}")
+    return result

@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -246,17 +245,7 @@ def run(netlist: Path | str, cell: str, folder: Path | str) -> dict[Case, float]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "retention.sp").write_text(deck(cell, ports, netlist, pdk_root))
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "retention.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise RetentionError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RetentionError(f"ngspice ran past {TIMEOUT} s") from None
-    (folder / "retention.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RetentionError(f"ngspice exited with {result.returncode}, see {folder / 'retention.log'}")
+    result = ngspice.batch(folder, "retention.sp", TIMEOUT)
 
     # Measures are read from stdout alone, where stderr cannot split a number.
     parse_log(result.stderr, [])
