@@ -166,6 +166,20 @@ Under `taskset -c 0,1`, .ci/run in a fresh clone of ab1b831 (the same code as 7b
 
 The unit tests and characterisation both ran past their budgets on this slow day, on 8 cores and on 2, and the whole CI stayed within 60 minutes on 2 cores. pytest runs in one process, and the slowest test (the setup bisection of the flip-flop against a scan) took 66 s of it in a run of `pytest --durations=25`.
 
+## The flip-flop's second design and its capture bench
+
+From commit 2d3098d the flip-flop is the second design and sign-off runs its capture bench under local mismatch, 20 samples at each of the two corners, inside `spec`. We ran .ci/run in a fresh clone of fcd7851 with an empty HOME on all cores, on 2026-12-20 between 23:05 and 23:21 UTC with a one-minute load of 0.16 before it, and in a fresh clone of fee611d (the same code, with the ngspice batch run shared by the two flip-flop benches) under `taskset -c 0,1` between 23:21 and 00:00 UTC with a load of 0.01 before it. From 23:22 to 23:45 UTC, during the unit tests and the first 16 minutes of the characterisation of the second run, a capture study of our own ran six ngspice processes on cores 2 to 7, so its characterisation figure is high. Both runs exited 0 with `SIGNOFF OPEN hewfet-gds (not signed off): 13 passed; open: spec; not applicable: goals` and `SIGNOFF PARTIAL hewfet-mag`. Figures other than the whole run are read from the CI log.
+
+| Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
+|---|---|---|---|---|
+| Unit tests (pytest's own figure, 2099 tests) | 2 min | 4 min | 242.70 s | 357.27 s |
+| Characterisation at tt and ss (wall) | 3 min | 10 min | 443.8 s | 1416.9 s |
+| `spec` inside the whole sign-off run (with the capture bench) | | | 77 s | 224 s |
+| `faults` inside the whole sign-off run | | | 125 s | 177 s |
+| Total (.ci/run in a fresh clone) | 32 min | 56 min | 981.41 s | 2307.95 s |
+
+The flip-flop's jobs took 918.7 s on all cores and 802.3 s on 2 cores, summed over both corners. Run alone with three workers and nothing else on the machine, the second design takes a tenth more than the first (doc/notes/tspc.md). The whole CI stayed within 60 minutes on 2 cores.
+
 ## Commands
 
 The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder, whose parent folder holds a copy of shared/ so that `signoff lock` has the lock to compare with.
