@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -97,6 +96,11 @@ def source(name: str, nets: str, points: list[str]) -> list[str]:
     return [f"{name} {nets} PWL(", *(f"+ {point}" for point in points), "+ )"]
 
 
+def mid_rail(supply: float) -> float:
+    """Half the supply as the deck writes it, so ngspice's guards and ours compare the same number."""
+    return float(f"{supply / 2:g}")
+
+
 def changes() -> list[int]:
     """Captures that store a value other than the old one."""
     return [index for index, value in enumerate(SEQUENCE) if value != (SEQUENCE[index - 1] if index else 0)]
@@ -104,7 +108,7 @@ def changes() -> list[int]:
 
 def measurements(copy: Copy, supply: float) -> list[str]:
     node = f"q_{copy.name}"
-    middle = f"{supply / 2:g}"
+    middle = f"{mid_rail(supply):g}"
     lines = []
     for index in range(len(SEQUENCE)):
         start, read = edge(index + 1) - copy.ramp / 2, read_time(index + 1, copy)
@@ -163,32 +167,14 @@ def corner_header(corner_name: str, seed: int, pdk_root: str) -> tuple[list[str]
 
 
 # LOG
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
-
-
 def parse_log(log: str) -> dict[str, float]:
-    check_log(log)
-    wanted = set(names())
-    known = wanted | set(optional_names())
-    values: dict[str, float] = {}
-    for line in log.splitlines():
-        match = MEASURE.match(line)
-        if not match or match.group(1) not in known:
-            continue
-        name, text = match.groups()
-        if name in values:
-            raise CaptureError(f"{name} is printed twice")
-        values[name] = number(name, text)
-    missing = sorted(wanted - set(values))
-    if missing:
-        raise CaptureError(f"missing measurements {', '.join(missing[:4])}")
-    return values
+    return ngspice.measures(log, names(), optional_names())
 
 
 # DECISION
 def misses(values: dict[str, float], copy: Copy, supply: float) -> list[str]:
     """Each capture of the copy that is wrong at the read, or glitches past mid-rail where D equals Q."""
-    middle = supply / 2
+    middle = mid_rail(supply)
     found = []
     old = 0
     for index, value in enumerate(SEQUENCE):
@@ -206,7 +192,7 @@ def misses(values: dict[str, float], copy: Copy, supply: float) -> list[str]:
 
 def delays(values: dict[str, float], copy: Copy, supply: float) -> list[float]:
     """CLK 50 % to Q 50 % of each capture that moved Q from the old value to the new one."""
-    middle = supply / 2
+    middle = mid_rail(supply)
     found = []
     for index in changes():
         name = f"{copy.name}_{index}"

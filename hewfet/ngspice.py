@@ -73,6 +73,34 @@ def check_log(log: str) -> None:
         raise NgspiceError(f"ngspice reported: {bad[0]}")
 
 
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(.*)$")
+FIELD = re.compile(r"(\w+)=\s*(\S+)")
+
+
+def measures(log: str, required, optional=()) -> dict[str, float]:
+    """Measures printed in a log, by name; a required one missing, one printed twice or a garbled
+    number (its at= field too) fails, as does any line that reports an error."""
+    check_log(log)
+
+    known = set(required) | set(optional)
+    values: dict[str, float] = {}
+    for line in log.splitlines():
+        match = MEASURE.match(line)
+        if not match or match.group(1) not in known:
+            continue
+        name, text, rest = match.groups()
+        if name in values:
+            raise NgspiceError(f"{name} is printed twice")
+        values[name] = number(name, text)
+        for field, other in FIELD.findall(rest):
+            number(f"{name} ({field})", other)
+
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise NgspiceError(f"missing measurements {', '.join(missing)}")
+    return values
+
+
 def batch(folder: Path, deck: str, timeout: float) -> subprocess.CompletedProcess:
     """ngspice -b on one deck in its folder, single-threaded; the log is kept beside the deck."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")

@@ -1,12 +1,11 @@
 import argparse
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
-from .ngspice import MODELS, NgspiceError, SUPPLY_NETS, check_log, number
+from .ngspice import MODELS, NgspiceError, SUPPLY_NETS
 
 # CORNER
 CORNER = "ff_100C_1v95"
@@ -167,30 +166,7 @@ def deck(cell: str, ports: tuple[str, ...], netlist: Path, pdk_root: Path | str)
 
 
 # LOG
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(.*)$")
-FIELD = re.compile(r"(\w+)=\s*(\S+)")
-
-
-def parse_log(log: str, required, optional=()) -> dict[str, float]:
-    check_log(log)
-
-    known = set(required) | set(optional)
-    values: dict[str, float] = {}
-    for line in log.splitlines():
-        match = MEASURE.match(line)
-        if not match or match.group(1) not in known:
-            continue
-        name, text, rest = match.groups()
-        if name in values:
-            raise RetentionError(f"{name} is printed twice")
-        values[name] = number(name, text)
-        for field, other in FIELD.findall(rest):
-            number(f"{name} ({field})", other)
-
-    missing = [name for name in required if name not in values]
-    if missing:
-        raise RetentionError(f"missing measurements {', '.join(missing)}")
-    return values
+parse_log = ngspice.measures
 
 
 # DECISION
