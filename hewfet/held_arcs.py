@@ -180,17 +180,21 @@ def measure_names(cell, copies, complements):
 
 def figures(values, copy, related, output, rises, supply):
     """Delay and 20-80% transition of an output edge in seconds, from the related pin's 50% point."""
-    start = values[f"start_{output.lower()}_{copy.name}"]
+    try:
+        start = values[f"start_{output.lower()}_{copy.name}"]
+        low, middle, high = (values[f"t{share}_{output.lower()}_{copy.name}"] for share in (20, 50, 80))
+        driven = values[f"in_{related.lower()}_{copy.name}"]
+    except KeyError as error:
+        raise HeldArcError(f"copy {copy.name} has no measure {error}") from None
     old = 0 if rises else supply
     if abs(start - old) > START_BAND * supply:
         raise HeldArcError(f"{output} of copy {copy.name} is at {start:.3f} V when the edge starts, "
                            f"not at its {'low' if rises else 'high'} rail")
-    low, middle, high = (values[f"t{share}_{output.lower()}_{copy.name}"] for share in (20, 50, 80))
     transition = high - low if rises else low - high
     if not transition > 0:
         raise HeldArcError(f"{output} of copy {copy.name} does not move {'up' if rises else 'down'} "
                            f"through 20% to 80% in order")
-    return middle - values[f"in_{related.lower()}_{copy.name}"], transition
+    return middle - driven, transition
 
 
 def slowest(found):
@@ -228,15 +232,26 @@ def numbers(text):
 def read_library(path):
     from liberty.parser import parse_liberty
     try:
-        return parse_liberty(Path(path).read_text())
-    except OSError as error:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
         raise HeldArcError(f"cannot read {path}: {error}") from None
+    try:
+        return parse_liberty(text)
     except Exception as error:      # liberty-parser raises lark's own errors
         raise HeldArcError(f"{path}: liberty-parser cannot read it ({error})") from None
 
 
 def table_value(library, cell, check, kind, slew, load):
     """Entry of a table of one timing group at a grid point, in seconds."""
+    # liberty-parser asserts on an attribute given twice
+    try:
+        return lookup(library, cell, check, kind, slew, load)
+    except (AssertionError, KeyError, ValueError, TypeError) as error:
+        raise HeldArcError(f"{cell} {check.related} to {check.output}: cannot read the Liberty "
+                           f"({type(error).__name__} {error})") from None
+
+
+def lookup(library, cell, check, kind, slew, load):
     cells = [group for group in library.get_groups("cell") if name_of(group.args[0]) == cell]
     if len(cells) != 1:
         raise HeldArcError(f"the library has {len(cells)} cells {cell}")
@@ -255,17 +270,14 @@ def table_value(library, cell, check, kind, slew, load):
     if len(tables) != 1:
         raise HeldArcError(f"{label}: {len(tables)} tables {name}")
     table = tables[0]
-    try:
-        slews, loads, rows = numbers(table["index_1"]), numbers(table["index_2"]), table.get_array("values")
-    except (KeyError, ValueError, TypeError) as error:
-        raise HeldArcError(f"{label}: cannot read {name} ({error})") from None
+    slews, loads, rows = numbers(table["index_1"]), numbers(table["index_2"]), table.get_array("values")
     row = [index for index, value in enumerate(slews) if abs(value - slew) <= 1e-9 * max(1.0, slew)]
     column = [index for index, value in enumerate(loads) if abs(value - load) <= 1e-9 * max(1.0, load)]
     if len(row) != 1 or len(column) != 1:
         raise HeldArcError(f"{label}: {slew:g} ns and {load:g} pF are not a point of {name}")
     try:
         return float(rows[row[0]][column[0]]) * 1e-9
-    except (IndexError, ValueError, TypeError):
+    except IndexError:
         raise HeldArcError(f"{label}: {name} has no value at {slew:g} ns and {load:g} pF") from None
 
 
@@ -373,6 +385,8 @@ def main(argv=None):
             for name, value in zip(names, (netlist, header, folder, corner_name, vdd)):
                 if not value:
                     raise HeldArcError(f"{name} is not set")
+            if corner_name not in CORNERS:
+                raise HeldArcError(f"unknown corner {corner_name}")
             lines, supply = [f'.include "{Path(header).resolve()}"'], number("SIGNOFF_VDD", vdd)
         else:
             netlist, folder, corner_name = args.netlist, args.out, args.corner
