@@ -10,7 +10,7 @@ benches beside the kit's cells and a place-and-route trial), and FR-1 to FR-5 ca
 the review of floorplan v2. RB-1 and RB-2 are what a place-and-route trial of 40 slices
 found, and RR-1 to RR-4 came from the review of the plan that put the routed block
 first. CG-1 to CG-3 came from drawing and measuring CGEN, and CT-1 and CT-2 from the
-first contact report. TS-1 to TS-4 came from drawing and measuring the flip-flop, and CH-1 to CH-6 from
+first contact report. TS-1 to TS-4 came from drawing and measuring the flip-flop, and CH-1 to CH-7 from
 characterising the library. MX-1 to MX-4 came from drawing and characterising MUX2I and the
 inverter, and SP-1 to SP-3 from the sum-path study. Where the part is not built yet, the rule is written into its row of
 signoff/pending and the case waits for it.
@@ -451,6 +451,12 @@ signoff/pending and the case waits for it.
        specification bounds.
      - benches/study/worst_arc.py on lib/hewfet__tt_025C_1v80.lib; rows
        brief:bench:versus_kit and brief:figure:xor-xnor-arcs of signoff/pending.
+   * - CH-7
+     - high
+     - Falling input edges came 1.5 ns after rising ones, so MUX2I's S to Y rise was
+       14% (tt) and 16% (ss) short of a held select.
+     - Every edge runs from its state's operating point.
+     - Rows mux2i_held_select and cgen_held_carry.
    * - MX-1
      - medium
      - In MUX2I each branch pulls down through one select and up through the other, so

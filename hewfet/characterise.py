@@ -28,15 +28,17 @@ CAPACITANCE_SLEW = 2        # index of the slew at which pin capacitance is read
 LOADS = (0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143)     # pF
 
 # STIMULUS
-# The driven input rises at FIRST_EDGE and falls one window later. Each window must
-# leave every output settled before the next edge, or the run fails.
-FIRST_EDGE = 0.2            # ns
+# Every transient starts from the operating point of the state before its edge, so the cell
+# holds nothing of an earlier edge: a node between series devices that an edge leaves
+# charged leaks away in a held state (p0 of the mux after S rises). The driven input
+# moves once, at EDGE, and the window after it must leave every output settled.
+EDGE = 0.2                  # ns
 TIME_STEP = 0.001           # ns
 
 # Time steps of 20 ps put fall transitions at small loads 3 ps off those of 5 ps steps on
 # the kit's first slews, so the step follows the input slew and the load group.
 FAST_SLEW = 0.1             # ns
-SETTLED = 0.02              # of the supply, at the end of a window
+SETTLED = 0.02              # of the supply, at both ends of a window
 END_SLACK = 1e-12           # s, for rounding of the last time point
 TIMEOUT = 1800              # seconds for one ngspice run, against a hung ngspice only
 
@@ -174,7 +176,7 @@ def events(logic, inputs):
 @dataclass(frozen=True)
 class Group:
     name: str
-    settle: float           # ns after the end of a ramp, before the next edge
+    settle: float           # ns after the end of a ramp, before the run stops
     step: float             # ns, the largest time step from FAST_SLEW up
     fast_step: float        # ns, below FAST_SLEW
 
@@ -204,12 +206,8 @@ def window(slew, group):
     return ramp(slew) + group.settle
 
 
-def second_edge(slew, group):
-    return FIRST_EDGE + window(slew, group)
-
-
 def stop(slew, group):
-    return FIRST_EDGE + 2 * window(slew, group)
+    return EDGE + window(slew, group)
 
 
 def max_step(slew, group):
@@ -277,21 +275,25 @@ def wave_names(inputs, outputs, copies):
     return names
 
 
-def source_points(copy, pin, event, slew, group, supply):
+def source_points(copy, pin, event, slew, group, direction, supply):
     """(s, V) corners of one input of a copy in a run of a group at a slew.
 
-    The driven pin goes up at FIRST_EDGE and down one window later, and its complements
-    go down and up on the same ramps. The held pins sit at their levels, and copies outside
-    the running group sit at 0 V with every complement at the supply.
+    The driven pin moves once at EDGE, up for a rise and down for a fall, and its
+    complements move the other way on the same ramp. The held pins sit at their levels, and
+    copies outside the running group sit at 0 V with every complement at the supply.
     """
+    if direction not in ("rise", "fall"):
+        raise CharacteriseError(f"an edge that is neither rise nor fall: {direction}")
     if copy.group != group:
         return [(0.0, event.rest(pin) * supply)]
     if pin != event.pin and pin not in event.followers():
         return [(0.0, event.state(0)[pin] * supply)]
     length = ramp(copy.slew if copy.slew is not None else slew) * 1e-9
-    first, second = FIRST_EDGE * 1e-9, second_edge(run_slew(group, slew), group) * 1e-9
-    low, high = (0.0, supply) if pin == event.pin else (supply, 0.0)
-    return [(0.0, low), (first, low), (first + length, high), (second, high), (second + length, low)]
+    start = EDGE * 1e-9
+    before = 0.0 if direction == "rise" else supply
+    if pin != event.pin:
+        before = supply - before
+    return [(0.0, before), (start, before), (start + length, supply - before)]
 
 
 def alter_line(source, points):
@@ -299,8 +301,9 @@ def alter_line(source, points):
 
 
 def control_lines(run, alters, end, step, wave_file, names):
+    # Every transient leaves a plot, and with a plot kept for each of 180 runs the mux ran a third slower
     return [*alters, f"tran {TIME_STEP:g}n {end:.9g}n 0 {step:g}n",
-            f"wrdata {wave_file} {' '.join(names)}", f"echo @@run {run}"]
+            f"wrdata {wave_file} {' '.join(names)}", "destroy all", f"echo @@run {run}"]
 
 
 # MEASUREMENT
@@ -334,8 +337,8 @@ def level_before(times, wave, moment):
     raise CharacteriseError(f"no sample before {moment * 1e9:.3f} ns")
 
 
-def measure(text, event, slew, group, logic, inputs, copies, supply, leakage):
-    """Delays, transitions, energies and input charges of both edges of one event on one group.
+def measure(text, event, slew, group, direction, logic, inputs, copies, supply, leakage):
+    """Delays, transitions, energies and input charges of one edge of an event on one group.
 
     Delay and transition are read only where the output moves; energy is what VPWR and
     the inputs deliver, less leakage and less C V^2 of each loaded output that rises. The
@@ -343,45 +346,44 @@ def measure(text, event, slew, group, logic, inputs, copies, supply, leakage):
     """
     outputs = list(logic.functions)
     times, waves = parse_waves(text, wave_names(inputs, outputs, copies), stop(slew, group) * 1e-9 - END_SLACK)
-    end = times[-1]
-    windows = {"rise": (FIRST_EDGE * 1e-9, second_edge(slew, group) * 1e-9),
-               "fall": (second_edge(slew, group) * 1e-9, end)}
-    result = {}
-    for direction, (start, finish) in windows.items():
-        value = 1 if direction == "rise" else 0
-        before, after = event.state(1 - value), event.state(value)
-        leak = (leakage[state_key(before, inputs)] + leakage[state_key(after, inputs)]) / 2
-        moved = {output: evaluate(function, after) for output, function in logic.functions.items()
-                 if evaluate(function, before) != evaluate(function, after)}
-        figures = {"delay": {}, "transition": {}, "energy": {}, "charge": {}, "moved": moved,
-                   "paired": {pin: {} for pin in event.followers()}}
-        for copy in copies:
-            own = copy.slew if copy.slew is not None else slew
-            source = waves[f"v({event.pin.lower()}_{copy.name})"]
-            start_50, _ = edge(times, source, bool(value), start - END_SLACK, supply)
-            for output, function in logic.functions.items():
-                wave = waves[f"v({output.lower()}_{copy.name})"]
-                final = evaluate(function, after)
-                if not settled(level_before(times, wave, finish), final, supply):
-                    raise CharacteriseError(f"{output} of copy {copy.name} has not settled {window(slew, group):g} ns "
-                                            f"after {event.pin} {direction}s ({event.name}, {own:g} ns)")
-            for output, load in copy.loads:
-                if output in moved and copy.slew is None:
-                    middle, transition = edge(times, waves[f"v({output.lower()}_{copy.name})"], bool(moved[output]),
-                                              start, supply)
-                    figures["delay"][(output, load)] = middle - start_50
-                    figures["transition"][(output, load)] = transition
-            rising_load = sum(load for output, load in copy.loads if moved.get(output) == 1)
-            energy = delivered(times, waves, copy, inputs, supply, start, finish)
-            energy -= leak * (finish - start) + rising_load * 1e-12 * supply ** 2
-            figures["energy"][copy.name] = energy
-            charge = integral(times, waves[f"i(v{event.pin.lower()}_{copy.name})"], start, finish)
-            figures["charge"][copy.name] = -charge if value else charge
-            for pin in event.followers():
-                charge = integral(times, waves[f"i(v{pin.lower()}_{copy.name})"], start, finish)
-                figures["paired"][pin][copy.name] = charge if value else -charge
-        result[direction] = figures
-    return result
+    start, finish = EDGE * 1e-9, times[-1]
+    if direction not in ("rise", "fall"):
+        raise CharacteriseError(f"an edge that is neither rise nor fall: {direction}")
+    value = 1 if direction == "rise" else 0
+    before, after = event.state(1 - value), event.state(value)
+    leak = (leakage[state_key(before, inputs)] + leakage[state_key(after, inputs)]) / 2
+    moved = {output: evaluate(function, after) for output, function in logic.functions.items()
+             if evaluate(function, before) != evaluate(function, after)}
+    figures = {"delay": {}, "transition": {}, "energy": {}, "charge": {}, "moved": moved,
+               "paired": {pin: {} for pin in event.followers()}}
+    for copy in copies:
+        own = copy.slew if copy.slew is not None else slew
+        source = waves[f"v({event.pin.lower()}_{copy.name})"]
+        start_50, _ = edge(times, source, bool(value), start - END_SLACK, supply)
+        for output, function in logic.functions.items():
+            wave = waves[f"v({output.lower()}_{copy.name})"]
+            if not settled(level_before(times, wave, start), evaluate(function, before), supply):
+                raise CharacteriseError(f"{output} of copy {copy.name} is off its rail when {event.pin} {direction}s "
+                                        f"({event.name}, {own:g} ns)")
+            if not settled(level_before(times, wave, finish), evaluate(function, after), supply):
+                raise CharacteriseError(f"{output} of copy {copy.name} has not settled {window(slew, group):g} ns "
+                                        f"after {event.pin} {direction}s ({event.name}, {own:g} ns)")
+        for output, load in copy.loads:
+            if output in moved and copy.slew is None:
+                middle, transition = edge(times, waves[f"v({output.lower()}_{copy.name})"], bool(moved[output]),
+                                          start, supply)
+                figures["delay"][(output, load)] = middle - start_50
+                figures["transition"][(output, load)] = transition
+        rising_load = sum(load for output, load in copy.loads if moved.get(output) == 1)
+        energy = delivered(times, waves, copy, inputs, supply, start, finish)
+        energy -= leak * (finish - start) + rising_load * 1e-12 * supply ** 2
+        figures["energy"][copy.name] = energy
+        charge = integral(times, waves[f"i(v{event.pin.lower()}_{copy.name})"], start, finish)
+        figures["charge"][copy.name] = -charge if value else charge
+        for pin in event.followers():
+            charge = integral(times, waves[f"i(v{pin.lower()}_{copy.name})"], start, finish)
+            figures["paired"][pin][copy.name] = charge if value else -charge
+    return figures
 
 
 # OPERATING POINTS
@@ -479,13 +481,15 @@ def cell_runs(netlist, cell, corner_name, folder, pins=None, pdk_root=None):
 
     def run(event, slew, group):
         members = [copy for copy in used if copy.group == group]
-        alters = [alter_line(f"v{name.lower()}_{copy.name}", source_points(copy, name, event, slew, group, supply))
-                  for copy in used for name in inputs]
-        wave_file = f"wave_{len(runs):03d}.txt"
         step = max_step(min(SLEWS) if group == QUIET else slew, group)
-        control.extend(control_lines(len(runs), alters, stop(run_slew(group, slew), group), step, wave_file,
-                                     wave_names(inputs, outputs, members)))
-        runs.append((event, run_slew(group, slew), group, members, wave_file))
+        for direction in ("rise", "fall"):
+            alters = [alter_line(f"v{name.lower()}_{copy.name}",
+                                 source_points(copy, name, event, slew, group, direction, supply))
+                      for copy in used for name in inputs]
+            wave_file = f"wave_{len(runs):03d}.txt"
+            control.extend(control_lines(len(runs), alters, stop(run_slew(group, slew), group), step, wave_file,
+                                         wave_names(inputs, outputs, members)))
+            runs.append((event, run_slew(group, slew), group, direction, members, wave_file))
 
     for event in [event for event in switching if event.pin in pins]:
         for slew in SLEWS:
@@ -499,8 +503,9 @@ def cell_runs(netlist, cell, corner_name, folder, pins=None, pdk_root=None):
     (folder / "runs.json").write_text(json.dumps(
         {"supply": supply, "inputs": inputs, "outputs": outputs,
          "runs": [{"wave": wave_file, "pin": event.pin, "paired": event.followers(), "group": group.name,
+                   "direction": direction,
                    "copies": {copy.name: copy.slew if copy.slew is not None else slew for copy in members}}
-                  for event, slew, group, members, wave_file in runs]}, indent=1) + "\n")
+                  for event, slew, group, direction, members, wave_file in runs]}, indent=1) + "\n")
     text = deck(cell, ports, netlist, corner_name, inputs, outputs, used, pdk_root,
                 f"{' '.join(pins)} in {len(runs)} transients, {len(states)} operating points",
                 states["state0"]) + "\n".join(control) + "\n"
@@ -508,13 +513,13 @@ def cell_runs(netlist, cell, corner_name, folder, pins=None, pdk_root=None):
 
     leakage = parse_leakage(log, states, used[0].name, inputs, supply)
     measured = {}
-    for event, slew, group, members, wave_file in runs:
+    for event, slew, group, direction, members, wave_file in runs:
         try:
             wave_text = (folder / wave_file).read_text()
         except OSError:
             raise CharacteriseError(f"ngspice wrote no {wave_file} ({folder})") from None
-        figures = measure(wave_text, event, slew, group, logic, inputs, members, supply, leakage)
-        measured[(event, slew if group != QUIET else None, group.name)] = figures
+        figures = measure(wave_text, event, slew, group, direction, logic, inputs, members, supply, leakage)
+        measured.setdefault((event, slew if group != QUIET else None, group.name), {})[direction] = figures
     return {"pins": pins, "leakage": leakage, "measured": measured}
 
 
@@ -684,34 +689,42 @@ def check_edges(folder):
             raise CharacteriseError(f"{pin_folder / 'runs.json'}: cannot read it ({error})") from None
         for run in runs:
             try:
-                wave_file, pin, paired, copies = run["wave"], run["pin"], run["paired"], run["copies"]
+                wave_file, pin, paired, copies, direction = (run[key] for key in
+                                                             ("wave", "pin", "paired", "copies", "direction"))
                 text = (pin_folder / wave_file).read_text()
             except (KeyError, TypeError) as error:
                 raise CharacteriseError(f"{pin_folder / 'runs.json'}: a run without {error}") from None
             except OSError:
                 raise CharacteriseError(f"{pin_folder}: no {wave_file}") from None
+            if direction not in ("rise", "fall"):
+                raise CharacteriseError(f"{pin_folder / 'runs.json'}: {wave_file} has the direction {direction!r}")
+            rising = direction == "rise"
             names = [f"v({each.lower()}_{name})" for each in [pin, *paired] for name in copies]
             times, waves = parse_waves(text, names, 0)
             for name, slew in copies.items():
-                wave = waves[f"v({pin.lower()}_{name})"]
-                rising, rising_slew = edge(times, wave, True, times[0], supply)
-                falling, falling_slew = edge(times, wave, False, times[0], supply)
-                seen = [(pin, "rising", rising_slew), (pin, "falling", falling_slew)]
+                try:
+                    driven_moment, driven_slew = edge(times, waves[f"v({pin.lower()}_{name})"], rising, times[0],
+                                                      supply)
+                except NgspiceError as error:
+                    raise CharacteriseError(f"{pin_folder.name} {pin} on copy {name} in {wave_file} ({direction}): "
+                                            f"{error}") from None
+                seen = [(pin, rising, driven_slew)]
                 for other in paired:
-                    wave = waves[f"v({other.lower()}_{name})"]
-                    other_falling, other_falling_slew = edge(times, wave, False, times[0], supply)
-                    other_rising, other_rising_slew = edge(times, wave, True, other_falling, supply)
-                    for direction, moment, driven_moment in (("falling", other_falling, rising),
-                                                             ("rising", other_rising, falling)):
-                        if abs(moment - driven_moment) > EDGE_TOLERANCE * slew * 1e-9:
-                            raise CharacteriseError(
-                                f"{pin_folder.name} {other} {direction} on copy {name} in {wave_file}: its 50% "
-                                f"point is {(moment - driven_moment) * NANO:.6g} ns from that of {pin}")
-                    seen += [(other, "falling", other_falling_slew), (other, "rising", other_rising_slew)]
-                for each, direction, transition in seen:
+                    try:
+                        moment, other_slew = edge(times, waves[f"v({other.lower()}_{name})"], not rising, times[0],
+                                                  supply)
+                    except NgspiceError as error:
+                        raise CharacteriseError(f"{pin_folder.name} {other} on copy {name} in {wave_file} "
+                                                f"({direction} of {pin}): {error}") from None
+                    if abs(moment - driven_moment) > EDGE_TOLERANCE * slew * 1e-9:
+                        raise CharacteriseError(
+                            f"{pin_folder.name} {other} {'falling' if rising else 'rising'} on copy {name} in "
+                            f"{wave_file}: its 50% point is {(moment - driven_moment) * NANO:.6g} ns from that of {pin}")
+                    seen.append((other, not rising, other_slew))
+                for each, up, transition in seen:
                     if abs(transition * NANO - slew) > EDGE_TOLERANCE * slew:
                         raise CharacteriseError(
-                            f"{pin_folder.name} {each} {direction} on copy {name} in {wave_file}: 20-80% time "
+                            f"{pin_folder.name} {each} {'rising' if up else 'falling'} on copy {name} in {wave_file}: 20-80% time "
                             f"{transition * NANO:.6g} ns, table slew {slew:g} ns")
                     checked += 1
     return checked

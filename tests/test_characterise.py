@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hewfet import cells
+from hewfet import cells, held_arcs
 from hewfet import characterise as char
 from hewfet.characterise import CharacteriseError, Copy, Event, Logic
 from tests.waves import interpolate
@@ -31,23 +31,25 @@ def wave_text(columns, end, step=1e-12):
     return "\n".join(lines) + "\n"
 
 
-def inverter_waves(slew, group, copy, fall_at, rise_at, out_span, pulses=(), rest_level=0.0):
-    """Input up at FIRST_EDGE and down one window later; Y falls and rises as given (ns)."""
+def inverter_waves(slew, group, copy, direction, out_at, out_span, pulses=(), start_off=0.0, end_off=0.0):
+    """A moves once at EDGE, up for a rise and down for a fall, and Y moves the other way with
+    its 50% point at out_at (ns). Y starts and ends the given shares of the supply inside its rails."""
     ramp = char.ramp(slew) * NANO
-    first = char.FIRST_EDGE * NANO
-    second = char.second_edge(slew, group) * NANO
+    edge = char.EDGE * NANO
     end = char.stop(slew, group) * NANO
     span = out_span * NANO
-    out = [(0, SUPPLY), (fall_at * NANO - span / 2, SUPPLY), (fall_at * NANO + span / 2, rest_level),
-           (rise_at * NANO - span / 2, rest_level), (rise_at * NANO + span / 2, SUPPLY), (end, SUPPLY)]
+    rising = direction == "rise"
+    before, after = (0.0, SUPPLY) if rising else (SUPPLY, 0.0)
+    start = SUPPLY * (1 - start_off) if rising else SUPPLY * start_off
+    finish = SUPPLY * end_off if rising else SUPPLY * (1 - end_off)
+    out = [(0, start), (out_at * NANO - span / 2, start), (out_at * NANO + span / 2, finish), (end, finish)]
     current = [(0, 0.0)]
-    for start, length, amps in pulses:
-        current += [(start * NANO, 0.0), (start * NANO + 1e-15, -amps), (start * NANO + length * NANO, -amps),
-                    (start * NANO + length * NANO + 1e-15, 0.0)]
+    for begin, length, amps in pulses:
+        current += [(begin * NANO, 0.0), (begin * NANO + 1e-15, -amps), (begin * NANO + length * NANO, -amps),
+                    (begin * NANO + length * NANO + 1e-15, 0.0)]
     current.append((end, 0.0))
     columns = {
-        f"v(a_{copy.name})": [(0, 0), (first, 0), (first + ramp, SUPPLY), (second, SUPPLY), (second + ramp, 0),
-                              (end, 0)],
+        f"v(a_{copy.name})": [(0, before), (edge, before), (edge + ramp, after), (end, after)],
         f"v(y_{copy.name})": out,
         f"i(vpwr_{copy.name})": current,
         f"i(va_{copy.name})": [(0, 0.0), (end, 0.0)],
@@ -55,10 +57,16 @@ def inverter_waves(slew, group, copy, fall_at, rise_at, out_span, pulses=(), res
     return wave_text(columns, end)
 
 
-def measure_inverter(text, slew=0.05, group=char.NEAR, copy=None, leakage=None):
+def measure_inverter(text, direction, slew=0.05, group=char.NEAR, copy=None, leakage=None):
     copy = copy or Copy("y0", group, (("Y", 0.001),))
-    return char.measure(text, Event("A", ()), slew, group, INVERTER, ["A"], [copy], SUPPLY,
+    return char.measure(text, Event("A", ()), slew, group, direction, INVERTER, ["A"], [copy], SUPPLY,
                         leakage or {"!A": 0.0, "A": 0.0})
+
+
+def plain_waves(direction, slew=0.05, **options):
+    """Waves of copy y0 with Y moving 0.1 ns after EDGE in 50 ps."""
+    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
+    return inverter_waves(slew, char.NEAR, copy, direction, char.EDGE + 0.1, 0.05, **options)
 
 
 # EDGES AND ENERGY
@@ -66,76 +74,85 @@ def measure_inverter(text, slew=0.05, group=char.NEAR, copy=None, leakage=None):
 def test_delay_and_transition_of_a_known_edge():
     slew = 0.05
     copy = Copy("y0", char.NEAR, (("Y", 0.001),))
-    input_middle = char.FIRST_EDGE + char.ramp(slew) / 2
-    fall_middle = input_middle + 0.040
-    second_middle = char.second_edge(slew, char.NEAR) + char.ramp(slew) / 2
-    text = inverter_waves(slew, char.NEAR, copy, fall_middle, second_middle + 0.060, out_span=0.050)
-    figures = measure_inverter(text, slew, copy=copy)
+    input_middle = char.EDGE + char.ramp(slew) / 2
+    figures = {direction: measure_inverter(inverter_waves(slew, char.NEAR, copy, direction, input_middle + delay,
+                                                          out_span=0.050), direction, slew, copy=copy)
+               for direction, delay in (("rise", 0.040), ("fall", 0.060))}
     assert figures["rise"]["moved"] == {"Y": 0} and figures["fall"]["moved"] == {"Y": 1}
     assert figures["rise"]["delay"][("Y", 0.001)] == pytest.approx(40e-12, abs=0.01e-12)
     assert figures["fall"]["delay"][("Y", 0.001)] == pytest.approx(60e-12, abs=0.01e-12)
     # a straight edge spends 60% of its length between 20% and 80%
     assert figures["rise"]["transition"][("Y", 0.001)] == pytest.approx(30e-12, abs=0.01e-12)
+    assert figures["fall"]["transition"][("Y", 0.001)] == pytest.approx(30e-12, abs=0.01e-12)
 
 
 def test_energy_subtracts_the_load_only_where_the_output_rises():
-    slew = 0.05
     load = 0.001
-    copy = Copy("y0", char.NEAR, (("Y", load),))
-    second = char.second_edge(slew, char.NEAR)
-    # 10 uA for 0.5 ns on each edge: 9 fJ from VPWR
-    pulses = [(char.FIRST_EDGE + 0.1, 0.5, 10e-6), (second + 0.1, 0.5, 10e-6)]
-    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, second + 0.1, 0.05, pulses)
-    figures = measure_inverter(text, slew, copy=copy)
+    # 10 uA for 0.5 ns after the edge: 9 fJ from VPWR
+    pulses = [(char.EDGE + 0.1, 0.5, 10e-6)]
+    figures = {direction: measure_inverter(plain_waves(direction, pulses=pulses), direction)
+               for direction in ("rise", "fall")}
     delivered = SUPPLY * 10e-6 * 0.5e-9
     assert figures["rise"]["energy"]["y0"] == pytest.approx(delivered, rel=1e-3)
     assert figures["fall"]["energy"]["y0"] == pytest.approx(delivered - load * 1e-12 * SUPPLY ** 2, rel=1e-3)
 
 
-def test_energy_subtracts_leakage_over_the_window():
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_energy_subtracts_leakage_over_the_window(direction):
     slew = 0.05
-    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
-    second = char.second_edge(slew, char.NEAR)
-    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, second + 0.1, 0.05)
     leak = 1e-6
-    figures = measure_inverter(text, slew, copy=copy, leakage={"!A": leak, "A": 3 * leak})
+    figures = measure_inverter(plain_waves(direction, slew), direction, slew, leakage={"!A": leak, "A": 3 * leak})
     window = char.window(slew, char.NEAR) * NANO
-    assert figures["rise"]["energy"]["y0"] == pytest.approx(-2 * leak * window, rel=1e-3)
+    assert figures["energy"]["y0"] == pytest.approx(-2 * leak * window, rel=1e-3)
 
 
+@pytest.mark.parametrize("direction", ["rise", "fall"])
 @pytest.mark.parametrize("level, settles", [(0.019, True), (0.021, False)])
-def test_an_output_just_past_the_settling_band_fails(level, settles):
-    slew = 0.05
-    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
-    second = char.second_edge(slew, char.NEAR)
-    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, second + 0.1, 0.05,
-                          rest_level=level * SUPPLY)
+def test_an_output_just_past_the_settling_band_fails(direction, level, settles):
+    text = plain_waves(direction, end_off=level)
     if settles:
-        measure_inverter(text, slew, copy=copy)
+        measure_inverter(text, direction)
     else:
         with pytest.raises(CharacteriseError, match="has not settled"):
-            measure_inverter(text, slew, copy=copy)
+            measure_inverter(text, direction)
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+@pytest.mark.parametrize("level, on_rail", [(0.019, True), (0.021, False), (-0.019, True), (-0.021, False)])
+def test_an_output_off_its_old_rail_when_the_edge_starts_fails(direction, level, on_rail):
+    text = plain_waves(direction, start_off=level)
+    if on_rail:
+        measure_inverter(text, direction)
+    else:
+        with pytest.raises(CharacteriseError, match=f"Y of copy y0 is off its rail when A {direction}s"):
+            measure_inverter(text, direction)
+
+
+@pytest.mark.parametrize("wave, measured, missing", [("rise", "fall", "falling"), ("fall", "rise", "rising")])
+def test_a_wave_measured_as_the_other_edge_fails(wave, measured, missing):
+    with pytest.raises(CharacteriseError, match=f"no {missing} crossing"):
+        measure_inverter(plain_waves(wave), measured)
+
+
+@pytest.mark.parametrize("direction", ["up", "Rise", "", None])
+def test_an_edge_that_is_neither_rise_nor_fall_fails(direction):
+    with pytest.raises(CharacteriseError, match="neither rise nor fall"):
+        measure_inverter(plain_waves("rise"), direction)
 
 
 def test_a_missing_wave_column_fails():
-    slew = 0.05
-    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
-    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, char.second_edge(slew, char.NEAR) + 0.1, 0.05)
-    header, rest = text.split("\n", 1)
+    header, rest = plain_waves("rise").split("\n", 1)
     with pytest.raises(CharacteriseError, match="no i\\(vpwr_y0\\)"):
-        measure_inverter(header.replace("i(vpwr_y0)", "i(vother)") + "\n" + rest, slew, copy=copy)
+        measure_inverter(header.replace("i(vpwr_y0)", "i(vother)") + "\n" + rest, "rise")
 
 
 def test_a_short_or_garbled_wave_file_fails():
-    slew = 0.05
-    copy = Copy("y0", char.NEAR, (("Y", 0.001),))
-    text = inverter_waves(slew, char.NEAR, copy, char.FIRST_EDGE + 0.1, char.second_edge(slew, char.NEAR) + 0.1, 0.05)
-    lines = text.splitlines()
+    lines = plain_waves("rise").splitlines()
     with pytest.raises(CharacteriseError, match="stops before"):
-        measure_inverter("\n".join(lines[:len(lines) // 2]) + "\n", slew, copy=copy)
+        measure_inverter("\n".join(lines[:len(lines) // 2]) + "\n", "rise")
     lines[10] = lines[10].replace(lines[10].split()[2], "nan")
     with pytest.raises(CharacteriseError, match="not a number"):
-        measure_inverter("\n".join(lines) + "\n", slew, copy=copy)
+        measure_inverter("\n".join(lines) + "\n", "rise")
 
 
 # CHOICES
@@ -291,31 +308,43 @@ def test_a_complement_is_never_driven_alone(tmp_path):
     assert not (tmp_path / "runs").exists()
 
 
+def pair_sum(select, complement):
+    """S plus S_N at every corner of either."""
+    return [interpolate(select, moment) + interpolate(complement, moment)
+            for moment in sorted({time for time, _ in select + complement})]
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
 @pytest.mark.parametrize("group, slew", [(char.NEAR, 0.05), (char.QUIET, 1.5)])
-def test_source_points_of_a_paired_ramp(group, slew):
+def test_source_points_of_a_paired_ramp(group, slew, direction):
     event = char.Event("S", (("A0", 0), ("A1", 1)), (("S_N", "S"),))
     copy = Copy("quiet2", char.QUIET, (("Y", 0.0005),), char.SLEWS[2]) if group == char.QUIET \
         else Copy("y0", char.NEAR, (("Y", 0.0005),))
-    select = char.source_points(copy, "S", event, slew, group, SUPPLY)
-    complement = char.source_points(copy, "S_N", event, slew, group, SUPPLY)
+    select = char.source_points(copy, "S", event, slew, group, direction, SUPPLY)
+    complement = char.source_points(copy, "S_N", event, slew, group, direction, SUPPLY)
     length = char.ramp(copy.slew or slew) * NANO
-    first, second = char.FIRST_EDGE * NANO, char.second_edge(slew, group) * NANO
-    assert [time for time, _ in select] == [time for time, _ in complement] == \
-        [0.0, first, first + length, second, second + length]
-    assert [level for _, level in select] == [0.0, 0.0, SUPPLY, SUPPLY, 0.0]
-    assert [level for _, level in complement] == [SUPPLY, SUPPLY, 0.0, 0.0, SUPPLY]
-    assert char.source_points(copy, "A1", event, slew, group, SUPPLY) == [(0.0, SUPPLY)]
-    assert char.source_points(copy, "A0", event, slew, group, SUPPLY) == [(0.0, 0.0)]
+    edge = char.EDGE * NANO
+    before, after = (0.0, SUPPLY) if direction == "rise" else (SUPPLY, 0.0)
+    assert select == [(0.0, before), (edge, before), (edge + length, after)]
+    assert complement == [(0.0, after), (edge, after), (edge + length, before)]
+    assert pair_sum(select, complement) == pytest.approx([SUPPLY] * 3)
+    assert char.source_points(copy, "A1", event, slew, group, direction, SUPPLY) == [(0.0, SUPPLY)]
+    assert char.source_points(copy, "A0", event, slew, group, direction, SUPPLY) == [(0.0, 0.0)]
 
 
-def test_copies_outside_the_run_rest_in_a_legal_state():
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_copies_outside_the_run_rest_in_a_legal_state(direction):
     event = char.Event("A1", (("A0", 1), ("S", 1)), (("S_N", "S"),))
     idle = Copy("y5", char.FAR, (("Y", 0.0332277),))
-    rest = {pin: char.source_points(idle, pin, event, 0.05, char.NEAR, SUPPLY) for pin in MUX_INPUTS}
+    rest = {pin: char.source_points(idle, pin, event, 0.05, char.NEAR, direction, SUPPLY) for pin in MUX_INPUTS}
     assert rest == {"A0": [(0.0, 0.0)], "A1": [(0.0, 0.0)], "S": [(0.0, 0.0)], "S_N": [(0.0, SUPPLY)]}
-    held = {pin: char.source_points(Copy("y0", char.NEAR, ()), pin, event, 0.05, char.NEAR, SUPPLY)
-            for pin in ("A0", "S", "S_N")}
-    assert held == {"A0": [(0.0, SUPPLY)], "S": [(0.0, SUPPLY)], "S_N": [(0.0, 0.0)]}
+    assert pair_sum(rest["S"], rest["S_N"]) == [SUPPLY]
+    running = Copy("y0", char.NEAR, ())
+    held = {pin: char.source_points(running, pin, event, 0.05, char.NEAR, direction, SUPPLY) for pin in MUX_INPUTS}
+    assert {pin: held[pin] for pin in ("A0", "S", "S_N")} == {"A0": [(0.0, SUPPLY)], "S": [(0.0, SUPPLY)],
+                                                              "S_N": [(0.0, 0.0)]}
+    assert pair_sum(held["S"], held["S_N"]) == [SUPPLY]
+    assert [level for _, level in held["A1"]] == ([0.0, 0.0, SUPPLY] if direction == "rise" else [SUPPLY, SUPPLY, 0.0])
 
 
 def test_energy_counts_the_complement_source():
@@ -454,60 +483,113 @@ def test_missing_or_garbled_operating_points_fail(currents, message):
 
 
 # APPLIED EDGES
+NOMINAL = 1 / char.SLEW_SPAN
 
-def edge_run(folder, ramp_factor, slew=0.05):
+
+def edge_waves(folder, columns, runs, end=2e-9):
+    """Wave files of the given (direction, columns) pairs and a runs.json listing them, one run each."""
     folder.mkdir(parents=True)
-    end = 4e-9
-    first = char.FIRST_EDGE * NANO
-    ramp = slew * ramp_factor * NANO
-    text = wave_text({"v(a_y0)": [(0, 0), (first, 0), (first + ramp, SUPPLY), (2e-9, SUPPLY), (2e-9 + ramp, 0),
-                                  (end, 0)]}, end)
-    (folder / "wave_000.txt").write_text(text)
-    plan = {"supply": SUPPLY, "inputs": ["A"], "outputs": ["Y"],
-            "runs": [{"wave": "wave_000.txt", "pin": "A", "paired": [], "group": "near", "copies": {"y0": slew}}]}
+    plan_runs = []
+    for index, (direction, wave_columns) in enumerate(columns):
+        wave = f"wave_{index:03d}.txt"
+        (folder / wave).write_text(wave_text(wave_columns, end))
+        plan_runs.append(runs | {"wave": wave, "direction": direction})
+    plan = {"supply": SUPPLY, "inputs": [runs["pin"], *runs["paired"]], "outputs": ["Y"], "runs": plan_runs}
     (folder / "runs.json").write_text(json.dumps(plan))
 
 
-@pytest.mark.parametrize("factor, passes", [(1 / 0.6, True), (1.0, False), (1.009 / 0.6, True), (1.011 / 0.6, False)])
-def test_applied_edges_must_have_the_table_slew(tmp_path, factor, passes):
-    edge_run(tmp_path / "A", factor)
+def one_edge(direction, length, offset=0.0):
+    """Corners of an input that moves once at EDGE over length (s), offset later."""
+    before, after = (0.0, SUPPLY) if direction == "rise" else (SUPPLY, 0.0)
+    edge = char.EDGE * NANO + offset
+    return [(0, before), (edge, before), (edge + length, after), (2e-9, after)]
+
+
+def edge_run(folder, factors, slew=0.05):
+    """A rise run and a fall run of A on copy y0, each ramp slew * factors[direction] long."""
+    columns = [(direction, {"v(a_y0)": one_edge(direction, slew * factor * NANO)})
+               for direction, factor in factors.items()]
+    edge_waves(folder, columns, {"pin": "A", "paired": [], "group": "near", "copies": {"y0": slew}})
+
+
+@pytest.mark.parametrize("off", ["rise", "fall"])
+@pytest.mark.parametrize("factor, passes", [(NOMINAL, True), (1.0, False), (1.009 * NOMINAL, True),
+                                            (1.011 * NOMINAL, False)])
+def test_applied_edges_must_have_the_table_slew(tmp_path, factor, passes, off):
+    edge_run(tmp_path / "A", {"rise": NOMINAL, "fall": NOMINAL} | {off: factor})
     if passes:
         assert char.check_edges(tmp_path) == 2
     else:
-        with pytest.raises(CharacteriseError, match="20-80% time"):
+        edge_name, wave = ("rising", "wave_000") if off == "rise" else ("falling", "wave_001")
+        with pytest.raises(CharacteriseError, match=f"A {edge_name} on copy y0 in {wave}.txt: 20-80% time"):
             char.check_edges(tmp_path)
 
 
-def paired_edge_run(folder, offset, slew=0.05):
-    """S rising while S_N falls on the same ramp, with the edges of S_N moved by offset (s)."""
-    folder.mkdir(parents=True)
-    end = 4e-9
-    first = char.FIRST_EDGE * NANO
-    ramp = char.ramp(slew) * NANO
-    select = [(0, 0), (first, 0), (first + ramp, SUPPLY), (2e-9, SUPPLY), (2e-9 + ramp, 0), (end, 0)]
-    complement = [(time + offset if 0 < time < end else time, SUPPLY - level) for time, level in select]
-    (folder / "wave_000.txt").write_text(wave_text({"v(s_y0)": select, "v(s_n_y0)": complement}, end))
-    plan = {"supply": SUPPLY, "inputs": ["S", "S_N"], "outputs": ["Y"],
-            "runs": [{"wave": "wave_000.txt", "pin": "S", "paired": ["S_N"], "group": "near", "copies": {"y0": slew}}]}
-    (folder / "runs.json").write_text(json.dumps(plan))
+def paired_edge_run(folder, offsets, slew=0.05):
+    """A rise run and a fall run of S with S_N moving the other way, its edge offsets[direction] (s) late."""
+    length = char.ramp(slew) * NANO
+    columns = [(direction, {"v(s_y0)": one_edge(direction, length),
+                            "v(s_n_y0)": one_edge(char.OTHER_EDGE[direction], length, offset)})
+               for direction, offset in offsets.items()]
+    edge_waves(folder, columns, {"pin": "S", "paired": ["S_N"], "group": "near", "copies": {"y0": slew}})
 
 
+@pytest.mark.parametrize("off", ["rise", "fall"])
 @pytest.mark.parametrize("offset, passes", [(0.0, True), (0.49e-12, True), (0.51e-12, False), (-0.51e-12, False)])
-def test_a_paired_edge_must_start_with_its_partner(tmp_path, offset, passes):
-    paired_edge_run(tmp_path / "runs", offset)
+def test_a_paired_edge_must_start_with_its_partner(tmp_path, offset, passes, off):
+    paired_edge_run(tmp_path / "runs", {"rise": 0.0, "fall": 0.0} | {off: offset})
     if passes:
         assert char.check_edges(tmp_path) == 4
     else:
-        with pytest.raises(CharacteriseError, match="S_N falling on copy y0 .* from that of S"):
+        edge_name = "falling" if off == "rise" else "rising"
+        with pytest.raises(CharacteriseError, match=f"S_N {edge_name} on copy y0 .* from that of S"):
             char.check_edges(tmp_path)
 
 
+def rewrite_plan(folder, change):
+    plan = json.loads((folder / "runs.json").read_text())
+    change(plan["runs"])
+    (folder / "runs.json").write_text(json.dumps(plan))
+
+
 def test_edge_check_of_a_run_without_its_paired_list_fails(tmp_path):
-    paired_edge_run(tmp_path / "runs", 0.0)
-    plan = json.loads((tmp_path / "runs" / "runs.json").read_text())
-    del plan["runs"][0]["paired"]
-    (tmp_path / "runs" / "runs.json").write_text(json.dumps(plan))
+    paired_edge_run(tmp_path / "runs", {"rise": 0.0, "fall": 0.0})
+    rewrite_plan(tmp_path / "runs", lambda runs: runs[0].pop("paired"))
     with pytest.raises(CharacteriseError, match="a run without 'paired'"):
+        char.check_edges(tmp_path)
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_edge_check_of_a_run_without_its_direction_fails(tmp_path, index):
+    paired_edge_run(tmp_path / "runs", {"rise": 0.0, "fall": 0.0})
+    rewrite_plan(tmp_path / "runs", lambda runs: runs[index].pop("direction"))
+    with pytest.raises(CharacteriseError, match="a run without 'direction'"):
+        char.check_edges(tmp_path)
+
+
+@pytest.mark.parametrize("direction", ["up", "Rise", None, ["rise"]])
+def test_edge_check_of_a_garbled_direction_fails(tmp_path, direction):
+    edge_run(tmp_path / "A", {"rise": NOMINAL, "fall": NOMINAL})
+    rewrite_plan(tmp_path / "A", lambda runs: runs[1].update(direction=direction))
+    with pytest.raises(CharacteriseError, match=r"runs\.json: "):
+        char.check_edges(tmp_path)
+
+
+@pytest.mark.parametrize("pin", ["A", "S"])
+@pytest.mark.parametrize("recorded, missing", [(("fall", "rise"), "falling"), (("fall", "fall"), "falling"),
+                                               (("rise", "rise"), "rising")])
+def test_edge_check_of_a_run_with_the_wrong_direction_fails(tmp_path, pin, recorded, missing):
+    if pin == "A":
+        edge_run(tmp_path / "runs", {"rise": NOMINAL, "fall": NOMINAL})
+    else:
+        paired_edge_run(tmp_path / "runs", {"rise": 0.0, "fall": 0.0})
+
+    def record(runs):
+        for run, direction in zip(runs, recorded):
+            run["direction"] = direction
+
+    rewrite_plan(tmp_path / "runs", record)
+    with pytest.raises(CharacteriseError, match=f"no {missing} crossing"):
         char.check_edges(tmp_path)
 
 
@@ -521,7 +603,7 @@ def test_edge_check_without_runs_fails(tmp_path):
 
 
 def test_edge_check_command_exits_non_zero(tmp_path):
-    edge_run(tmp_path / "A", 1.0)
+    edge_run(tmp_path / "A", {"rise": 1.0, "fall": 1.0})
     done = subprocess.run([sys.executable, "-m", "hewfet.characterise", "--check-edges", str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and "applied edge" in done.stderr
@@ -627,11 +709,14 @@ def test_xor_energy_counts_its_input_sources(simulated):
     swing = (load - 0.0005) * 1e-12 * SUPPLY ** 2
     # X rises with A: after C V^2 comes off, the large and small loads leave nearly the same energy
     assert abs(far["x1"] - near["x0"]) < 0.1 * swing
-    run = json.loads((simulated["folder"] / "xor" / "runs.json").read_text())["runs"]
-    wave = next(item["wave"] for item in run if item["group"] == "near" and item["pin"] == "A")
-    times, waves = char.parse_waves((simulated["folder"] / "xor" / wave).read_text(), ["v(a_x0)", "i(va_x0)"], 0)
+    runs = json.loads((simulated["folder"] / "xor" / "runs.json").read_text())["runs"]
+    wave = next(run["wave"] for run in runs if run["group"] == "near" and run["pin"] == "A"
+                and run["direction"] == "rise")
+    # the deck writes the stop time to 9 digits, so the wave may end just short of it
+    end = char.stop(slew, char.NEAR) * NANO - char.END_SLACK
+    times, waves = char.parse_waves((simulated["folder"] / "xor" / wave).read_text(), ["v(a_x0)", "i(va_x0)"], end)
     power = [-voltage * current for voltage, current in zip(waves["v(a_x0)"], waves["i(va_x0)"])]
-    from_a = char.integral(times, power, char.FIRST_EDGE * NANO, char.second_edge(slew, char.NEAR) * NANO)
+    from_a = char.integral(times, power, char.EDGE * NANO, end)
     assert from_a > 5e-15
 
 
@@ -650,7 +735,18 @@ def test_mux_deck_never_applies_an_illegal_select(simulated):
             current[source] = list(zip(values[::2], values[1::2]))
         elif line == "op" or line.startswith("tran "):
             blocks.append(dict(current))
-    assert len(blocks) == 8 + 6
+    # 8 operating points, then a rise and a fall of S for each of 2 switching side states in
+    # the near and far groups and for each of 2 quiet side states
+    assert len(blocks) == 8 + 2 * (2 * 2 + 2)
+
+    runs = json.loads((simulated["folder"] / "mux" / "runs.json").read_text())["runs"]
+    assert len(runs) == len(blocks) - 8
+    for run, block in zip(runs, blocks[8:]):
+        levels = (0.0, SUPPLY) if run["direction"] == "rise" else (SUPPLY, 0.0)
+        for name in run["copies"]:
+            select = block[f"vs_{name}"]
+            assert (select[0][1], select[-1][1]) == levels
+
     for block in blocks:
         copies = {source[len("vs_n_"):] for source in block if source.startswith("vs_n_")}
         assert copies
@@ -673,3 +769,30 @@ def test_mux_complement_is_charged_by_its_own_source(simulated):
         assert 0.5e-15 < figures[direction]["paired"]["S_N"]["y0"] < 20e-15
     runs = json.loads((simulated["folder"] / "mux" / "runs.json").read_text())["runs"]
     assert runs and all(run["pin"] == "S" and run["paired"] == ["S_N"] for run in runs)
+    assert [run["direction"] for run in runs] == ["rise", "fall"] * (len(runs) // 2)
+
+
+def test_select_edges_match_the_held_state_bench(simulated, tmp_path, monkeypatch):
+    """S falls with A0=0, A1=1 from a held select, with p0 leaked down, and rises with A0=1, A1=0.
+    Both edges give the delay and slew of the held-state bench on the same netlist."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    cell = "hewfet_mux2i_1_schematic"
+    slew, load = char.SLEWS[0], char.CELLS[cell].loads[0]
+    points = ((slew, load),)
+    checks = (held_arcs.Check("S", "Y", True, "!A0&A1", (held_arcs.SELECT_FALLS,), points),
+              held_arcs.Check("S", "Y", True, "A0&!A1", (held_arcs.SELECT_RISES,), points))
+    monkeypatch.setitem(held_arcs.CHECKS, cell, checks)
+    monkeypatch.setitem(held_arcs.OUTPUTS, cell, ("Y",))
+    monkeypatch.setitem(held_arcs.COMPLEMENTS, cell, dict(MUX.complements))
+    header, supply = held_arcs.corner_header("tt_025C_1v80", pdk_root)
+    found = held_arcs.simulate(simulated["folder"] / "hewfet_mux2i_1.spice", cell, tmp_path / "held", header, supply)
+
+    for check in checks:
+        case = check.cases[0]
+        event = char.Event("S", case.held, (("S_N", "S"),))
+        figures = simulated["mux"]["measured"][(event, slew, "near")]["rise" if case.rising else "fall"]
+        assert figures["moved"] == {"Y": 1}
+        delay, transition = found[(check, slew, load)]
+        assert figures["delay"][("Y", load)] == pytest.approx(delay, rel=0.02, abs=1e-12)
+        assert figures["transition"][("Y", load)] == pytest.approx(transition, rel=0.02, abs=1e-12)

@@ -17,9 +17,9 @@ module hewfet_aoi21_1 (
     assign Y = ~((A1 & A2) | B1);
     specify
         // Delays at 0.0531329 ns input slew and 0.00620138 pF load, the entries nearest 0.05 ns and 0.005 pF
-        (A1 => Y) = (0.1401509828, 0.0808101733);
-        (A2 => Y) = (0.1546804619, 0.0836073865);
-        (B1 => Y) = (0.1368397024, 0.051630048);
+        (A1 => Y) = (0.1429364253, 0.0808101733);
+        (A2 => Y) = (0.1574983352, 0.0836073865);
+        (B1 => Y) = (0.1368396987, 0.051630048);
     endspecify
 endmodule
 `default_nettype wire

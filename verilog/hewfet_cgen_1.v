@@ -17,9 +17,9 @@ module hewfet_cgen_1 (
     assign X = (A & B) | (A & C) | (B & C);
     specify
         // Delays at 0.0531329 ns input slew and 0.00620138 pF load, the entries nearest 0.05 ns and 0.005 pF
-        (A => X) = (0.165041839, 0.2078316736);
-        (B => X) = (0.1645955247, 0.2133642228);
-        (C => X) = (0.1555605239, 0.1865505009);
+        (A => X) = (0.165041839, 0.2078316671);
+        (B => X) = (0.1645955247, 0.2147097671);
+        (C => X) = (0.1555605239, 0.186550495);
     endspecify
 endmodule
 `default_nettype wire

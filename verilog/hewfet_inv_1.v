@@ -15,7 +15,7 @@ module hewfet_inv_1 (
     assign Y = ~A;
     specify
         // Delays at 0.0531329 ns input slew and 0.00620138 pF load, the entries nearest 0.05 ns and 0.005 pF
-        (A => Y) = (0.0687492959, 0.049270161);
+        (A => Y) = (0.0687492889, 0.049270161);
     endspecify
 endmodule
 `default_nettype wire

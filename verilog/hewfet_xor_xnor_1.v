@@ -18,10 +18,10 @@ module hewfet_xor_xnor_1 (
     assign XN = ~(A ^ B);
     specify
         // Delays at 0.0531329 ns input slew and 0.00620138 pF load, the entries nearest 0.05 ns and 0.005 pF
-        (A => X) = (0.1366921848, 0.2524809412);
-        (B => X) = (0.1326760052, 0.2418425536);
-        (A => XN) = (0.2911689203, 0.1426679545);
-        (B => XN) = (0.2817094171, 0.1415320881);
+        (A => X) = (0.1366921848, 0.2537817213);
+        (B => X) = (0.1326760052, 0.2418456136);
+        (A => XN) = (0.2923668921, 0.1426656977);
+        (B => XN) = (0.2817129108, 0.1415320881);
     endspecify
 endmodule
 `default_nettype wire

@@ -33,7 +33,7 @@ On a fresh machine, with the tools above installed:
 
 The first `make` creates a venv in .venv and installs from PyPI the exact versions that pyproject.toml pins: gdstk, klayout (imported as klayout.db), liberty-parser, pytest and the packages they depend on. Every target runs Python from this venv. A change to pyproject.toml makes the next `make` create the venv again, and `make clean` removes build/ but leaves .venv alone.
 
-Sign-off also runs the flip-flop's retention bench (`python3 -m hewfet.retention`), which sets its own corner, ff_100C_1v95, where leakage is worst, and its capture bench under the kit's local mismatch (`python3 -m hewfet.capture`), 20 seeded samples at each corner. `python3 -m hewfet.flop_timing` measures the flip-flop's clock-to-Q, setup and hold at a given corner on an extracted netlist.
+Sign-off also runs the flip-flop's retention bench (`python3 -m hewfet.retention`), which sets its own corner, ff_100C_1v95, where leakage is worst, and its capture bench under the kit's local mismatch (`python3 -m hewfet.capture`), 20 seeded samples at each corner. It also re-simulates chosen arcs of the mux and CGEN from held input states and compares them with the committed Liberty (`python3 -m hewfet.held_arcs`, doc/notes/characterisation.md). `python3 -m hewfet.flop_timing` measures the flip-flop's clock-to-Q, setup and hold at a given corner on an extracted netlist.
 
 `make` runs `make views` (GDS, .mag, LEF and the contact report) and then `make lib`, which extracts the cells with `signoff extract`, characterises them (`python3 -m hewfet.characterise`, doc/notes/characterisation.md), writes build/lib/hewfet__tt_025C_1v80.lib and build/lib/hewfet__ss_100C_1v60.lib and the Verilog models of build/verilog/. `make one CELL=name CORNER=corner` characterises one cell at one corner and writes that corner's Liberty again from the records already built.
 

@@ -31,13 +31,13 @@ The copies are run in three groups, and every transient drives one group while t
 | far | the last three loads | 5.0 ns | 10 ps below 0.1 ns of slew, 20 ps above |
 | quiet | one copy for each slew, 0.5 fF | 2.1 ns | 5 ps |
 
-Each transient drives one input up and, one window later, down again, with the other inputs held at a side state. A window must end with every output of every copy within 2% of its rail, or the run fails. The input sources are set with `alter @V[pwl]` before each transient. Changing parameters with `alterparam` needs a `reset`, and a reset cost as much as the 3.5 ns transient that followed it (0.7 s each for 14 copies of CGEN).
+Every input edge has a transient of its own, which starts from the operating point of the state before the edge. The driven input moves once, 0.2 ns in, with the other inputs held at a side state. Each edge therefore meets the cell as a signal held for many cycles leaves it. This matters in the mux, where p0 between MPA0 and MPS leaks toward 0 V while S is held high, and S falling must charge it again before Y can rise. Every output of every copy must be within 2% of its rail when the edge starts and again at the end of the window, or the run fails. The input sources are set with `alter @V[pwl]` before each transient, and each transient's plot is destroyed once its waves are written, because ngspice with a plot kept for each of its 180 runs took a third longer over the mux. Changing parameters with `alterparam` needs a `reset`, and a reset cost as much as the 3.5 ns transient that followed it (0.7 s each for 14 copies of CGEN).
 
 We chose the time steps by comparing the tables of hewfet_aoi21_1 at tt, three slews, against a run with 5 ps steps everywhere. With 20 ps steps the fall slew at 0.5 fF moved by up to 3 ps, beyond the 2 ps floor of `arcs`, and 100 ps steps moved slews by up to 50%. With the steps above no delay or slew moved by more than half the `arcs` tolerance. A far run at 20 ps steps stopped with 'timestep too small' where a 17 ps ramp started after 5 ns of flat waveforms, so fast ramps take 10 ps steps in the far group too. A run that stops is never read, because every ngspice message with 'error', 'too small' or 'aborted' fails the process.
 
 ## What the records hold
 
-- **Delay and slew.** For each output and input pin, every side state that moves the output is run at every slew and load. A pin whose function is non-unate (A and B of the XOR-XNOR) gets one timing group for each side state, with its `when` and the sense that the function has under it, and a default group. A default group takes, at each grid point, the delay, slew and energy of the slowest side state, so its table is the slowest state point by point. Unate pins with several sensitising states (CGEN, B1 of AOI21) get the default group only.
+- **Delay and slew.** For each output and input pin, every side state that moves the output is run at every slew and load. A pin whose function is non-unate (A and B of the XOR-XNOR) gets one timing group for each side state, with its `when` and the sense that the function has under it, and a default group. A default group takes, at each grid point, the delay, slew and energy of the slowest held side state, so its table is the slowest state point by point. Unate pins with several sensitising states (CGEN, B1 of AOI21) get the default group only.
 - **timing_sense** comes from the Liberty function by evaluating it over every input state (`hewfet.liberty.sense`). A unit test checks the senses of every cell against its hand-written Verilog in cells/.
 - **Pin capacitance** is the charge that the input source delivers through one edge at 0.0531 ns, over the supply, rise and fall apart, the greatest over every side state measured.
 - **Leakage** is an operating point for every input state, and it counts the power of every source, VPWR and the inputs.
@@ -74,11 +74,22 @@ The XOR-XNOR's worst arc is XN rising while A rises with B = 0, and its A and B 
 The tests of tests/test_characterise.py run on waveforms written by the test, where every figure is known:
 
 - a delay, a slew and an energy of a known edge, leakage taken off over the window, and C V^2 taken off the rising output only
-- an output 1.9% from its rail at the end of a window passes and 2.1% fails
+- an output 1.9% from its rail when the edge starts or at the end of a window passes and 2.1% fails, and a run whose recorded direction does not match its wave fails
 - the slowest side state in both orders at two grid points
 - operating points that are missing, garbled or not asked for, a missing wave column, a garbled or short wave file, a missing ngspice and an unknown cell, all of which must fail
 
-Two tests run ngspice on one slew and two loads. A hand-written inverter with 50 fF must show the supply delivering C V^2 on the rising output within 10%, with both tables left within 10% of C V^2. The XOR-XNOR schematic must leave the same energy at 0.5 fF and 50 fF once C V^2 is taken off, within 10% of C V^2, and its A source must deliver more than 5 fJ through the rising edge. The area in the Liberty is checked against the LEF's width times height by `liberty`, and by a unit test of `hewfet.characterise.area`.
+Three tests run ngspice on one slew and two loads. A hand-written inverter with 50 fF must show the supply delivering C V^2 on the rising output within 10%, with both tables left within 10% of C V^2. The XOR-XNOR schematic must leave the same energy at 0.5 fF and 50 fF once C V^2 is taken off, within 10% of C V^2, and its A source must deliver more than 5 fJ through the rising edge. Both select edges of the mux schematic that move Y up must give the delay and slew of `hewfet.held_arcs` on the same netlist within 2%. The area in the Liberty is checked against the LEF's width times height by `liberty`, and by a unit test of `hewfet.characterise.area`.
+
+## Arcs from held states
+
+Sign-off runs `python3 -m hewfet.held_arcs` on the extracted mux and CGEN under the [[spec]] rows mux2i_held_select and cgen_held_carry, at both corners. It is a second bench, with its own deck and 2 ps time steps, for the arcs that are most sensitive to what an earlier edge leaves in the cell. Each copy starts from the operating point of its held state and takes one edge, and the bench compares delay and 20% to 80% slew with the committed Liberty at the same grid point. A default group is compared with the slowest of its states. The rows allow 5%, which is more than 2 ps at every point because the bench refuses any figure under 40 ps.
+
+| Row | Arc and side states | Timing groups | Points (ns, fF) |
+|---|---|---|---|
+| mux2i_held_select | S and S_N to Y rising: S falling with A0 = 0 and A1 = 1, or rising with A0 = 1 and A1 = 0 | "!A0&A1" and default, of S and of S_N | 0.01 and 0.5, 0.01 and 6.2, 0.122 and 0.5, 1.5 and 0.5 |
+| cgen_held_carry | C to X falling with A = 1 and B = 0, or A = 0 and B = 1 | default | 0.01 and 6.2, 0.122 and 6.2 |
+
+The two states of C falling have delays within a few picoseconds and slews 10% apart at ss, so the default group's slew follows whichever state is slower. tests/test_held_arcs.py checks the bench's delay and slew of both edges of an inverter against a plain ngspice deck, within 1%.
 
 ## The ramp fault
 
