@@ -273,12 +273,8 @@ def main(argv: list[str] | None = None) -> int:
         parser.error("give --out and --corner with a NETLIST")
     try:
         if args.from_env:
-            netlist, header, folder = (os.environ.get(name, "") for name in
-                                       ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
-            folder = args.out or folder
-            for name, value in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", header), ("SIGNOFF_DIR", folder)):
-                if not value:
-                    raise CaptureError(f"{name} is not set")
+            netlist, header, folder = ngspice.signoff_environment(
+                ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"), args.out)
             lines, supply = [f'.include "{Path(header).resolve()}"'], supply_from_env()
         else:
             netlist, folder = args.netlist, args.out

@@ -379,12 +379,8 @@ def main(argv=None):
         parser.error("give --out and --corner with a NETLIST")
     try:
         if args.from_env:
-            names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-            netlist, header, folder, corner_name, vdd = (os.environ.get(name, "") for name in names)
-            folder = args.out or folder
-            for name, value in zip(names, (netlist, header, folder, corner_name, vdd)):
-                if not value:
-                    raise HeldArcError(f"{name} is not set")
+            netlist, header, folder, corner_name, vdd = ngspice.signoff_environment(
+                ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"), args.out)
             if corner_name not in CORNERS:
                 raise HeldArcError(f"unknown corner {corner_name}")
             lines, supply = [f'.include "{Path(header).resolve()}"'], number("SIGNOFF_VDD", vdd)

@@ -101,6 +101,18 @@ def measures(log: str, required, optional=()) -> dict[str, float]:
     return values
 
 
+def signoff_environment(names, folder: str | None = None) -> tuple[str, ...]:
+    """Values of signoff's variables in the order named, each of which must be set; a folder
+    given on the command line stands in for SIGNOFF_DIR."""
+    values = []
+    for name in names:
+        value = folder if name == "SIGNOFF_DIR" and folder else os.environ.get(name, "")
+        if not value:
+            raise NgspiceError(f"{name} is not set")
+        values.append(value)
+    return tuple(values)
+
+
 def batch(folder: Path, deck: str, timeout: float) -> subprocess.CompletedProcess:
     """ngspice -b on one deck in its folder, single-threaded; the log is kept beside the deck."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")

@@ -255,11 +255,7 @@ def main(argv: list[str] | None = None) -> int:
         parser.error("give --out with a NETLIST")
     try:
         if args.from_env:
-            netlist, folder = os.environ.get("SIGNOFF_NETLIST", ""), args.out or os.environ.get("SIGNOFF_DIR", "")
-            if not netlist:
-                raise RetentionError("SIGNOFF_NETLIST is not set")
-            if not folder:
-                raise RetentionError("SIGNOFF_DIR is not set")
+            netlist, folder = ngspice.signoff_environment(("SIGNOFF_NETLIST", "SIGNOFF_DIR"), args.out)
         else:
             netlist, folder = args.netlist, args.out
         lines = report(args.cell, run(netlist, args.cell, folder))
