@@ -180,6 +180,21 @@ From commit 2d3098d the flip-flop is the second design and sign-off runs its cap
 
 The flip-flop's jobs took 918.7 s on all cores and 802.3 s on 2 cores, summed over both corners. Run alone with three workers and nothing else on the machine, the second design takes a tenth more than the first (doc/notes/tspc.md). The whole CI stayed within 60 minutes on 2 cores.
 
+## Characterisation from held states
+
+From commit cf46d5e every input edge of the combinational cells has a transient of its own, which starts from the operating point of its held state, and sign-off runs the held-state bench of the mux and CGEN inside `spec`. We ran .ci/run in a fresh clone of fa62f83 (cf46d5e with the ramp fault's patch made to fit) with an empty HOME under `taskset -c 0,1`, on 2026-12-21 between 02:16 and 02:46 UTC, with nothing else of ours simulating on cores 0 and 1. For 75 s near the start of the run, tests of ours ran on other cores. It exited 0 with `SIGNOFF OPEN hewfet-gds (not signed off): 13 passed; open: spec; not applicable: goals` and `SIGNOFF PARTIAL hewfet-mag`. The figures other than the whole run are read from the CI log. The all-core column is from a fresh clone of cf46d5e on 2026-12-21 between 01:59 and 02:16 UTC, which ended SIGNOFF FAIL because the ramp fault's patch no longer applied, so `faults` took 40 s there and the total is short of a whole run by about 90 s.
+
+| Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
+|---|---|---|---|---|
+| Unit tests (pytest's own figure, 2202 tests) | 2 min | 4 min | 283.71 s | 297.94 s |
+| Characterisation at tt and ss (wall) | 3 min | 10 min | 477.4 s | 992.9 s |
+| `arcs` inside the whole sign-off run | | | 52 s | 113 s |
+| `spec` inside the whole sign-off run (with both held-state benches) | | | 86 s | 198 s |
+| `faults` inside the whole sign-off run | | | 40 s (patch failed) | 153 s |
+| Total (.ci/run in a fresh clone) | 32 min | 56 min | 979.09 s (exit 2) | 1762.83 s |
+
+On 2 cores the characterisation jobs summed to 1985.1 s, of which the flip-flop took 624.6 s. On all cores CGEN was the longest job, at 414.9 s for ss. The one-edge transients cost about 6% more ngspice time than the two-edge ones for the mux alone (174.9 s against 165.3 s for one deck at tt on one core), once each transient's plot is destroyed after its waves are written. The whole CI stayed within 60 minutes on 2 cores.
+
 ## Commands
 
 The runs at cb5c877 were made on 2026-12-19 between 20:20 and 20:26 UTC, as root, on an Intel Xeon at 2.00 GHz with 8 cores. The commands below give the same steps as they are today, with the venv made by the Makefile. REPO is the project's repository and DIR a new folder, whose parent folder holds a copy of shared/ so that `signoff lock` has the lock to compare with.
