@@ -182,18 +182,18 @@ The flip-flop's jobs took 918.7 s on all cores and 802.3 s on 2 cores, summed ov
 
 ## Characterisation from held states
 
-From commit cf46d5e every input edge of the combinational cells has a transient of its own, which starts from the operating point of its held state, and sign-off runs the held-state bench of the mux and CGEN inside `spec`. We ran .ci/run in a fresh clone of fa62f83 (cf46d5e with the ramp fault's patch made to fit) with an empty HOME under `taskset -c 0,1`, on 2026-12-21 between 02:16 and 02:46 UTC, with nothing else of ours simulating on cores 0 and 1. For 75 s near the start of the run, tests of ours ran on other cores. It exited 0 with `SIGNOFF OPEN hewfet-gds (not signed off): 13 passed; open: spec; not applicable: goals` and `SIGNOFF PARTIAL hewfet-mag`. The figures other than the whole run are read from the CI log. The all-core column is from a fresh clone of cf46d5e on 2026-12-21 between 01:59 and 02:16 UTC, which ended SIGNOFF FAIL because the ramp fault's patch no longer applied, so `faults` took 40 s there and the total is short of a whole run by about 90 s.
+From commit cf46d5e every input edge of the combinational cells has a transient of its own, which starts from the operating point of its held state, and sign-off runs the held-state bench of the mux and CGEN inside `spec`. We ran .ci/run in a fresh clone of fa62f83 (cf46d5e with the ramp fault's patch made to fit) with an empty HOME under `taskset -c 0,1`, on 2026-12-21 between 02:16 and 02:46 UTC, with nothing else of ours simulating on cores 0 and 1. For 75 s near the start of the run, tests of ours ran on other cores. It exited 0 with `SIGNOFF OPEN hewfet-gds (not signed off): 13 passed; open: spec; not applicable: goals` and `SIGNOFF PARTIAL hewfet-mag`. The figures other than the whole run are read from the CI log. The all-core column is from a fresh clone of 80f3e2f (fa62f83 with a shared reader of sign-off's environment for three benches, and the first form of this section) with an empty HOME on 2026-12-21 between 02:48 and 03:04 UTC, which exited 0 with the same two last lines.
 
 | Step | Budget on 8 cores | Budget on 2 cores | Measured on all cores (8) | Measured on 2 cores |
 |---|---|---|---|---|
-| Unit tests (pytest's own figure, 2202 tests) | 2 min | 4 min | 283.71 s | 297.94 s |
-| Characterisation at tt and ss (wall) | 3 min | 10 min | 477.4 s | 992.9 s |
-| `arcs` inside the whole sign-off run | | | 52 s | 113 s |
-| `spec` inside the whole sign-off run (with both held-state benches) | | | 86 s | 198 s |
-| `faults` inside the whole sign-off run | | | 40 s (patch failed) | 153 s |
-| Total (.ci/run in a fresh clone) | 32 min | 56 min | 979.09 s (exit 2) | 1762.83 s |
+| Unit tests (pytest's own figure, 2202 tests at fa62f83 and 2210 at 80f3e2f) | 2 min | 4 min | 237.84 s | 297.94 s |
+| Characterisation at tt and ss (wall) | 3 min | 10 min | 416.2 s | 992.9 s |
+| `arcs` inside the whole sign-off run | | | 30 s | 113 s |
+| `spec` inside the whole sign-off run (with both held-state benches) | | | 68 s | 198 s |
+| `faults` inside the whole sign-off run | | | 101 s | 153 s |
+| Total (.ci/run in a fresh clone) | 32 min | 56 min | 905.71 s | 1762.83 s |
 
-On 2 cores the characterisation jobs summed to 1985.1 s, of which the flip-flop took 624.6 s. On all cores CGEN was the longest job, at 414.9 s for ss. The one-edge transients cost about 6% more ngspice time than the two-edge ones for the mux alone (174.9 s against 165.3 s for one deck at tt on one core), once each transient's plot is destroyed after its waves are written. The whole CI stayed within 60 minutes on 2 cores.
+On 2 cores the characterisation jobs summed to 1985.1 s, of which the flip-flop took 624.6 s. On all cores the jobs summed to 2939.6 s. The one-edge transients cost about 6% more ngspice time than the two-edge ones for the mux alone (174.9 s against 165.3 s for one deck at tt on one core), once each transient's plot is destroyed after its waves are written. The whole CI stayed within 60 minutes on 2 cores.
 
 ## Commands
 

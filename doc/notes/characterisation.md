@@ -89,7 +89,7 @@ Sign-off runs `python3 -m hewfet.held_arcs` on the extracted mux and CGEN under 
 | mux2i_held_select | S and S_N to Y rising: S falling with A0 = 0 and A1 = 1, or rising with A0 = 1 and A1 = 0 | "!A0&A1" and default, of S and of S_N | 0.01 and 0.5, 0.01 and 6.2, 0.122 and 0.5, 1.5 and 0.5 |
 | cgen_held_carry | C to X falling with A = 1 and B = 0, or A = 0 and B = 1 | default | 0.01 and 6.2, 0.122 and 6.2 |
 
-The two states of C falling have delays within a few picoseconds and slews 10% apart at ss, so the default group's slew follows whichever state is slower. In the clean CI run of commit cf46d5e the worst errors were 0.47% (tt) and 0.57% (ss) for the mux, and 0.81% and 0.26% for CGEN. tests/test_held_arcs.py checks the bench's delay and slew of both edges of an inverter against a plain ngspice deck, within 1%.
+The two states of C falling have delays within a few picoseconds and slews 10% apart at ss, so the default group's slew follows whichever state is slower. In the clean CI runs of commits fa62f83 (2 cores) and 80f3e2f (all cores) the worst errors were 0.47% (tt) and 0.57% (ss) for the mux, and 0.81% and 0.26% for CGEN. tests/test_held_arcs.py checks the bench's delay and slew of both edges of an inverter against a plain ngspice deck, within 1%.
 
 ## The ramp fault
 
