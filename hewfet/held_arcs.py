@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, specify
 from .ngspice import CORNERS, NgspiceError, SUPPLY_NETS, check_log, number
 
 HeldArcError = NgspiceError
@@ -220,14 +220,7 @@ def simulated(values, checks, copies, supply):
 
 
 # LIBERTY
-
-def name_of(value):
-    return str(value).strip('"')
-
-
-def numbers(text):
-    return [float(word) for word in str(text).translate(str.maketrans('[]",\\', '     ')).split()]
-
+# The tables are read as hewfet.specify reads them for the Verilog models.
 
 def read_library(path):
     from liberty.parser import parse_liberty
@@ -252,33 +245,24 @@ def table_value(library, cell, check, kind, slew, load):
 
 
 def lookup(library, cell, check, kind, slew, load):
-    cells = [group for group in library.get_groups("cell") if name_of(group.args[0]) == cell]
-    if len(cells) != 1:
-        raise HeldArcError(f"the library has {len(cells)} cells {cell}")
-    pins = [pin for pin in cells[0].get_groups("pin") if name_of(pin.args[0]) == check.output]
+    pins = [pin for pin in specify.cell_group(library, cell).get_groups("pin")
+            if specify.plain(pin.args[0]) == check.output]
     if len(pins) != 1:
         raise HeldArcError(f"{cell} has {len(pins)} pins {check.output}")
     groups = [timing for timing in pins[0].get_groups("timing")
-              if name_of(timing["related_pin"]) == check.related
-              and (name_of(timing["when"]) if "when" in timing else None) == check.when]
+              if specify.plain(timing["related_pin"]) == check.related
+              and (specify.plain(timing["when"]) if "when" in timing else None) == check.when]
     label = f"{cell} {check.related} to {check.output} ({check.when or 'default'})"
     if len(groups) != 1:
         raise HeldArcError(f"{label}: {len(groups)} timing groups")
     edge = "rise" if check.output_rises else "fall"
     name = f"cell_{edge}" if kind == "delay" else f"{edge}_transition"
-    tables = groups[0].get_groups(name)
-    if len(tables) != 1:
-        raise HeldArcError(f"{label}: {len(tables)} tables {name}")
-    table = tables[0]
-    slews, loads, rows = numbers(table["index_1"]), numbers(table["index_2"]), table.get_array("values")
+    slews, loads, rows = specify.liberty_table(groups[0], name, label, True)
     row = [index for index, value in enumerate(slews) if abs(value - slew) <= 1e-9 * max(1.0, slew)]
     column = [index for index, value in enumerate(loads) if abs(value - load) <= 1e-9 * max(1.0, load)]
     if len(row) != 1 or len(column) != 1:
         raise HeldArcError(f"{label}: {slew:g} ns and {load:g} pF are not a point of {name}")
-    try:
-        return float(rows[row[0]][column[0]]) * 1e-9
-    except IndexError:
-        raise HeldArcError(f"{label}: {name} has no value at {slew:g} ns and {load:g} pF") from None
+    return rows[row[0]][column[0]] * 1e-9
 
 
 # COMPARISON

@@ -126,9 +126,9 @@ def test_table_entry_of_each_group(library, when, slew, load, delay, transition)
     (MUX, check(when="A0&!A1"), "delay", 0.01, 0.0005, "0 timing groups"),
     (MUX, check("A1"), "delay", 0.01, 0.0005, "0 timing groups"),
     (MUX, check("S_N"), "delay", 0.01, 0.0005, "2 timing groups"),
-    (MUX, check("A0"), "transition", 0.01, 0.0005, "0 tables rise_transition"),
-    (MUX, check(rises=False), "delay", 0.01, 0.0005, "0 tables cell_fall"),
-    ("nokit_mux2i_1", check(), "delay", 0.01, 0.0005, "0 cells nokit_mux2i_1"),
+    (MUX, check("A0"), "transition", 0.01, 0.0005, "0 rise_transition tables"),
+    (MUX, check(rises=False), "delay", 0.01, 0.0005, "0 cell_fall tables"),
+    ("nokit_mux2i_1", check(), "delay", 0.01, 0.0005, "nokit_mux2i_1: 0 cell groups"),
 ])
 def test_table_that_cannot_be_read_fails(library, cell, group, kind, slew, load, message):
     with pytest.raises(HeldArcError, match=message):
