@@ -10,7 +10,7 @@ benches beside the kit's cells and a place-and-route trial), and FR-1 to FR-5 ca
 the review of floorplan v2. RB-1 and RB-2 are what a place-and-route trial of 40 slices
 found, and RR-1 to RR-4 came from the review of the plan that put the routed block
 first. CG-1 to CG-3 came from drawing and measuring CGEN, and CT-1 and CT-2 from the
-first contact report. TS-1 to TS-4 came from drawing and measuring the flip-flop, and CH-1 to CH-7 from
+first contact report. TS-1 to TS-4 came from drawing and measuring the flip-flop, and CH-1 to CH-8 from
 characterising the library. MX-1 to MX-4 came from drawing and characterising MUX2I and the
 inverter, and SP-1 to SP-3 from the sum-path study. Where the part is not built yet, the rule is written into its row of
 signoff/pending and the case waits for it.
@@ -457,6 +457,12 @@ signoff/pending and the case waits for it.
        14% (tt) and 16% (ss) short of a held select.
      - Every edge runs from its state's operating point.
      - Rows mux2i_held_select and cgen_held_carry.
+   * - CH-8
+     - medium
+     - STA is optimistic for XOR-XNOR paths behind a real driver and for the least
+       delay through default groups, and no document named the corners left unchecked.
+     - The README and doc/notes/characterisation.md state each limit.
+     - None, documents only.
    * - MX-1
      - medium
      - In MUX2I each branch pulls down through one select and up through the other, so

@@ -1,6 +1,6 @@
 # hewfet
 
-hewfet is a library of SKY130 standard cells for datapath slices. Every cell is placed on a 5.44 um double-height bit, the site unithddbl, so that a slice of a datapath fills two standard rows of the kit. The circuits come from the thesis "A High Performance Modulo 2^n+1 Squarer Design Based on Carbon Nanotube Technology". We write the CDL of each cell by hand, and Python draws the layout and writes the GDS and LEF views from it. The Liberty files at tt_025C_1v80 and ss_100C_1v60 come from our own ngspice runs on the extracted cells, and the Verilog models carry delays taken from the tt Liberty.
+hewfet is a library of SKY130 standard cells for datapath slices. Every cell is placed on a 5.44 um double-height bit, the site unithddbl, so that a slice of a datapath fills two standard rows of the kit. The circuits come from the thesis "A High Performance Modulo 2^n+1 Squarer Design Based on Carbon Nanotube Technology". We write the CDL of each cell by hand, and Python draws the layout and writes the GDS and LEF views from it. The Liberty files at tt_025C_1v80 and ss_100C_1v60 come from our own ngspice runs on the extracted cells, and the Verilog models carry delays taken from the tt Liberty. The library is characterised and checked at these two corners only. The flip-flop's retention is also checked at ff_100C_1v95, where its hold is measured but not yet checked by sign-off. The skewed sf and fs corners are not checked in this release. At fs, 1.95 V and 100 C with nominal devices, a run of the capture bench on the extracted flip-flop stored every value with CLK edges of up to 0.282 ns (doc/notes/tspc.md).
 
 ## Cells
 
@@ -14,6 +14,8 @@ hewfet is a library of SKY130 standard cells for datapath slices. Every cell is 
 | hewfet_tspc_dff_1 | Q = D at the rising edge of CLK, a true single-phase clock flip-flop whose keepers never oppose a stage as it evaluates |
 | hewfet_tap_1 | well and substrate tie, also the end cell of a row |
 | hewfet_fill_1, hewfet_fill_2, hewfet_fill_4 | fill of 1, 2 and 4 sites: rails, n-well and implants with no devices |
+
+A and B of hewfet_xor_xnor_1 drive pass devices, so its Liberty, measured with ideal ramps on A and B, gives shorter delays than the cell shows behind a real driver. Time a path through it with margin or in simulation.
 
 ## Tools
 

@@ -37,7 +37,7 @@ We chose the time steps by comparing the tables of hewfet_aoi21_1 at tt, three s
 
 ## What the records hold
 
-- **Delay and slew.** For each output and input pin, every side state that moves the output is run at every slew and load. A pin whose function is non-unate (A and B of the XOR-XNOR) gets one timing group for each side state, with its `when` and the sense that the function has under it, and a default group. A default group takes, at each grid point, the delay, slew and energy of the slowest held side state, so its table is the slowest state point by point. Unate pins with several sensitising states (CGEN, B1 of AOI21) get the default group only.
+- **Delay and slew.** For each output and input pin, every side state that moves the output is run at every slew and load. A pin whose function is non-unate (A and B of the XOR-XNOR) gets one timing group for each side state, with its `when` and the sense that the function has under it, and a default group. A default group takes, at each grid point, the delay, slew and energy of the slowest held side state, so its table is the slowest state point by point. Unate pins with several sensitising states (CGEN, B1 of AOI21) get the default group only. STA's minimum delay through these pins is then the slowest state's, so a hold path through them needs its own margin.
 - **timing_sense** comes from the Liberty function by evaluating it over every input state (`hewfet.liberty.sense`). A unit test checks the senses of every cell against its hand-written Verilog in cells/.
 - **Pin capacitance** is the charge that the input source delivers through one edge at 0.0531 ns, over the supply, rise and fall apart, the greatest over every side state measured.
 - **Leakage** is an operating point for every input state, and it counts the power of every source, VPWR and the inputs.

@@ -57,7 +57,16 @@ The keepers hold a static level, so the limit of 1 us is met with the window to 
 | Samples with a failing copy | 0 of 20 | 0 of 20 |
 | Slowest clock-to-Q, least and greatest over the samples (ps) | 278.0, 347.9 | 418.9, 537.5 |
 
-The figures come from `signoff sim signoff/hewfet.toml tspc_capture --samples 20 --corner C` at commit 2d3098d. Run alone with seeds 1 to 200 at each corner on the same netlist (`python3 -m hewfet.capture build/extracted/hewfet_tspc_dff_1.spice hewfet_tspc_dff_1 --corner C --seed N --out FOLDER`), 1000 copies a corner, no copy failed, and the slowest clock-to-Q was 270.9 to 360.9 ps at tt and 432.8 to 557.6 ps at ss. tests/test_capture.py runs the bench on the first design's schematic at fs, 1.95 V, 100 C with nominal devices, where the copy at 0.282311 ns loses every stored 1, and on the kit's dfxtp_1 at tt with one seed, where no copy fails.
+The figures come from `signoff sim signoff/hewfet.toml tspc_capture --samples 20 --corner C` at commit 2d3098d. Run alone with seeds 1 to 200 at each corner on the same netlist (`python3 -m hewfet.capture build/extracted/hewfet_tspc_dff_1.spice hewfet_tspc_dff_1 --corner C --seed N --out FOLDER`), 1000 copies a corner, no copy failed, and the slowest clock-to-Q was 270.9 to 360.9 ps at tt and 432.8 to 557.6 ps at ss. The bench was also run on the extracted cell of e0e6c34 at fs with nominal devices, through `hewfet.capture.run` with the fs section of the combined models and the supply, temperature and load below. `--corner` takes only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95, and the load was set through the module's LOAD. No copy failed in any of the four runs.
+
+| Supply (V) | Temperature (C) | Load on Q (fF) | Slowest clock-to-Q (ps) |
+|---|---|---|---|
+| 1.95 | 100 | 5 | 317.3 |
+| 1.95 | -40 | 5 | 299.7 |
+| 1.95 | -40 | 162 | 1287.9 |
+| 1.60 | 100 | 162 | 1687.9 |
+
+tests/test_capture.py runs the bench on the first design's schematic at fs, 1.95 V, 100 C with nominal devices, where the copy at 0.282311 ns loses every stored 1, and on the kit's dfxtp_1 at tt with one seed, where no copy fails.
 
 ## Timing
 
