@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
-from .ngspice import CORNERS, MODELS, NgspiceError, SUPPLY_NETS, check_log, number
+from .ngspice import CORNERS, MODELS, NgspiceError, SUPPLY_NETS, check_log
 
 PORTS = ("CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR")
 
@@ -244,16 +244,6 @@ def report(found: dict[Copy, tuple[list[str], list[float]]]) -> list[str]:
     return lines
 
 
-def supply_from_env() -> float:
-    text = os.environ.get("SIGNOFF_VDD", "")
-    if not text:
-        raise CaptureError("SIGNOFF_VDD is not set")
-    supply = number("SIGNOFF_VDD", text)
-    if supply <= 0:
-        raise CaptureError(f"SIGNOFF_VDD is {text}, not a positive supply")
-    return supply
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m hewfet.capture",
                                      description="Captures of a flip-flop under the kit's local mismatch")
@@ -273,9 +263,9 @@ def main(argv: list[str] | None = None) -> int:
         parser.error("give --out and --corner with a NETLIST")
     try:
         if args.from_env:
-            netlist, header, folder = ngspice.signoff_environment(
-                ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"), args.out)
-            lines, supply = [f'.include "{Path(header).resolve()}"'], supply_from_env()
+            netlist, header, folder, vdd = ngspice.signoff_environment(
+                ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"), args.out)
+            lines, supply = [f'.include "{Path(header).resolve()}"'], ngspice.supply("SIGNOFF_VDD", vdd)
         else:
             netlist, folder = args.netlist, args.out
             lines, supply = corner_header(args.corner, args.seed, os.environ.get("PDK_ROOT", ""))

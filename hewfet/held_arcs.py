@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice, specify
-from .ngspice import CORNERS, NgspiceError, SUPPLY_NETS, check_log, number
+from .ngspice import CORNERS, NgspiceError, SUPPLY_NETS, check_log
 
 HeldArcError = NgspiceError
 
@@ -367,7 +367,7 @@ def main(argv=None):
                 ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"), args.out)
             if corner_name not in CORNERS:
                 raise HeldArcError(f"unknown corner {corner_name}")
-            lines, supply = [f'.include "{Path(header).resolve()}"'], number("SIGNOFF_VDD", vdd)
+            lines, supply = [f'.include "{Path(header).resolve()}"'], ngspice.supply("SIGNOFF_VDD", vdd)
         else:
             netlist, folder, corner_name = args.netlist, args.out, args.corner
             lines, supply = corner_header(corner_name, os.environ.get("PDK_ROOT", ""))

@@ -67,6 +67,13 @@ def number(name: str, text: str) -> float:
     return value
 
 
+def supply(name: str, text: str) -> float:
+    value = number(name, text)
+    if value <= 0:
+        raise NgspiceError(f"{name} is {text}, not a positive supply")
+    return value
+
+
 def check_log(log: str) -> None:
     bad = [line.strip() for line in log.splitlines() if BAD_LOG.search(line)]
     if bad:

@@ -232,6 +232,17 @@ def test_unknown_corner_fails(tmp_path, capsys):
     assert "unknown corner nokit" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("text, message", [("0", "not a positive supply"), ("-1.8", "not a positive supply"),
+                                           ("1v8", "not a number")])
+def test_bad_signoff_supply_fails(tmp_path, signoff, monkeypatch, capsys, text, message):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    assert held_arcs.main(["--from-env", MUX, "--lib-dir", str(tmp_path / "lib")]) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and output.err.startswith("hewfet.held_arcs: SIGNOFF_VDD ")
+    assert message in output.err and text in output.err
+    assert not (tmp_path / "signoff").exists()
+
+
 def test_unknown_signoff_corner_fails(tmp_path, signoff, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
     assert held_arcs.main(["--from-env", MUX, "--lib-dir", str(tmp_path / "lib")]) == 1

@@ -32,3 +32,21 @@ def test_an_unset_or_empty_variable_fails(environment, monkeypatch, name, empty)
         monkeypatch.delenv(name)
     with pytest.raises(NgspiceError, match=f"{name} is not set"):
         ngspice.signoff_environment(NAMES, "elsewhere" if name != "SIGNOFF_DIR" else None)
+
+
+# SUPPLY
+@pytest.mark.parametrize("text, value", [("1.8", 1.8), ("1e-3", 1e-3)])
+def test_positive_supply_is_read(text, value):
+    assert ngspice.supply("SIGNOFF_VDD", text) == value
+
+
+@pytest.mark.parametrize("text", ["0", "-0.001", "-1.8"])
+def test_supply_that_is_not_positive_fails(text):
+    with pytest.raises(NgspiceError, match=f"SIGNOFF_VDD is {text}, not a positive supply"):
+        ngspice.supply("SIGNOFF_VDD", text)
+
+
+@pytest.mark.parametrize("text", ["1v8", "nan", "inf", ""])
+def test_garbled_supply_fails(text):
+    with pytest.raises(NgspiceError, match="SIGNOFF_VDD is not a number"):
+        ngspice.supply("SIGNOFF_VDD", text)
